@@ -1,0 +1,104 @@
+.. ==============================================================================
+.. datasheet.rst               Sulmo-Clock datasheet
+.. ==============================================================================
+
+Sulmo-Clock datasheet
+=====================
+
+1. Description
+--------------
+
+Sulmo-Clock is an integer-N charge-pump PLL for SKY130 at 1.8 V +/- 5 %, -40 to
+125 C. It multiplies a 40 MHz reference by N = 8 to 15 and gives 320 to 600 MHz
+as eight ring phases and one single-ended clock, CLKOUT, corrected towards 50 %
+duty cycle. The loop is type II, third order, with a fully differential pump
+and filter. The oscillator is a four-stage differential ring whose fast and
+slow paths are interpolated. Four bands of switched ring capacitance cover the
+range without lowering the ring current.
+
+Regulated drain detection (Suh and Cho, "Regulated Drain Detection and Its
+Differential PLL Application to Compensate Processes", sections II.2.1 and
+II.2.2) measures the process corner. A long-channel and a minimum-length
+nfet_01v8 of equal W/L carry equal currents, and a two-stage Miller opamp holds
+their drains equal. Their gate-voltage difference drives the detection pair of
+a differential V-I converter, in parallel with the control pair, so the
+interpolation currents are offset by the corner.
+
+All figures below are from the schematic with estimated wire loads. None comes
+from an extracted layout, since no block is drawn yet.
+
+2. Pins
+-------
+
+The analog top, sulmo_pll, has the following pins. Control inputs are static
+levels of 0 or VDD until the control logic exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 70
+
+   * - Pin
+     - Direction
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.8 V supply and ground
+   * - REF
+     - in
+     - 40 MHz reference, buffered inside the detector
+   * - CLKOUT
+     - out
+     - duty-corrected clock, rated for a clkbuf_16 input and 50 fF
+   * - PH0 to PH7
+     - out
+     - ring phases 45 degrees apart, unbuffered ring nodes
+   * - EN
+     - in
+     - bias, detector and pump enable
+   * - RDDEN
+     - in
+     - regulated drain detection on (low shorts the detection pair)
+   * - B1, B0
+     - in
+     - band, 0 lowest to 3 highest
+   * - P4 to P0
+     - in
+     - pump code, Icp = code x 2.4 uA
+   * - PRE
+     - in
+     - shorts VCTP to VCTN at the common mode
+   * - N2 to N0
+     - in
+     - divide ratio N = 8 + 4 N2 + 2 N1 + N0
+   * - D6 to D0
+     - in
+     - DCC code, 64 at mid scale, a higher code gives a higher duty
+   * - DRST, DSWAP, STROBE
+     - in
+     - duty detector reset and input swap, comparator strobe
+   * - FB, UP, DN, CMP
+     - out
+     - divided clock, detector outputs and the duty comparator's decision
+
+3. Characteristics
+------------------
+
+CHARACTERISTICS_TABLE
+
+4. Blocks
+---------
+
+Each leaf cell is one hand-written subcircuit of kit devices. The table gives
+each cell's job and its device count, which sets the CPU time of the
+closed-loop run.
+
+BLOCKS_TABLE
+
+5. Verification status
+----------------------
+
+The configuration signoff/sulmo.toml of kind models includes the locked limits
+and runs three command benches at tt, ss and ff: osc, divider and loop. Every
+row that is not met, or whose bench, model, logic or layout is not built yet,
+stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN and
+not in SIGNOFF PASS.

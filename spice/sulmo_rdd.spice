@@ -1,0 +1,101 @@
+* ==============================================================================
+* sulmo_rdd.spice             Regulated drain detection and V-I converter
+* ==============================================================================
+.subckt sulmo_rdd VDD VSS IRDD VCTP VCTN RDDEN VBF VBS VBP
+
+* ------------------------------------------------------------------------------
+* Reference mirrors, 1 uA per um of width
+* ------------------------------------------------------------------------------
+* IRDD is sunk by the bias cell, so this diode sets every current below
+XPREF   IRDD   IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPML    G1     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPMS    DS     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPTAIL  OT     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPLOAD  G2     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPNREF  NREF   IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XPSUB   PF     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XPFIX   VBS    IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XNNREF  NREF   NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Detection core
+* ------------------------------------------------------------------------------
+* Equal W/L (3) and equal current. The long device sits on the square law and
+* the short one in velocity saturation, so G1 - G2 tracks the corner.
+XNLONG  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNSHORT DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+
+* ------------------------------------------------------------------------------
+* Two-stage Miller opamp, holds DS at G1, 0.5 uA tail
+* ------------------------------------------------------------------------------
+XPINA   XA     G1     OT     VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPINB   X      DS     OT     VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNLDA   XA     XA     VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNLDB   X      XA     VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUT   G2     X      VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* The short device adds a third inverting stage inside the loop. Cc and Rz are
+* sized for the whole loop, broken at G2, not for the opamp as a follower.
+XCC     X      CZ     sky130_fd_pr__cap_mim_m3_1 w=54 l=54
+XRZ     CZ     G2     VSS    sky130_fd_pr__res_high_po w=0.35 l=8
+
+* ------------------------------------------------------------------------------
+* Detection offset and enable
+* ------------------------------------------------------------------------------
+* G2 is divided down so that the detection pair is balanced at tt
+XRA     G2     DP     VSS    sky130_fd_pr__res_high_po w=0.35 l=18
+XRB     DP     VSS    VSS    sky130_fd_pr__res_high_po w=0.35 l=82
+XNEN    DP     ENB    G1     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPEN    DP     RDDEN  G1     VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNINV   ENB    RDDEN  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPINV   ENB    RDDEN  VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* V-I converter
+* ------------------------------------------------------------------------------
+* detection pair, 40 uA; G2 above its tt offset (slow corner) speeds the ring
+XNDETF  PF     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNDETS  PS     G1     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNDETT  DT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* control pair, 2 x 12 uA; VCTP above VCTN speeds the ring. The resistor keeps
+* gm within 30 % over Vd = +/-0.5 V, and the sinks run at 1 uA per square so
+* that they stay saturated with an input at 0.65 V.
+XNCTF   PF     VCTP   S1     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNCTS   PS     VCTN   S2     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XRDEG   S1     S2     VSS    sky130_fd_pr__res_high_po w=0.35 l=110
+XNCT1   S1     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XNCT2   S2     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* fast and slow branches; PF loses a fixed 12 uA to the slow side
+XPFD    PF     PF     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPFO    VBF    PF     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPSD    PS     PS     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPSO    VBS    PS     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ring tails are 8x these diodes, both at L = 0.3 um
+XNVBF   VBF    VBF    VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNVBS   VBS    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* ------------------------------------------------------------------------------
+* Load replica
+* ------------------------------------------------------------------------------
+* One ring load at 1/8 width carrying the 80 uA total, so the low level of a
+* ring output sits at VBP
+XPREP1  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPREP2  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XNREP   VBP    NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+
+* wire loads
+CwG1   G1   VSS 2f $ 10 um
+CwG2   G2   VSS 2f $ 10 um
+CwDS   DS   VSS 1f $ 5 um
+CwOT   OT   VSS 1f $ 5 um
+CwXA   XA   VSS 1f $ 5 um
+CwX    X    VSS 1f $ 5 um
+CwCZ   CZ   VSS 1f $ 5 um
+CwDP   DP   VSS 2f $ 10 um
+CwENB  ENB  VSS 1f $ 5 um
+CwNREF NREF VSS 4f $ 20 um
+CwDT   DT   VSS 1f $ 5 um
+CwS1   S1   VSS 1f $ 5 um
+CwS2   S2   VSS 1f $ 5 um
+CwPF   PF   VSS 2f $ 10 um
+CwPS   PS   VSS 2f $ 10 um
+.ends sulmo_rdd

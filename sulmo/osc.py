@@ -1,0 +1,241 @@
+# ==============================================================================
+# osc.py                       Oscillator tuning-curve bench
+# ==============================================================================
+"""Tuning curves of the four bands, range, overlap and gain at the lock points."""
+
+import argparse
+import sys
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from sulmo import measure
+from sulmo.ngspice import Corner, SimulationError, run
+
+REFERENCE_MHZ = 40.0
+DIVIDE_RATIOS = range(8, 16)
+RANGE_MHZ = (320.0, 600.0)
+VD_POINTS = np.linspace(-0.5, 0.5, 11)
+COMMON_MODE = 0.9
+
+# ------------------------------------------------------------------------------
+# Stimulus timing
+# ------------------------------------------------------------------------------
+# The first step waits for the bias, the detection loop and the ring amplitude.
+START_NS = 80.0
+STEP_NS = 24.0
+SETTLE_NS = 7.0
+EDGE_NS = 0.5
+KICK = "PULSE(0 100u 1n 50p 50p 0.2n 1)"
+
+
+def log(text):
+    print(text, file=sys.stderr)
+
+
+def step_start_ns(index):
+    return 0.0 if index == 0 else START_NS + (index - 1) * STEP_NS
+
+
+def control_pwl(sign, points=VD_POINTS):
+    """PWL of VCM + sign * Vd / 2 over the Vd steps."""
+    levels = [COMMON_MODE + sign * vd / 2 for vd in points]
+    points = [(0.0, levels[0])]
+    for index in range(1, len(levels)):
+        start = step_start_ns(index)
+        points += [(start - EDGE_NS, levels[index - 1]), (start, levels[index])]
+    return "PWL(" + " ".join(f"{t:.2f}n {v:.4f}" for t, v in points) + ")"
+
+
+def window(index):
+    """Measurement window of Vd step `index`, in seconds."""
+    if index == 0:
+        start, stop = START_NS - 40.0, START_NS - EDGE_NS
+    else:
+        start = step_start_ns(index) + SETTLE_NS
+        stop = step_start_ns(index) + STEP_NS - EDGE_NS
+    return start * 1e-9, stop * 1e-9
+
+
+def stop_ns(points=VD_POINTS):
+    return step_start_ns(len(points) - 1) + STEP_NS
+
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
+def circuit(corner, band, detection, with_filter, points=VD_POINTS):
+    vdd = corner.vdd
+    bits = [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
+    filter_line = "Xlf vctp vctn 0 sulmo_lf" if with_filter else "* no sulmo_lf in the netlist"
+    return f"""
+* supplies, one per block so that each power can be read
+Vring vddr 0 {vdd}
+Vbias vdda 0 {vdd}
+Vbuf  vddb 0 {vdd}
+Ven   en   0 {vdd}
+Vrdd  rdden 0 {vdd if detection else 0.0}
+Vb0   b0   0 {bits[0]}
+Vb1   b1   0 {bits[1]}
+
+* bias, with the pump's reference input as a pfet diode on ICP
+Xbias vdda 0 en irdd icp sulmo_bias
+XPicp icp icp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* control, common mode {COMMON_MODE} V
+Vctp vctp 0 {control_pwl(+1, points)}
+Vctn vctn 0 {control_pwl(-1, points)}
+{filter_line}
+
+* detection bias, ring and four buffers
+Xrdd  vdda 0 irdd vctp vctn rdden vbf vbs vbp sulmo_rdd
+Xring vddr 0 vbf vbs vbp b0 b1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
+Xd2s0 vddb 0 o0p o0n out0 sulmo_d2s
+Xd2s1 vddb 0 o1p o1n out1 sulmo_d2s
+Xd2s2 vddb 0 o2p o2n out2 sulmo_d2s
+Xd2s3 vddb 0 o3p o3n out3 sulmo_d2s
+
+* buffer loads, divider and DCC inputs on stage 0 matched on every stage
+Cl0 out0 0 35f
+Cl1 out1 0 35f
+Cl2 out2 0 35f
+Cl3 out3 0 35f
+
+* nets between blocks
+Cw_irdd irdd 0 10f
+Cw_icp  icp  0 10f
+Cw_vctp vctp 0 10f
+Cw_vctn vctn 0 10f
+Cw_vbf  vbf  0 10f
+Cw_vbs  vbs  0 10f
+Cw_vbp  vbp  0 10f
+Cw_b0   b0   0 10f
+Cw_b1   b1   0 10f
+Cw_o0p  o0p  0 10f
+Cw_o0n  o0n  0 10f
+Cw_o1p  o1p  0 10f
+Cw_o1n  o1n  0 10f
+Cw_o2p  o2p  0 10f
+Cw_o2n  o2n  0 10f
+Cw_o3p  o3p  0 10f
+Cw_o3n  o3n  0 10f
+
+* The symmetric DC point of the ring is an equilibrium that a noiseless
+* transient keeps, so a 20 fC kick on O0P starts it.
+Ikick 0 o0p {KICK}
+"""
+
+
+def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None):
+    name = name or f"osc_band{band}" + ("" if detection else "_off")
+    step = 1.0 / (50 * 900e6)
+    analysis = f"tran {step * 1e12:.0f}p {stop_ns(points):.1f}n 0 {step * 1e12:.0f}p"
+    data = run(corner, name, circuit(corner, band, detection, with_filter, points), analysis,
+               ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"])
+    t, out = data["time"], data["v(out0)"]
+    level = corner.vdd / 2
+    freqs = []
+    for index in range(len(points)):
+        start, stop = window(index)
+        inside = (t >= start) & (t <= stop)
+        freqs.append(measure.frequency(t[inside], out[inside], level, skip=1) / 1e6)
+    freqs = np.array(freqs)
+    start, stop = window(len(points) // 2)
+    power = {key: measure.average_power(t, data[f"i({key})"], corner.vdd, start, stop) * 1e3
+             for key in ("vring", "vbias", "vbuf")}
+    return freqs, power
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def monotonic(freqs):
+    """The curve itself where it rises, held flat over a dead zone or a dip."""
+    if np.any(np.diff(freqs) <= 0):
+        log(f"tuning curve does not rise everywhere: {np.round(freqs, 1)}")
+    envelope = np.maximum.accumulate(freqs)
+    return envelope + 1e-6 * np.arange(len(freqs))
+
+
+def curve(freqs):
+    return PchipInterpolator(VD_POINTS, monotonic(freqs))
+
+
+def vd_for(freqs, target):
+    """Vd at which a band runs at `target`, extrapolated from its end slope outside."""
+    if target < freqs[0]:
+        slope = max((freqs[1] - freqs[0]) / (VD_POINTS[1] - VD_POINTS[0]), 1e-3)
+        return VD_POINTS[0] - (freqs[0] - target) / slope
+    if target > freqs[-1]:
+        slope = max((freqs[-1] - freqs[-2]) / (VD_POINTS[-1] - VD_POINTS[-2]), 1e-3)
+        return VD_POINTS[-1] + (target - freqs[-1]) / slope
+    inverse = PchipInterpolator(monotonic(freqs), VD_POINTS)
+    return float(inverse(target))
+
+
+def figures(bands):
+    center = len(VD_POINTS) // 2
+    result = {"fmin_mhz": bands[0][0], "fmax_mhz": bands[-1][-1]}
+
+    overlaps = []
+    for low, high in zip(bands[:-1], bands[1:]):
+        narrower = min(low[-1] - low[0], high[-1] - high[0])
+        overlaps.append(100.0 * (low[-1] - high[0]) / narrower)
+    result["overlap_pct"] = min(overlaps)
+
+    cover = [max(0.0, min(f[-1], RANGE_MHZ[1]) - max(f[0], RANGE_MHZ[0])) for f in bands]
+    result["single_band_cover_pct"] = 100.0 * max(cover) / (RANGE_MHZ[1] - RANGE_MHZ[0])
+
+    missing = 0
+    for ratio in DIVIDE_RATIOS:
+        target = ratio * REFERENCE_MHZ
+        reaching = [index for index, f in enumerate(bands) if f[0] <= target <= f[-1]]
+        if not reaching:
+            log(f"N {ratio}: no band reaches {target:.0f} MHz, so no gain is printed for it")
+            missing += 1
+            continue
+        band = min(reaching, key=lambda index: abs(bands[index][center] - target))
+        vd = vd_for(bands[band], target)
+        kv = float(curve(bands[band]).derivative()(vd))
+        log(f"N {ratio}: band {band}, Vd {vd:+.3f} V, Kv {kv:.1f} MHz/V")
+        result[f"kv_n{ratio}_mhz_per_v"] = kv
+
+    result["lock_points_missing"] = missing
+
+    reach = []
+    for low, high in zip(bands[:-1], bands[1:]):
+        midpoint = (low[center] + high[center]) / 2
+        reach += [abs(vd_for(low, midpoint)), abs(vd_for(high, midpoint))]
+    result["midpoint_vd_max"] = max(reach)
+
+    for index, f in enumerate(bands):
+        result[f"f_band{index}_mhz"] = f[center]
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--detection", choices=("on", "off"), default="on",
+                        help="RDDEN level (off shorts the detection pair inputs)")
+    args = parser.parse_args(argv)
+    corner = Corner.from_env()
+    netlist = corner.netlist.read_text().lower()
+    for cell in ("sulmo_bias", "sulmo_rdd", "sulmo_ring", "sulmo_d2s"):
+        if f".subckt {cell} " not in netlist:
+            raise SimulationError(f"{cell} is not in {corner.netlist}")
+    with_filter = ".subckt sulmo_lf " in netlist
+
+    bands = []
+    for band in range(4):
+        freqs, power = simulate(corner, band, args.detection == "on", with_filter)
+        bands.append(freqs)
+        log(f"band {band}: " + " ".join(f"{f:.1f}" for f in freqs) + " MHz")
+        log(f"band {band} power at Vd 0: ring {power['vring']:.2f} mW, "
+            f"bias and rdd {power['vbias']:.2f} mW, four d2s {power['vbuf']:.2f} mW")
+
+    for key, value in figures(bands).items():
+        print(f"{key} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

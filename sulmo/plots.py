@@ -1,0 +1,90 @@
+# ==============================================================================
+# plots.py                     Datasheet plots from a sign-off run
+# ==============================================================================
+"""Draw the tuning curves and the lock transient from the run folders of
+`signoff run signoff/sulmo.toml`, or of `signoff sim`, into doc/plots/."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+from sulmo import measure, osc
+from sulmo.ngspice import project_root, read_wrdata
+
+
+def tuning(run, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    drawn = 0
+    for corner, style in (("tt", "-"), ("ss", "--"), ("ff", ":")):
+        folder = run / "osc" / corner
+        for band in range(4):
+            path = folder / f"osc_band{band}.dat"
+            if not path.is_file():
+                continue
+            data = read_wrdata(path, 4, ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"])
+            t, clock = data["time"], data["v(out0)"]
+            vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
+            freqs = []
+            for index in range(len(osc.VD_POINTS)):
+                start, stop = osc.window(index)
+                inside = (t >= start) & (t <= stop)
+                freqs.append(measure.frequency(t[inside], clock[inside], vdd / 2, skip=1) / 1e6)
+            axis.plot(osc.VD_POINTS, freqs, style, color=f"C{band}",
+                      label=f"band {band}, {corner}" if corner == "tt" or band == 0 else None)
+            drawn += 1
+    if not drawn:
+        raise SystemExit(f"no oscillator bench data under {run}")
+    axis.axhspan(320, 600, color="0.9", zorder=0)
+    axis.set_xlabel("Vd = VCTP - VCTN (V)")
+    axis.set_ylabel("frequency (MHz)")
+    axis.set_title("Tuning curves, schematic, osc bench (tt solid, ss dashed, ff dotted)", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "tuning_curves.png", dpi=90)
+
+
+def lock(run, out):
+    folder = run / "loop" / "tt"
+    errors = np.loadtxt(folder / "phase_error.txt")
+    data = read_wrdata(folder / "loop.dat", 5,
+                       ["v(ref)", "v(fb)", "v(xpll.vctp)", "v(xpll.vctn)", "i(vdd)"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-")
+    top.axhspan(-100, 100, color="0.9", zorder=0)
+    top.set_ylabel("FB - REF (ps)")
+    top.set_title("Lock from a 1 ns step, N = 15, tt, schematic transistors, loop bench", fontsize=9)
+    top.grid(alpha=0.3)
+    step = max(1, len(data["time"]) // 4000)
+    vd = data["v(xpll.vctp)"] - data["v(xpll.vctn)"]
+    common = (data["v(xpll.vctp)"] + data["v(xpll.vctn)"]) / 2
+    bottom.plot(data["time"][::step] * 1e6, vd[::step], label="Vd")
+    bottom.plot(data["time"][::step] * 1e6, common[::step] - 0.9, label="common mode - 0.9 V")
+    bottom.set_xlabel("time (us)")
+    bottom.set_ylabel("V")
+    bottom.legend(fontsize=7)
+    bottom.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "lock_transient.png", dpi=90)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", nargs="?", default="build/signoff/sulmo/spec",
+                        help="spec folder of a signoff run")
+    args = parser.parse_args(argv)
+    run = Path(args.run)
+    out = project_root() / "doc" / "plots"
+    out.mkdir(parents=True, exist_ok=True)
+    tuning(run, out)
+    lock(run, out)
+    print(f"plots written to {out}", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()
