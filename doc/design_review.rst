@@ -126,10 +126,14 @@ and the table keeps the outcome.
      - A loop locked at one temperature extreme loses its control range when
        the die moves to the other, because every row holds temperature
        constant.
-     - The case holds. With the process at tt and 1.8 V, the oscillator bench
-       puts the band 3 centre at 523.7 MHz at -40 C, 600.0 MHz at 27 C and
-       655.8 MHz at 125 C, a spread of -13 to +9 %, well beyond what the
-       control range absorbs around a lock point.
+     - The case holds, reduced. With the process at tt and 1.8 V, the
+       oscillator bench, run outside signoff with only the temperature of
+       the tt header changed, puts the band 3 centre at 553.6 MHz at -40 C,
+       590.7 MHz at 27 C and 608.2 MHz at 125 C. The first ring moved from
+       523.7 to 655.8 MHz. The ring's load replica now follows the detection
+       term, which cut the drift to -6 and +3 %. About 55 MHz between the
+       extremes is still 0.37 V of control at 150 MHz/V, which a lock point
+       near the edge of its band can't absorb.
      - still open, listed as temperature_hold
    * - S2
      - PH0 to PH7 are bare ring nodes, so a user load on one phase skews the
@@ -143,8 +147,9 @@ and the table keeps the outcome.
        the pump's range, while its neighbour would lock.
      - Checked by a row of the project's own, band_midpoint_reach: either
        band of an adjacent pair must reach their midpoint frequency within
-       0.5 V. The oscillator bench prints midpoint_vd_max, and it is met at
-       ss (0.416 V) and missed at tt (0.534 V) and ff.
+       0.5 V. The oscillator bench prints midpoint_vd_max. After the band
+       capacitors were resized it is met at tt (0.431 V) and ss, and missed
+       at ff (0.578 V, bands 2 and 3).
      - still open, listed under its row
    * - S4
      - No bench starts bias, detection loop and ring from power-up, so a slow

@@ -30,9 +30,194 @@ block, in the order they were met.
   devices, and every device is evaluated at every time step. The kit's mult
   parameter is ignored by ngspice here, and nf or wider single devices change
   the current per unit by up to 30 %, so merging units was not an option.
-  Both cells were redesigned with far fewer devices.
+  The pump was rewritten with a static code DAC and 61 devices, and the DCC
+  driver with an R-2R reference and 26 devices.
+- The next transistor loop run slipped a whole cycle at the start and held
+  only 37 cycles in lock by 3 us. The DC operating point left the detector's
+  DN flip-flop set, so the first REF edge only cleared it, the FB edge after
+  it set DN again, and DN pumped for a whole reference period. The loop bench
+  now starts the detector's flip-flops cleared, as EN low leaves them, by
+  initial conditions on their state nodes.
 - signoff read log lines such as "N = 8: band 0" on the bench's standard
   error as figures. Log lines no longer hold an equals sign.
 - wrdata printed eight digits, so samples less than a femtosecond apart near
   an edge repeated their time and the edge measurement refused them. The
   runner now sets twelve digits.
+
+2. Ring, detection bias and buffer
+----------------------------------
+
+- The ring sat at its symmetric DC point for the whole transient and never
+  oscillated. A noiseless transient keeps that equilibrium. The osc bench now
+  injects a 20 fC kick (100 uA for 0.2 ns) into O0P at 1 ns.
+- First ring sizing (loads 10 um, pairs 5 um) swung only 0.4 V with the tail
+  drains at 0.15 to 0.2 V. pfet_01v8 has |Vth| of 0.66 V at L = 0.15 um and
+  0.94 V at L = 0.3 um, so the load, pair and tail did not fit in 1.8 V. Loads
+  went to L = 0.15 um and 24 um, pairs to 10 um, tails to 24 um at L = 0.3 um.
+- With half of the tail current in the feed-forward pair the ring ran at
+  3.9 GHz with 0.17 V of swing, and at a share of 0.45 the swing was 0.19 V.
+  The V-I converter now keeps the fast share between 0 and about 0.36.
+- Control pair sinks fell into triode when VCTP or VCTN went to 0.65 V (source
+  at 0.06 V), which made the tuning curve expansive at Vd = -0.5 V and gave
+  Kv = 246 MHz/V at N = 13. Pair widened to 40 um and sinks run at 1 uA per
+  square, so the sources stay above 0.1 V.
+- Detection pair tail sat at 0.09 V and lost 14 uA of the 80 uA total. Pair
+  widened from 10 um at L = 0.5 um to 40 um at L = 0.3 um.
+- RDD regulation loop with Rz = 10 kOhm and Cc = 4 pF had a gain shelf near
+  0 dB from 10 to 100 MHz at ff, and with Rz = 2.5 kOhm it crossed at 44 MHz
+  with -206 degrees. The short device's stage sets a pole near 75 MHz, so the
+  crossover was moved down: opamp tail 0.5 uA, Cc 5.9 pF, Rz 8 kOhm.
+- At ff (1.89 V, -40 C) the detection term drove the fast-tail current to
+  zero for Vd below -0.25 V, so band 0 was flat (350.8, 350.1, 349.6 MHz) and
+  the bench stopped on a non-monotonic curve. Without detection the ring runs
+  0.69x (ss) and 1.63x (ff) of tt at a fixed split, so ff needs a lower fast
+  share than tt. The fixed current taken from the fast branch went from 16 to
+  12 uA, which raises the tt share to about 0.23, and the bench now reports a
+  flat stretch instead of stopping.
+- At ff the bands sat 18 % above tt (fmin 332 MHz, overlap -1 %) although the
+  detection term had already pushed the fast share to 0.10. The ring frequency
+  follows the load replica current over the tail current (R/T) about as
+  strongly as the fast share, and the replica sank a fixed 80 uA scaled by
+  IRDD. The G1 side of the detection pair now sinks from VBP instead of
+  feeding the slow branch, so a fast corner raises R/T and slows the ring.
+- Dumping the G1 side of the detection pair to VDD, with the replica copied
+  from VBF and VBS, cut the ring current at ff by 12 % but moved f by only
+  4 %: at a fixed R/T the total current is a weak lever (+/-20 % of current
+  gave +/-4 % of f). The replica copy also dropped R/T at tt to 1.0 and
+  raised Kv to 170 to 250 MHz/V. Both were dropped.
+- With the share and R/T set for ss, band 3 over band 0 is 1.71 at ss against
+  1.91 at tt and 2.02 at ff: a ring that runs near its own intrinsic speed
+  gains less from removing band capacitance. Wider band switches did not
+  help (1.61 to 1.59). The detection pair was given a 15/85 divider offset
+  and part of its G2 side goes to the slow branch, so ss gets less of the
+  share boost and its band 0 stays below 320 MHz at Vd = -0.5 V.
+
+3. Bias, detector, pump and filter
+----------------------------------
+
+- sulmo_bias drew 35 to 100 uA with EN low. The amplifier inputs sat at VDD, so the pair
+  joined its mirror load to the VGN clamp and the load mirror fed it. Fix: the reference divider
+  is switched at its top, so VREF falls with EN, the pair turns off, and the off current is
+  0.3 to 15 nA.
+- sulmo_bias took 1.1 us to settle after EN. The 1 pF Miller capacitor had to swing 1.6 V on a
+  tail current that is itself mirrored from the start-up level. Fix: 0.5 pF, a 4.8 uA tail,
+  L = 2 um sinks (smaller VGN load) and a stronger start-up injector. It now settles to 1 % in
+  0.2 to 0.37 us.
+- sulmo_cp first cut lost 5 to 13 % of its current, and the loss changed with the code. Weak-inversion
+  sources shared one fixed switch, whose 7 mV drop cut their Vsg. Fix: one switch for each bit, scaled
+  with it, and always-on replica switches under the reference diodes.
+- SKY130 binning is fatal for some multi-finger devices (pfet w=4 nf=4 l=2, nfet w=6 nf=3 l=2:
+  "Pclm is not positive"). Fix: repeated unit instances, no nf, in the pump.
+- sulmo_pfd gave a minimum pulse of 480 ps. The clear ran through five gates, and Q waited for a
+  slow n2. Fix: one AND-OR-invert clear stage with EN folded in, and stronger n2 and QB gates
+  (236 ps at tt).
+- sulmo_pfd cleared the later flip-flop 20 ps early, because its QB was only partly discharged.
+  That put a step into the gain at zero phase. Fix: a stronger QB pull-up, so n2 times the clear
+  on both sides (10 ps left).
+- sulmo_cp in the PFD transient: the switched source nodes swing by 0.36 V and kick the gate
+  lines through Cgs, and VBP moved by 0.14 V within a pulse. The CMFB acts only while a source
+  conducts, so its authority was too small against the P and N tail charges, and the common mode
+  ran off. The 5 pF decoupling on each bias line and the always-on long-channel units help, but the
+  issue is not closed. The common mode still drifts to 1.08 V in 1 us at tt, and Vd ramps at half
+  the expected rate.
+- sulmo_cp second version, CMFB: the pfet loads of the sensing pairs sat 0.2 V above the gate
+  of the p correction sources, so the mirror copied the wrong current and the common mode sat
+  4 mV low at Vd = 0 and 22 mV low at Vd = +/-0.55 V. Fix: loads sized for the Vsg of the
+  correction pfets (CX and CY within 10 mV), which gives 0 to 13 mV over the Vd range.
+- sulmo_cp second version, CMFB: the integrating loop rang at 1.8 MHz and took 1 us to settle.
+  The gate capacitance of 4/8 correction pfets on CY put a pole onto the RZ-CZ zero. Fix:
+  2/4 correction pfets, RZ = 130 kOhm and CZ = 1.8 pF (no ringing).
+- sulmo_cp second version, CMFB: a bench .ic on VCTP and VCTN holds the common mode at the
+  operating point, so CY integrated to its rail and the common mode overshot by 35 mV for
+  0.3 us after release. Fix: a 1 MOhm leak from CY to CX. The loop keeps enough gain for a
+  5 mV shift at code 15 with UP held high.
+- sulmo_cp second version: code 31 gave 11 % less current. The bit-4 switch (1/0.15) could not
+  pass 38 uA with its source at 0.8 V, so the DAC pfets fell into triode. Fix: code switches
+  1, 1, 1, 2 and 4 um wide (code 31 now 2.5 % low at tt).
+- sulmo_cp second version: 8/8 correction sources put 31 nA of differential current into the
+  filter at Vd = 0.55 V. Wide devices in this kit have a low output resistance. Fix: 2/16 n and
+  2/4 p devices at 1.2 uA (8 nA at tt, 11 nA at ff).
+- sulmo_cp second version: a 2/2 pfet gave 1.26 times a quarter of the 8/2 reference, and a
+  width trimmed at tt spread by +/-6 % over corners. Fix: LSB units of W = 4 and L = 4.12, within
+  1.2 % at tt, ss and ff.
+- sulmo_cp, open: PRE shorts VCTP to VCTN, but the 30 pF filter capacitor discharges only through
+  the two 10 kOhm resistors (0.6 us at tt, 0.7 us at ss). After 1 us of PRE from Vd = 0.5 V the
+  outputs agree within 3 to 22 mV, yet Vd returns to 58 to 163 mV on release.
+
+4. Divider
+----------
+
+- The divider bench aborted at ss with "Timestep too small" at exactly the stop
+  time. The stop time was a whole number of maximum steps, so rounding left a
+  last step of about 1e-23 s. Fixed by stopping half a step off the step grid.
+- Edge measurements on wrdata output raised "time does not increase strictly".
+  wrdata prints eight digits, and the sub-femtosecond steps ngspice takes near
+  an edge print as repeated times. Fixed for every bench in the runner, which
+  now has ngspice print twelve digits.
+- A development run of the divider at 1.5 GHz (pulse period 0.6667 ns) aborted
+  with "Timestep too small" part way through. The pulse breakpoints drifted
+  against the step grid. Rounding the period to 1 fs cleared it. The cell itself
+  counts right up to 1.7 GHz at ss and miscounts (9 for N = 8) at 1.8 GHz.
+
+5. Duty-cycle corrector
+-----------------------
+
+- A gate-delay edge adjuster cannot hold the range of +/-14 % and the step of
+  0.35 % with 7 bits. That needs the step to spread less than 1.59x over the
+  corners, and a gate delay spreads about 2x. A poly RC delay still spreads
+  about 1.5x (res_high_po and MIM both high at ss). Fix: the driver closes a
+  loop on its own output, and the code sets a ratio of pump currents.
+- Threshold shifting by extra legs stacked with the slicer inverter moved its
+  threshold only from 0.79 to 0.96 V, which gave 15 % of duty range. Fix: VC
+  steers current into the ramp node through a pfet and an nfet, which moves
+  the ramp level against a plain inverter threshold.
+- Pump legs switched at their sources left the sources floating for part of
+  the half period, so the current ratio smeared and the duty sat 8 % low.
+  Driving the sources to the far rail then injected the channel charge of the
+  long mirror devices into VC, and the duty stuck at 33.7 % for every code.
+  Fix: the dac runs all the time and is steered at cascode drains.
+- A lone pfet switch from the cascode drain to VC was off near VC = 0.7 V, so
+  the source half did not reach VC. Fix: transmission gates to VC.
+- Binary weights drawn as one wide device, or with nf, took other model bins:
+  nf = 4 and nf = 8 gave 30 to 70 % less current per finger than nf = 1.
+  Fix: every weight is built from repeated identical unit devices.
+- With the LSB as a stack of four units and weight 2 as a stack of two, body
+  effect left the low bits 0.3 LSB short and the MSB step came to 0.49 % at
+  tt. Fix: the unit is two LSB, only the LSB is a stack of two, and the MSB
+  step is 0.29 % at tt and 0.30 % at ff.
+- The first detector swapped G1 and G2 behind the phase generator. Its own
+  crossing error (1.8 % of duty) reversed with the duty term, so swapping
+  cancelled nothing. Fix: the swap selects CLK or its inverse ahead of the
+  phase generator. The residual is the pulse distortion of one inverter.
+- A detector tail gated by RST started each window by draining its source
+  node into whichever side was on, which read as an offset of up to 0.5 %
+  that moved with the phase of the RST edge. Fix: bias and tail run through
+  reset, and the window is 100 ns instead of 32 cycles.
+- A NAND latch hung directly on the StrongARM outputs loaded the two sides by
+  its own state and gave 5 mV of hysteresis. Fix: equal inverters isolate OM
+  and OP, followed by a NOR latch.
+- An 8 um2 input pair gave an offset sigma of 5.5 mV over 10 mismatch samples,
+  against 7.2 mV for 0.3 % of duty at 3 sigma. Fix: 48 um2 input pair and
+  longer latch devices, 1.97 mV.
+- The current-ratio driver of the entries above met its range and step, but
+  its 382 devices made the closed-loop run far too slow. It was replaced by a
+  duty-locked driver with an R-2R code ladder and 26 devices, whose own
+  failures follow.
+- A passive duty loop (OUT and the code ladder summed on VC through resistors,
+  VC setting the slicer level) tracked the code well, but the duty at mid code
+  ran from 46.9 % at ff to 54.8 % at ss. VC sits at the slicer's switching
+  level, and to first order the duty equals that level over VDD. Fix: a
+  degenerated four-transistor integrator holds the summed average at VDD/2.
+- A 2.4 ns ramp (30 kOhm, 76 fF) at 600 MHz swung only 0.3 V, so the slicer
+  gain was near 5 /V at tt and too steep to measure at ss. Fix: a 0.5 ns ramp,
+  which swings most of the supply and brings the gain to 0.8 to 2 /V.
+- With 1 pF of integrating capacitance and a 10 uA tail, the integrator slewed
+  at 10 mV/ns and a code step of 64 was not settled after 80 ns. With 0.2 pF
+  and a faster pair the loop rang at ss with a 20 ns period, because the
+  slicer gain at ss is 2.5x that at ff. Fix: 1 pF with a degenerated
+  pair at 18 uA, and the filter and coupling poles cut to 0.5 to 0.7 ns.
+- The R-2R ladder with 1 kOhm switches and plain 2R legs gave a mid-code step
+  of 0.17 % against 0.30 % elsewhere (0.57 LSB), because the termination and
+  series resistors lacked the switch resistance. Fix: switches widened to
+  380 Ohm, series resistors lengthened by half of that and the termination by
+  all of it. The mid-code step is then 0.31 %.

@@ -71,14 +71,14 @@ XMFP1 FP    VCTP  TFP   VSS   sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32   
 XMFP2 DMPP  DMPP  TFP   VSS   sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMLP1 FP    FP    VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMLP2 DMPP  FP    VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMTP  TFP   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTP  TFP   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
 XCDP  DMPP  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 XMFN1 FN    VCTN  TFN   VSS   sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMFN2 DMPN  DMPN  TFN   VSS   sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32   as=2.32   pd=16.58  ps=16.58
 XMLN1 FN    FN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMLN2 DMPN  FN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=1     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMTN  TFN   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMTN  TFN   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
 XCDN  DMPN  VSS   sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * ------------------------------------------------------------------------------
@@ -93,25 +93,25 @@ XCVM  VCM   VSS   sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------
-* 5 uA for the tails and followers, 1.2 uA for the n correction
+* 5 uA for the tails and followers, 0.6 uA for the n correction
 XMCB  VBC   ICP   VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=2     ad=1.16   as=1.16   pd=8.58   ps=8.58
-XMCD  VBC   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMKB  VBK   ICP   VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16   as=1.16   pd=8.58   ps=8.58
+XMCD  VBC   VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
+XMKB  VBK   ICP   VDD   VDD   sky130_fd_pr__pfet_01v8 w=4     l=16    ad=1.16   as=1.16   pd=8.58   ps=8.58
 XMKD  VBK   VBK   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2     l=16    ad=0.58   as=0.58   pd=4.58   ps=4.58
-* degenerated pairs, linear enough to sense the common mode at Vd = 0.55 V
-XMA1  CX    VCTP  SA1   VSS   sky130_fd_pr__nfet_01v8 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMA2  CY    VCM   SA2   VSS   sky130_fd_pr__nfet_01v8 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XRA1  SA1   TA    VSS   sky130_fd_pr__res_high_po w=0.35 l=64
-XRA2  SA2   TA    VSS   sky130_fd_pr__res_high_po w=0.35 l=64
-XMTA  TA    VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
-XMB1  CX    VCTN  SB1   VSS   sky130_fd_pr__nfet_01v8 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XMB2  CY    VCM   SB2   VSS   sky130_fd_pr__nfet_01v8 w=20    l=0.5   ad=5.8    as=5.8    pd=40.58  ps=40.58
-XRB1  SB1   TB    VSS   sky130_fd_pr__res_high_po w=0.35 l=64
-XRB2  SB2   TB    VSS   sky130_fd_pr__res_high_po w=0.35 l=64
-XMTB  TB    VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8     l=2     ad=2.32   as=2.32   pd=16.58  ps=16.58
+* wide degenerated pairs, so the low input at Vd = 0.55 V does not starve its tail
+XMA1  CX    VCTP  SA1   VSS   sky130_fd_pr__nfet_01v8 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMA2  CY    VCM   SA2   VSS   sky130_fd_pr__nfet_01v8 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+XRA1  SA1   TA    VSS   sky130_fd_pr__res_high_po w=0.35 l=48
+XRA2  SA2   TA    VSS   sky130_fd_pr__res_high_po w=0.35 l=48
+XMTA  TA    VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
+XMB1  CX    VCTN  SB1   VSS   sky130_fd_pr__nfet_01v8 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+XMB2  CY    VCM   SB2   VSS   sky130_fd_pr__nfet_01v8 w=40    l=0.5   ad=11.6   as=11.6   pd=80.58  ps=80.58
+XRB1  SB1   TB    VSS   sky130_fd_pr__res_high_po w=0.35 l=48
+XRB2  SB2   TB    VSS   sky130_fd_pr__res_high_po w=0.35 l=48
+XMTB  TB    VBC   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16    l=2     ad=4.64   as=4.64   pd=32.58  ps=32.58
 * loads at the Vsg of the p correction, so that CX and CY match
-XMLX  CX    CX    VDD   VDD   sky130_fd_pr__pfet_01v8 w=12    l=4     ad=3.48   as=3.48   pd=24.58  ps=24.58
-XMLY  CY    CX    VDD   VDD   sky130_fd_pr__pfet_01v8 w=12    l=4     ad=3.48   as=3.48   pd=24.58  ps=24.58
+XMLX  CX    CX    VDD   VDD   sky130_fd_pr__pfet_01v8 w=12    l=2     ad=3.48   as=3.48   pd=24.58  ps=24.58
+XMLY  CY    CX    VDD   VDD   sky130_fd_pr__pfet_01v8 w=12    l=2     ad=3.48   as=3.48   pd=24.58  ps=24.58
 * power-down pull-up
 XMOY  CY    EN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 * CY integrates. XRZ adds the loop zero, and XRP leaks CY to CX, so that a bench
@@ -119,8 +119,8 @@ XMOY  CY    EN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=0.42  l=0.15  ad=0.1218 
 XRZ   CY    CZ    VSS   sky130_fd_pr__res_high_po w=0.35 l=138
 XCZ   CZ    VDD   sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRP   CY    CX    VSS   sky130_fd_pr__res_high_po w=0.35 l=1085
-* 1.2 uA correction sources, long and narrow for output resistance, so that they
-* put less than 11 nA of differential current into the filter at Vd = 0.55 V
+* 0.6 uA correction sources, long and narrow for output resistance, so that they
+* put less than 7 nA of differential current into the filter at Vd = 0.55 V
 XMCP1 VCTP  CY    VDD   VDD   sky130_fd_pr__pfet_01v8 w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMCP2 VCTN  CY    VDD   VDD   sky130_fd_pr__pfet_01v8 w=2     l=4     ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMCN1 VCTP  VBK   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2     l=16    ad=0.58   as=0.58   pd=4.58   ps=4.58

@@ -13,8 +13,8 @@ XPMS    DS     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 
 XPTAIL  OT     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPLOAD  G2     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPNREF  NREF   IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XPSUB   PF     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XPFIX   VBS    IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=28 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58
+XPSUB   PF     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPFIX   VBS    IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XNNREF  NREF   NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * ------------------------------------------------------------------------------
@@ -41,9 +41,10 @@ XRZ     CZ     G2     VSS    sky130_fd_pr__res_high_po w=0.35 l=8
 * ------------------------------------------------------------------------------
 * Detection offset and enable
 * ------------------------------------------------------------------------------
-* G2 is divided down so that the detection pair is balanced at tt
-XRA     G2     DP     VSS    sky130_fd_pr__res_high_po w=0.35 l=18
-XRB     DP     VSS    VSS    sky130_fd_pr__res_high_po w=0.35 l=82
+* G2 is divided down to about 25 mV above G1 at tt. The pair then nearly
+* saturates at ss, which keeps the ss boost close to the ff cut.
+XRA     G2     DP     VSS    sky130_fd_pr__res_high_po w=0.35 l=15
+XRB     DP     VSS    VSS    sky130_fd_pr__res_high_po w=0.35 l=85
 XNEN    DP     ENB    G1     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPEN    DP     RDDEN  G1     VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNINV   ENB    RDDEN  VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -52,19 +53,22 @@ XPINV   ENB    RDDEN  VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * ------------------------------------------------------------------------------
 * V-I converter
 * ------------------------------------------------------------------------------
-* detection pair, 40 uA; G2 above its tt offset (slow corner) speeds the ring
-XNDETF  PF     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNDETS  PS     G1     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* detection pair, 40 uA. The DP half feeds both branches, 5:3, and so speeds
+* a slow corner. The G1 half sinks from the load replica, so a fast corner
+* widens the ring swing and slows it without starving the fast path.
+XNDETF  PF     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XNDETP  PS     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XNDETR  VBP    G1     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNDETT  DT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * control pair, 2 x 12 uA; VCTP above VCTN speeds the ring. The resistor keeps
-* gm within 30 % over Vd = +/-0.5 V, and the sinks run at 1 uA per square so
+* gm from falling by 30 % over Vd = +/-0.5 V, and the sinks run at 1 uA per square so
 * that they stay saturated with an input at 0.65 V.
 XNCTF   PF     VCTP   S1     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNCTS   PS     VCTN   S2     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRDEG   S1     S2     VSS    sky130_fd_pr__res_high_po w=0.35 l=110
+XRDEG   S1     S2     VSS    sky130_fd_pr__res_high_po w=0.35 l=92
 XNCT1   S1     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNCT2   S2     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* fast and slow branches; PF loses a fixed 12 uA to the slow side
+* fast and slow branches; PF loses a fixed 8 uA to the slow side
 XPFD    PF     PF     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPFO    VBF    PF     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPSD    PS     PS     VDD    VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -76,11 +80,12 @@ XNVBS   VBS    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.
 * ------------------------------------------------------------------------------
 * Load replica
 * ------------------------------------------------------------------------------
-* One ring load at 1/8 width carrying the 80 uA total, so the low level of a
-* ring output sits at VBP
+* One ring load at 1/8 width carrying 70 uA plus the G1 half of the detection
+* pair (about 86 uA at tt). The ratio of this current to the tail current sets
+* the swing and moves f as strongly as the fast share does.
 XPREP1  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPREP2  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XNREP   VBP    NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=80 l=1 ad=23.2 as=23.2 pd=160.6 ps=160.6
+XNREP   VBP    NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
 
 * wire loads
 CwG1   G1   VSS 2f $ 10 um

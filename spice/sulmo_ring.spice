@@ -27,18 +27,18 @@ XN0FN    O0P    O2P    T0F    VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=
 XN0TS    T0S    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XN0TF    T0F    VBF    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed load
-XC0PF   O0P    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
-XC0NF   O0N    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XC0PF   O0P    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XC0NF   O0N    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * band capacitors, connected while their bit is low
-XC0P00  O0P    C0P0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC0P00  O0P    C0P0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS0P0    C0P0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC0P10  O0P    C0P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC0P11  O0P    C0P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC0P10  O0P    C0P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC0P11  O0P    C0P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS0P1    C0P1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XC0N00  O0N    C0N0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC0N00  O0N    C0N0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS0N0    C0N0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC0N10  O0N    C0N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC0N11  O0N    C0N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC0N10  O0N    C0N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC0N11  O0N    C0N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS0N1    C0N1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Cw0S  T0S  VSS 2f $ 10 um
 Cw0F  T0F  VSS 2f $ 10 um
@@ -61,18 +61,18 @@ XN1FN    O1P    O3P    T1F    VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=
 XN1TS    T1S    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XN1TF    T1F    VBF    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed load
-XC1PF   O1P    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
-XC1NF   O1N    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XC1PF   O1P    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XC1NF   O1N    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * band capacitors, connected while their bit is low
-XC1P00  O1P    C1P0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC1P00  O1P    C1P0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS1P0    C1P0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC1P10  O1P    C1P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC1P11  O1P    C1P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC1P10  O1P    C1P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC1P11  O1P    C1P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS1P1    C1P1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XC1N00  O1N    C1N0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC1N00  O1N    C1N0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS1N0    C1N0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC1N10  O1N    C1N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC1N11  O1N    C1N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC1N10  O1N    C1N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC1N11  O1N    C1N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS1N1    C1N1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Cw1S  T1S  VSS 2f $ 10 um
 Cw1F  T1F  VSS 2f $ 10 um
@@ -95,18 +95,18 @@ XN2FN    O2P    O0N    T2F    VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=
 XN2TS    T2S    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XN2TF    T2F    VBF    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed load
-XC2PF   O2P    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
-XC2NF   O2N    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XC2PF   O2P    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XC2NF   O2N    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * band capacitors, connected while their bit is low
-XC2P00  O2P    C2P0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC2P00  O2P    C2P0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS2P0    C2P0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC2P10  O2P    C2P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC2P11  O2P    C2P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC2P10  O2P    C2P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC2P11  O2P    C2P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS2P1    C2P1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XC2N00  O2N    C2N0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC2N00  O2N    C2N0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS2N0    C2N0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC2N10  O2N    C2N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC2N11  O2N    C2N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC2N10  O2N    C2N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC2N11  O2N    C2N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS2N1    C2N1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Cw2S  T2S  VSS 2f $ 10 um
 Cw2F  T2F  VSS 2f $ 10 um
@@ -129,18 +129,18 @@ XN3FN    O3P    O1N    T3F    VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=
 XN3TS    T3S    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XN3TF    T3F    VBF    VSS    VSS sky130_fd_pr__nfet_01v8 w=24 l=0.3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * fixed load
-XC3PF   O3P    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
-XC3NF   O3N    VSS    sky130_fd_pr__cap_mim_m3_1 w=11.4 l=11.4
+XC3PF   O3P    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
+XC3NF   O3N    VSS    sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4
 * band capacitors, connected while their bit is low
-XC3P00  O3P    C3P0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC3P00  O3P    C3P0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS3P0    C3P0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3P10  O3P    C3P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC3P11  O3P    C3P1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC3P10  O3P    C3P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC3P11  O3P    C3P1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS3P1    C3P1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XC3N00  O3N    C3N0   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC3N00  O3N    C3N0   sky130_fd_pr__cap_mim_m3_1 w=6.25 l=6.25
 XS3N0    C3N0   B0B    VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XC3N10  O3N    C3N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
-XC3N11  O3N    C3N1   sky130_fd_pr__cap_mim_m3_1 w=6.9 l=6.9
+XC3N10  O3N    C3N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
+XC3N11  O3N    C3N1   sky130_fd_pr__cap_mim_m3_1 w=6.08 l=6.08
 XS3N1    C3N1   B1B    VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
 Cw3S  T3S  VSS 2f $ 10 um
 Cw3F  T3F  VSS 2f $ 10 um

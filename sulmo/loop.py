@@ -81,6 +81,8 @@ Xload clkout 0 0 vload vload loadout sky130_fd_sc_hd__clkbuf_16
 Cload clkout 0 50f
 {controls(vdd, band, pump_code, DIVIDE, DCC_CODE)}
 .ic v(xpll.vctp)={vctp:.4f} v(xpll.vctn)={vctn:.4f} v(ph0)={vdd:g} v(ph4)={vdd - 0.4:g}
+* detector flip-flops cleared, as EN low leaves them
+.ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.qbu)={vdd:g} v(xpll.xpfd.qbd)={vdd:g}
 """
 
 
