@@ -66,8 +66,8 @@ def loop_circuit(corner, band, vd_preset, ref_delay, pump_code=PUMP_CODE):
                      f"{T_REF / 2 - 0.5e-9:.6e} {T_REF:.6e})")
     pins = ("vdd 0 ref clkout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en rdden b0 b1 p0 p1 p2 p3 p4 pre "
             "n0 n1 n2 d0 d1 d2 d3 d4 d5 d6 drst dswap strobe fb up dn cmp")
-    vctp = 0.9 + vd_preset / 2
-    vctn = 0.9 - vd_preset / 2
+    vctp = vdd / 2 + vd_preset / 2
+    vctn = vdd / 2 - vd_preset / 2
     return f"""
 {standard_cells()}
 Vdd vdd 0 {vdd:g}

@@ -16,7 +16,6 @@ REFERENCE_MHZ = 40.0
 DIVIDE_RATIOS = range(8, 16)
 RANGE_MHZ = (320.0, 600.0)
 VD_POINTS = np.linspace(-0.5, 0.5, 11)
-COMMON_MODE = 0.9
 
 # ------------------------------------------------------------------------------
 # Stimulus timing
@@ -37,9 +36,9 @@ def step_start_ns(index):
     return 0.0 if index == 0 else START_NS + (index - 1) * STEP_NS
 
 
-def control_pwl(sign, points=VD_POINTS):
-    """PWL of VCM + sign * Vd / 2 over the Vd steps."""
-    levels = [COMMON_MODE + sign * vd / 2 for vd in points]
+def control_pwl(common_mode, sign, points=VD_POINTS):
+    """PWL of the common mode + sign * Vd / 2 over the Vd steps."""
+    levels = [common_mode + sign * vd / 2 for vd in points]
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         start = step_start_ns(index)
@@ -82,9 +81,9 @@ Vb1   b1   0 {bits[1]}
 Xbias vdda 0 en irdd icp sulmo_bias
 XPicp icp icp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* control, common mode {COMMON_MODE} V
-Vctp vctp 0 {control_pwl(+1, points)}
-Vctn vctn 0 {control_pwl(-1, points)}
+* control about the pump's common mode, VDD/2
+Vctp vctp 0 {control_pwl(vdd / 2, +1, points)}
+Vctn vctn 0 {control_pwl(vdd / 2, -1, points)}
 {filter_line}
 
 * detection bias, ring and four buffers
