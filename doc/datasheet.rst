@@ -89,10 +89,78 @@ CHARACTERISTICS_TABLE
 ---------
 
 Each leaf cell is one hand-written subcircuit of kit devices. The table gives
-each cell's job and its device count, which sets the CPU time of the
-closed-loop run.
+each cell's design and its device count, which sets the CPU time of the
+closed-loop run. The whole top holds 560 MOSFETs.
 
-BLOCKS_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 18 56 13 13
+
+   * - Cell
+     - Design
+     - MOSFETs
+     - Kit R, C
+   * - sulmo_bias
+     - An amplifier forces VDD/2 across a res_high_po resistor, so the pump's
+       unit current times the filter resistor tracks VDD. Sinks IRDD (20 uA)
+       and ICP (9.6 uA), start-up injector, off below 1 uA with EN low.
+     - 16
+     - 4
+   * - sulmo_pfd
+     - NAND tristate detector with matched input buffers, one AND-OR-invert
+       clear stage and complementary outputs aligned by pass gates.
+     - 92
+     - 0
+   * - sulmo_cp
+     - Static 5-bit current DAC copied 1:1 into four always-on sources, each
+       steered between its output and a dump node held at that output by a
+       follower. Continuous common-mode feedback to VDD/2 through
+       gate-sensing pairs.
+     - 61
+     - 12
+   * - sulmo_lf
+     - 10 kOhm, 30 pF, 10 kOhm across VCTP and VCTN, 1.5 pF from each side to
+       VSS.
+     - 0
+     - 24
+   * - sulmo_rdd
+     - Long (6/2) and short (0.45/0.15) nfet_01v8 at equal current, two-stage
+       Miller opamp compensated with the short device's own stage in the
+       loop, detection and degenerated control pairs of the V-I converter,
+       load replica for VBP.
+     - 37
+     - 5
+   * - sulmo_ring
+     - Four stages, each a slow pair from the previous stage and a fast pair
+       fed forward from two stages back on one symmetric load. Two binary
+       MIM capacitors switched on every output set the band.
+     - 60
+     - 32
+   * - sulmo_d2s
+     - AC-coupled self-biased inverters, cross-coupled pair, output buffer.
+     - 16
+     - 4
+   * - sulmo_div23
+     - Modular 2/3 cell of two static flip-flops, every state returns to the
+       count within two cycles. Three give N = 8 to 15 in sulmo_div.
+     - 52
+     - 0
+   * - sulmo_dcc_drv
+     - RC ramp and AC-coupled slicer whose level an integrator sets so that
+       the mean of OUT, summed with a 7-bit R-2R ladder, sits at VDD/2. Duty
+       = 50 % + 0.30 % x (code - 63), a resistor ratio at every corner.
+     - 26
+     - 37
+   * - sulmo_dcc_det
+     - Charge-integrating duty detector, SWAP selects the clock or its
+       inverse ahead of the phase generator.
+     - 21
+     - 3
+   * - sulmo_sa
+     - StrongARM latch, isolating inverters, NOR output latch.
+     - 23
+     - 0
+
 
 5. Verification status
 ----------------------

@@ -82,8 +82,10 @@ row whose test is not built yet names the pending entry that holds it open.
    * - R10
      - medium
      - A 6-bit DCC lacked range at ff and left a full step after the SAR.
-     - 7-bit code, range and step set at every corner, a centring decision
-       and the detector swap.
+     - 7-bit code, range and step set at every corner, and the detector
+       swap. A gate-delay step spreads about 2x over the corners, more than
+       the 1.59x that 7 bits allow for both range and step, so the driver
+       locks its duty to an R-2R code ratio instead.
      - dcc bench rows duty_cycle and duty_cycle_corners (pending)
    * - R11
      - medium
@@ -161,8 +163,12 @@ and the table keeps the outcome.
    * - S5
      - DCC calibration relies on swapping the detector's inputs, but neither
        the detector nor the sequence had a swap.
-     - sulmo_dcc_det now has a SWAP pin that exchanges which clock phase
-       charges which side, so the sign of its output reverses exactly. The
-       sequence with its swap steps is written in sulmo_dcc. No logic replays
-       it yet.
+     - sulmo_dcc_det now has a SWAP pin that selects the clock or its
+       inverse ahead of the phase generator, so the sign of its output
+       reverses exactly. The sequence is written in sulmo_dcc: 8 REF cycles
+       a decision, CMP high with SWAP low moves the code down, one 7-bit
+       search with SWAP low and one with SWAP high, and the mean of the two
+       codes is loaded. The detector's own offset drops out of the mean. This
+       takes the place of the single search and centring decision of the
+       plan. No logic replays it yet.
      - not built yet, listed as dcc_calibration_sequence

@@ -25,6 +25,8 @@ STEP = 1e-9
 LOCK_WINDOW = 100e-12
 HELD_CYCLES = 40
 RUN_TIME = 3.0e-6
+PRESET_TOLERANCE = 0.3e6
+PRESET_STEPS = 2
 
 PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/sulmo_pll.spice"]
 
@@ -167,7 +169,9 @@ def main():
     # preset is corrected once from its own free-running frequency.
     fb_edges, free = free_frequency(corner, band, vd_preset)
     log(f"free-running at {free / 1e6:.2f} MHz with Vd {vd_preset:+.4f} V")
-    if abs(free - target) > 2e6:
+    for _ in range(PRESET_STEPS):
+        if abs(free - target) <= PRESET_TOLERANCE:
+            break
         vd_preset += (target - free) / gain
         fb_edges, free = free_frequency(corner, band, vd_preset)
         log(f"free-running at {free / 1e6:.2f} MHz with Vd {vd_preset:+.4f} V")
