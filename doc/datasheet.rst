@@ -83,7 +83,92 @@ levels of 0 or VDD until the control logic exists.
 3. Characteristics
 ------------------
 
-CHARACTERISTICS_TABLE
+The following figures come from one run of .ci/run on a clean clone of
+commit ca5755c (2026-12-21), whose signoff run ended in SIGNOFF OPEN. All are
+from the schematic with estimated wire loads. The tt corner is 1.8 V and 27 C, ss 1.71 V and 125 C with
+resistors and capacitors high, ff 1.89 V and -40 C with both low. The loop
+rows come from the whole transistor deck at N = 15 after a 1 ns phase step.
+The tuning curves and the lock transient of this run are in doc/plots.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - Limit
+   * - Lowest frequency, band 0 at Vd = -0.5 V (MHz)
+     - 289.4
+     - 294.5
+     - 302.6
+     - at most 320
+   * - Highest frequency, band 3 at Vd = +0.5 V (MHz)
+     - 660.9
+     - 658.6
+     - 696
+     - at least 600
+   * - Least band overlap (% of narrower span)
+     - 27.97
+     - 41
+     - 10.17
+     - at least 10
+   * - Best single-band cover of 320 to 600 MHz (%)
+     - 48.29
+     - 54.02
+     - 44.48
+     - 100, stretch
+   * - Vd to reach an adjacent band's midpoint (V)
+     - 0.4309
+     - 0.3379
+     - 0.5152
+     - at most 0.5, own row
+   * - Kv at the N = 15 lock point (MHz/V)
+     - 150.6
+     - 158.7
+     - 140.5
+     - 85 to 170, plan
+   * - Band centres at Vd = 0 (MHz)
+     - 348.2 / 409.3 / 481.3 / 590.7
+     - 363.1 / 419.9 / 487.2 / 585.3
+     - 349.8 / 419.6 / 501.6 / 625.5
+     - none
+   * - Divider count errors, band 3 fully steered
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Ring frequency in that run (MHz)
+     - 683.0
+     - 694.2
+     - 738.7
+     - none
+   * - Band used by the loop bench
+     - 3
+     - 3
+     - 3
+     - none
+   * - Cycles held within 100 ps at the end of 3 us
+     - 76
+     - 61
+     - 82
+     - at least 40
+   * - Mean phase error, last 40 cycles (ps)
+     - 13.68
+     - -15.13
+     - 10.18
+     - -100 to 100
+   * - Supply power in lock at 600 MHz (mW)
+     - 6.983
+     - 6.129
+     - 7.726
+     - at most 14, tt
+   * - Loop bench CPU time (min)
+     - 16.62
+     - 13.25
+     - 37.70
+     - 20, plan
 
 4. Blocks
 ---------

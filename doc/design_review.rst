@@ -52,8 +52,9 @@ row whose test is not built yet names the pending entry that holds it open.
    * - R5
      - high
      - A 5 us transistor loop with its fit took about 29 minutes a corner.
-     - 3.5 us loop, fit of the band in use only, short mismatch runs.
-     - loop bench CPU time, recorded in the README
+     - 3 us loop, fit of the band in use only, short mismatch runs.
+     - loop bench CPU time, recorded in the README: 16.6 minutes at tt and
+       13.3 at ss, but 37.7 at ff, over the budget
    * - R6
      - high
      - Lowering the ring current in low bands gave 16.3 ps of jitter at N = 8,

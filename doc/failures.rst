@@ -91,6 +91,14 @@ block, in the order they were met.
   help (1.61 to 1.59). The detection pair was given a 15/85 divider offset
   and part of its G2 side goes to the slow branch, so ss gets less of the
   share boost and its band 0 stays below 320 MHz at Vd = -0.5 V.
+- With the corner centres aligned (band 3 at 591, 581 and 626 MHz at tt, ss
+  and ff), ff still misses the band midpoint reach (0.58 V) and N = 14 lands
+  at Vd = -0.41 V in band 3 with Kv = 245 MHz/V. At ff the ring runs far
+  below its intrinsic speed, so its band gaps are about 2 % wider than at tt
+  and its curves compress above Vd = +0.3 V. Band 2 tops out at 558 MHz.
+  Scaling the measured gaps says that a smaller bit-0 capacitor would only
+  move the shortfall to the band 1 to band 2 pair at ff (not simulated).
+  Not fixed yet.
 
 3. Bias, detector, pump and filter
 ----------------------------------
@@ -120,29 +128,34 @@ block, in the order they were met.
   ran off. The 5 pF decoupling on each bias line and the always-on long-channel units help, but the
   issue is not closed. The common mode still drifts to 1.08 V in 1 us at tt, and Vd ramps at half
   the expected rate.
-- sulmo_cp second version, CMFB: the pfet loads of the sensing pairs sat 0.2 V above the gate
-  of the p correction sources, so the mirror copied the wrong current and the common mode sat
-  4 mV low at Vd = 0 and 22 mV low at Vd = +/-0.55 V. Fix: loads sized for the Vsg of the
-  correction pfets (CX and CY within 10 mV), which gives 0 to 13 mV over the Vd range.
+- sulmo_cp second version, CMFB: the common mode sat 4 mV low at Vd = 0 and 22 mV low at
+  Vd = +/-0.55 V. The pfet loads of the sensing pairs sat 0.2 V off the gate of the p correction
+  sources, and the pair with the 0.6 V input starved its tail (0.06 V). Fix: loads sized for the
+  Vsg of the correction pfets, 40/0.5 inputs and 16/2 tails. The shift is now 6 mV at +/-0.55 V.
 - sulmo_cp second version, CMFB: the integrating loop rang at 1.8 MHz and took 1 us to settle.
   The gate capacitance of 4/8 correction pfets on CY put a pole onto the RZ-CZ zero. Fix:
   2/4 correction pfets, RZ = 130 kOhm and CZ = 1.8 pF (no ringing).
 - sulmo_cp second version, CMFB: a bench .ic on VCTP and VCTN holds the common mode at the
-  operating point, so CY integrated to its rail and the common mode overshot by 35 mV for
-  0.3 us after release. Fix: a 1 MOhm leak from CY to CX. The loop keeps enough gain for a
-  5 mV shift at code 15 with UP held high.
+  operating point, so CY integrated to its rail and the common mode overshot by 35 to 39 mV for
+  0.3 us after release. Fix: a 1 MOhm leak from CY to CX, with the pair fix above. A start from
+  Vd = 0.5 V now dips by 19 mV at most, and UP held high at code 15 moves the common mode 6 mV.
 - sulmo_cp second version: code 31 gave 11 % less current. The bit-4 switch (1/0.15) could not
   pass 38 uA with its source at 0.8 V, so the DAC pfets fell into triode. Fix: code switches
   1, 1, 1, 2 and 4 um wide (code 31 now 2.5 % low at tt).
 - sulmo_cp second version: 8/8 correction sources put 31 nA of differential current into the
-  filter at Vd = 0.55 V. Wide devices in this kit have a low output resistance. Fix: 2/16 n and
-  2/4 p devices at 1.2 uA (8 nA at tt, 11 nA at ff).
+  filter at Vd = 0.55 V, and at 1.2 uA the random part was 11 nA (one sigma, 10 seeds). Wide
+  devices in this kit have a low output resistance. Fix: 2/16 n and 2/4 p devices at 0.6 uA,
+  which give 5 nA at tt (7 nA at ff) and 7 nA one sigma.
 - sulmo_cp second version: a 2/2 pfet gave 1.26 times a quarter of the 8/2 reference, and a
   width trimmed at tt spread by +/-6 % over corners. Fix: LSB units of W = 4 and L = 4.12, within
   1.2 % at tt, ss and ff.
 - sulmo_cp, open: PRE shorts VCTP to VCTN, but the 30 pF filter capacitor discharges only through
   the two 10 kOhm resistors (0.6 us at tt, 0.7 us at ss). After 1 us of PRE from Vd = 0.5 V the
-  outputs agree within 3 to 22 mV, yet Vd returns to 58 to 163 mV on release.
+  outputs agree within 1 to 9 mV, yet Vd returns to 54 to 150 mV on release.
+- sulmo_cp second version closes the common-mode drift above. The output sources never turn off
+  and are steered to dump nodes held at VCTP and VCTN by 5 uA followers, and an integrating CMFB
+  trims a pair of always-on 0.6 uA correction sources. In the PFD transient with sulmo_bias and
+  sulmo_lf at code 15 the common mode stays within 7 mV of VDD/2 over 3 us at tt, ss and ff.
 
 4. Divider
 ----------
