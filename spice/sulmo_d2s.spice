@@ -1,7 +1,7 @@
 * ==============================================================================
 * sulmo_d2s.spice             Ring output to CMOS clock converter
 * ==============================================================================
-.subckt sulmo_d2s VDD VSS INP INN OUT
+.subckt sulmo_d2s VDD VSS INP INN OUT OUTB
 
 * ------------------------------------------------------------------------------
 * AC-coupled self-biased inverters
@@ -34,8 +34,8 @@ XNCP    CP     BP     VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0
 XPCP    CP     BP     VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO     OUT    CN     VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPO     OUT    CN     VDD    VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNOD    CPD    CP     VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XPOD    CPD    CP     VDD    VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNOD    OUTB    CP     VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XPOD    OUTB    CP     VDD    VDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * wire loads
 CwAP   AP   VSS 1f $ 5 um
@@ -44,5 +44,5 @@ CwBP   BP   VSS 1f $ 5 um
 CwBN   BN   VSS 1f $ 5 um
 CwCP   CP   VSS 1f $ 5 um
 CwCN   CN   VSS 1f $ 5 um
-CwCPD  CPD  VSS 1f $ 5 um
+CwCPD  OUTB  VSS 1f $ 5 um
 .ends sulmo_d2s

@@ -64,10 +64,10 @@ Vctn vctn 0 {PUMP_HEADROOM:.3f}
 * detection bias, ring and four buffers
 Xrdd  vdda 0 irdd vctp vctn rdden vbf vbs vbp sulmo_rdd
 Xring vddr 0 vbf vbs vbp b0 b1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
-Xd2s0 vddb 0 o0p o0n ck0 sulmo_d2s
-Xd2s1 vddb 0 o1p o1n out1 sulmo_d2s
-Xd2s2 vddb 0 o2p o2n out2 sulmo_d2s
-Xd2s3 vddb 0 o3p o3n out3 sulmo_d2s
+Xd2s0 vddb 0 o0p o0n ck0 outb0 sulmo_d2s
+Xd2s1 vddb 0 o1p o1n out1 outb1 sulmo_d2s
+Xd2s2 vddb 0 o2p o2n out2 outb2 sulmo_d2s
+Xd2s3 vddb 0 o3p o3n out3 outb3 sulmo_d2s
 
 * divider on stage 0, the DCC input beside it, and the PFD on FB
 Xdiv  vddd 0 ck0 p0 p1 p2 fb sulmo_div

@@ -19,10 +19,10 @@ Xlf    vctp vctn VSS                                     sulmo_lf
 * ------------------------------------------------------------------------------
 Xrdd   VDD VSS irdd vctp vctn RDDEN vbf vbs vbp          sulmo_rdd
 Xring  VDD VSS vbf vbs vbp B0 B1 PH0 PH4 PH1 PH5 PH2 PH6 PH3 PH7 sulmo_ring
-Xd2s0  VDD VSS PH0 PH4 ck0                               sulmo_d2s
-Xd2s1  VDD VSS PH1 PH5 ck1                               sulmo_d2s
-Xd2s2  VDD VSS PH2 PH6 ck2                               sulmo_d2s
-Xd2s3  VDD VSS PH3 PH7 ck3                               sulmo_d2s
+Xd2s0  VDD VSS PH0 PH4 ck0 ckb0                               sulmo_d2s
+Xd2s1  VDD VSS PH1 PH5 ck1 ckb1                               sulmo_d2s
+Xd2s2  VDD VSS PH2 PH6 ck2 ckb2                               sulmo_d2s
+Xd2s3  VDD VSS PH3 PH7 ck3 ckb3                               sulmo_d2s
 
 * ------------------------------------------------------------------------------
 * Divider and duty-cycle corrector
