@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop osc divider test plots pending clean
+.PHONY: setup loop osc divider test plots pending clean lint synth reset-test
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -31,3 +31,37 @@ pending:
 
 clean:
 	rm -rf build
+
+# ==============================================================================
+# Logic
+# ==============================================================================
+RTL         := $(addprefix rtl/,sulmo_ctrl.sv sulmo_ctrl_regs.sv sulmo_ctrl_seq.sv \
+                 sulmo_ctrl_count.sv sulmo_ctrl_watchdog.sv sulmo_ctrl_dcc.sv \
+                 sulmo_ctrl_reset.sv sulmo_ctrl_sync.sv)
+LOGIC_BUILD := build/rtl
+LIBERTY     := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+lint:
+	verilator --lint-only -Wall --top-module sulmo_ctrl $(RTL)
+
+# Fails on any latch, before or after mapping, and on an unmapped flip-flop.
+# yosys-abc hangs on a long TMPDIR.
+synth:
+	@test -f $(LIBERTY) || { echo "missing Liberty file $(LIBERTY)"; exit 1; }
+	mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_BUILD)/synth.log -p "read_slang $(RTL); \
+	    synth -top sulmo_ctrl; select -assert-none t:\$$_DLATCH*; \
+	    dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); opt_clean; \
+	    select -assert-none t:\$$_* t:sky130_fd_sc_hd__dl*; \
+	    tee -o $(LOGIC_BUILD)/stat.txt stat -liberty $(LIBERTY); \
+	    write_verilog -noattr $(LOGIC_BUILD)/sulmo_ctrl_netlist.v"
+	@cells=$$(awk '/cells$$/ {print $$1}' $(LOGIC_BUILD)/stat.txt | tail -1); \
+	test -n "$$cells" || { echo "no cell count in $(LOGIC_BUILD)/stat.txt"; exit 1; }; \
+	latches=$$(awk '/sky130_fd_sc_hd__dl|_DLATCH/ {n += $$1} END {print n + 0}' $(LOGIC_BUILD)/stat.txt); \
+	echo "cells = $$cells"; echo "latches = $$latches"; test "$$latches" = 0
+
+reset-test:
+	mkdir -p $(LOGIC_BUILD)
+	iverilog -g2012 -o $(LOGIC_BUILD)/reset_test.vvp tb/reset_test.sv $(RTL)
+	vvp -n $(LOGIC_BUILD)/reset_test.vvp | tee $(LOGIC_BUILD)/reset_test.log
+	@grep -qx 'unknown_outputs = 0' $(LOGIC_BUILD)/reset_test.log
