@@ -130,7 +130,12 @@ XMCN2 VCTN  VBK   VSS   VSS   sky130_fd_pr__nfet_01v8 w=2     l=16    ad=0.58   
 * Preset
 * ------------------------------------------------------------------------------
 * The CMFB stays on, so the shorted outputs settle at VDD/2.
-XMPR  VCTP  PRE   VCTN  VSS   sky130_fd_pr__nfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+* Four units, so that the switch adds about 0.5 kOhm to the 2 x 10 kOhm that
+* discharge the filter capacitor at ss, where its Vgs is only VDD/2.
+XMPR1 VCTP  PRE   VCTN  VSS   sky130_fd_pr__nfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMPR2 VCTP  PRE   VCTN  VSS   sky130_fd_pr__nfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMPR3 VCTP  PRE   VCTN  VSS   sky130_fd_pr__nfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
+XMPR4 VCTP  PRE   VCTN  VSS   sky130_fd_pr__nfet_01v8 w=8     l=0.15  ad=2.32   as=2.32   pd=16.58  ps=16.58
 
 * ------------------------------------------------------------------------------
 * Wire loads
