@@ -46,8 +46,8 @@ XCC   VGN   XS    sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 * ------------------------------------------------------------------------------
 * 9.6 uA, same units as the reference device
 XMICP ICP   VGN   VSS   VSS   sky130_fd_pr__nfet_01v8 w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 nf=4
-* 20 uA, width 20/9.6 of the reference device
-XMIRD IRDD  VGN   VSS   VSS   sky130_fd_pr__nfet_01v8 w=16.67 l=2   ad=4.83  as=4.83  pd=33.92 ps=33.92 nf=8
+* 5 uA, the supply-tracking quarter of the detection bias reference
+XMIRD IRDD  VGN   VSS   VSS   sky130_fd_pr__nfet_01v8 w=4.17 l=2    ad=1.21  as=1.21  pd=8.92  ps=8.92 nf=2
 
 * ------------------------------------------------------------------------------
 * Start-up

@@ -53,18 +53,19 @@ XPINV   ENB    RDDEN  VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0
 * ------------------------------------------------------------------------------
 * V-I converter
 * ------------------------------------------------------------------------------
-* detection pair, 40 uA. The DP half feeds both branches, 5:3, and so speeds
-* a slow corner. The G1 half sinks from the load replica, so a fast corner
+* detection pair, 40 uA, low-threshold so that DT stays above 0.2 V at ss and
+* -40 C. The DP half feeds both branches, 5:3, and so speeds a slow corner. The G1 half sinks from the load replica, so a fast corner
 * widens the ring swing and slows it without starving the fast path.
-XNDETF  PF     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XNDETP  PS     DP     DT     VSS sky130_fd_pr__nfet_01v8 w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
-XNDETR  VBP    G1     DT     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNDETF  PF     DP     DT     VSS sky130_fd_pr__nfet_01v8_lvt w=25 l=0.3 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XNDETP  PS     DP     DT     VSS sky130_fd_pr__nfet_01v8_lvt w=15 l=0.3 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XNDETR  VBP    G1     DT     VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.3 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNDETT  DT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * control pair, 2 x 12 uA; VCTP above VCTN speeds the ring. The resistor keeps
-* gm from falling by 30 % over Vd = +/-0.5 V, and the sinks run at 1 uA per square so
-* that they stay saturated with an input at 0.65 V.
-XNCTF   PF     VCTP   S1     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XNCTS   PS     VCTN   S2     VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* gm from falling by 30 % over Vd = +/-0.5 V. The pair is low-threshold and the
+* sinks run at 1 uA per square, yet at ss, -40 C and 1.71 V the sink on the low
+* input still leaves saturation beyond Vd = +/-0.3 V (its input is then 0.6 V).
+XNCTF   PF     VCTP   S1     VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XNCTS   PS     VCTN   S2     VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XRDEG   S1     S2     VSS    sky130_fd_pr__res_high_po w=0.35 l=92
 XNCT1   S1     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNCT2   S2     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
@@ -86,6 +87,29 @@ XNVBS   VBS    VBS    VSS    VSS sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.87 as=0.
 XPREP1  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XPREP2  VBP    VBP    VDD    VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XNREP   VBP    NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=70 l=1 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* ------------------------------------------------------------------------------
+* Swing-referenced current
+* ------------------------------------------------------------------------------
+* Three quarters of the reference current are (VDD - VBP) over 63 kOhm. The ring
+* frequency goes as its current over its swing, and VDD - VBP is the replica's
+* swing, so this share cancels the pfet threshold's pull on f over temperature
+* and supply. The bias cell's 5 uA keeps the loop out of its zero-current state.
+XRSW    VDD    XR     VSS    sky130_fd_pr__res_high_po w=1 l=187
+* 15 uA at tt
+XNSW    XR     GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNSW2   IRDD   GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNWA    WA     XR     WT     VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNWB    GN     VBP    WT     VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPWA    WA     WA     VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPWB    GN     WA     VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNWT    WT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* dominant pole, well below the replica and mirror poles
+XCGN    GN     VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+CwXR   XR   VSS 2f $ 10 um
+CwGN   GN   VSS 2f $ 10 um
+CwWA   WA   VSS 1f $ 5 um
+CwWT   WT   VSS 1f $ 5 um
 
 * wire loads
 CwG1   G1   VSS 2f $ 10 um

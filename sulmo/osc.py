@@ -1,21 +1,25 @@
 # ==============================================================================
 # osc.py                       Oscillator tuning-curve bench
 # ==============================================================================
-"""Tuning curves of the four bands, range, overlap and gain at the lock points."""
+"""Tuning curves of the four bands, range, overlap, temperature hold and gain at the lock points."""
 
 import argparse
+import os
 import sys
+from pathlib import Path
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
 from sulmo import measure
-from sulmo.ngspice import Corner, SimulationError, run
+from sulmo.ngspice import Corner, SimulationError, read_wrdata, run
 
 REFERENCE_MHZ = 40.0
 DIVIDE_RATIOS = range(8, 16)
 RANGE_MHZ = (320.0, 600.0)
-VD_POINTS = np.linspace(-0.5, 0.5, 11)
+BANDS = 4
+VD_POINTS = np.linspace(-0.5, 0.5, 9)
+SLOWEST_MHZ = 150.0
 
 # ------------------------------------------------------------------------------
 # Stimulus timing
@@ -99,6 +103,10 @@ Cl0 out0 0 35f
 Cl1 out1 0 35f
 Cl2 out2 0 35f
 Cl3 out3 0 35f
+Clb0 outb0 0 35f
+Clb1 outb1 0 35f
+Clb2 outb2 0 35f
+Clb3 outb3 0 35f
 
 * nets between blocks
 Cw_irdd irdd 0 10f
@@ -146,6 +154,58 @@ def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None):
 
 
 # ------------------------------------------------------------------------------
+# Deck schedule
+# ------------------------------------------------------------------------------
+# benches/osc.spice steps the band code and Vd on this schedule: 80 ns of start,
+# then one slot a point, nine points a band and an idle slot at each band change.
+DECK_START_NS = 80.0
+DECK_SLOT_NS = 20.0
+DECK_SETTLE_NS = 5.0
+DECK_RUNS = ("corner", "cold", "hot")
+DECK_PROBES = ("v(out0)", "i(vring)", "i(vbias)", "i(vbuf)")
+
+
+def slot_start_ns(band, index):
+    return DECK_START_NS + (band * (len(VD_POINTS) + 1) + 1 + index) * DECK_SLOT_NS
+
+
+def deck_window(band, index):
+    """Measurement window of one point of the deck, in seconds."""
+    start = slot_start_ns(band, index)
+    return (start + DECK_SETTLE_NS) * 1e-9, (start + DECK_SLOT_NS - EDGE_NS) * 1e-9
+
+
+def window_frequency(t, v, level, start, stop):
+    """Frequency in MHz over the whole periods inside one window.
+
+    Two rising edges are enough, so a window of 14.5 ns still reads 150 MHz.
+    """
+    inside = (t >= start) & (t <= stop)
+    edges = measure.crossings(t[inside], v[inside], level, "rise")
+    if edges.size < 2:
+        raise measure.MeasureError(f"{edges.size} rising edges from {start * 1e9:.1f} to "
+                                   f"{stop * 1e9:.1f} ns, so the ring runs below "
+                                   f"{SLOWEST_MHZ:.0f} MHz or not at all")
+    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e6
+
+
+def read_deck_run(path, vdd):
+    """Band curves (MHz, band x point) and powers (mW) of one run of the deck."""
+    data = read_wrdata(path, len(DECK_PROBES), DECK_PROBES)
+    t, out = data["time"], data["v(out0)"]
+    end = slot_start_ns(BANDS - 1, len(VD_POINTS)) * 1e-9
+    if t[-1] < end - 1e-12:
+        raise SimulationError(f"{path} stops at {t[-1] * 1e9:.1f} ns, before the schedule's "
+                              f"end at {end * 1e9:.1f} ns")
+    bands = np.array([[window_frequency(t, out, vdd / 2, *deck_window(band, index))
+                       for index in range(len(VD_POINTS))] for band in range(BANDS)])
+    start, stop = deck_window(BANDS - 1, len(VD_POINTS) // 2)
+    power = {key: measure.average_power(t, data[f"i({key})"], vdd, start, stop) * 1e3
+             for key in ("vring", "vbias", "vbuf")}
+    return bands, power
+
+
+# ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
 def monotonic(freqs):
@@ -172,8 +232,26 @@ def vd_for(freqs, target):
     return float(inverse(target))
 
 
+def centre(freqs):
+    return freqs[len(VD_POINTS) // 2]
+
+
+def searched_band(bands, target):
+    """Band whose centre lies nearest the target, the lower one on a tie."""
+    return min(range(len(bands)), key=lambda index: (abs(centre(bands[index]) - target), index))
+
+
+def check_bands(bands):
+    bands = [np.asarray(f, dtype=float) for f in bands]
+    if len(bands) != BANDS or any(f.shape != VD_POINTS.shape for f in bands):
+        raise ValueError(f"expected {BANDS} bands of {len(VD_POINTS)} points")
+    if not all(np.all(np.isfinite(f)) and np.all(f > 0) for f in bands):
+        raise ValueError("band curves hold a missing or non-positive frequency")
+    return bands
+
+
 def figures(bands):
-    center = len(VD_POINTS) // 2
+    bands = check_bands(bands)
     result = {"fmin_mhz": bands[0][0], "fmax_mhz": bands[-1][-1]}
 
     overlaps = []
@@ -186,6 +264,7 @@ def figures(bands):
     result["single_band_cover_pct"] = 100.0 * max(cover) / (RANGE_MHZ[1] - RANGE_MHZ[0])
 
     missing = 0
+    gains = []
     for ratio in DIVIDE_RATIOS:
         target = ratio * REFERENCE_MHZ
         reaching = [index for index, f in enumerate(bands) if f[0] <= target <= f[-1]]
@@ -193,48 +272,96 @@ def figures(bands):
             log(f"N {ratio}: no band reaches {target:.0f} MHz, so no gain is printed for it")
             missing += 1
             continue
-        band = min(reaching, key=lambda index: abs(bands[index][center] - target))
+        band = min(reaching, key=lambda index: abs(centre(bands[index]) - target))
         vd = vd_for(bands[band], target)
         kv = float(curve(bands[band]).derivative()(vd))
         log(f"N {ratio}: band {band}, Vd {vd:+.3f} V, Kv {kv:.1f} MHz/V")
         result[f"kv_n{ratio}_mhz_per_v"] = kv
-
+        gains.append(kv)
     result["lock_points_missing"] = missing
+    if gains:
+        result["kv_min_mhz_per_v"] = min(gains)
+        result["kv_max_mhz_per_v"] = max(gains)
 
     reach = []
     for low, high in zip(bands[:-1], bands[1:]):
-        midpoint = (low[center] + high[center]) / 2
+        midpoint = (centre(low) + centre(high)) / 2
         reach += [abs(vd_for(low, midpoint)), abs(vd_for(high, midpoint))]
     result["midpoint_vd_max"] = max(reach)
 
     for index, f in enumerate(bands):
-        result[f"f_band{index}_mhz"] = f[center]
+        result[f"f_band{index}_mhz"] = centre(f)
+    return result
+
+
+def hold_figures(at_corner, cold, hot):
+    """Temperature hold and band-centre drift over -40 to 125 C.
+
+    For every N the band is searched at one temperature end and kept, and the
+    Vd that steers it to N x 40 MHz at the other end is read. Both orders count.
+    """
+    at_corner, cold, hot = (check_bands(bands) for bands in (at_corner, cold, hot))
+    result = {}
+    worst = 0.0
+    for ratio in DIVIDE_RATIOS:
+        target = ratio * REFERENCE_MHZ
+        for kept, steered, label in ((cold, hot, "cold to hot"), (hot, cold, "hot to cold")):
+            band = searched_band(kept, target)
+            vd = vd_for(steered[band], target)
+            log(f"N {ratio}, {label}: band {band}, Vd {vd:+.3f} V")
+            worst = max(worst, abs(vd))
+    result["hold_vd_max"] = worst
+
+    drifts = []
+    for index in range(BANDS):
+        centres = [centre(bands[index]) for bands in (cold, at_corner, hot)]
+        drift = 100.0 * (max(centres) - min(centres)) / centre(at_corner[index])
+        drifts.append(drift)
+        result[f"f_band{index}_cold_mhz"] = centres[0]
+        result[f"f_band{index}_hot_mhz"] = centres[2]
+    result["centre_drift_pct"] = max(drifts)
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--detection", choices=("on", "off"), default="on",
-                        help="RDDEN level (off shorts the detection pair inputs)")
+                        help="off reads the detection-off deck, which runs the corner alone")
     args = parser.parse_args(argv)
-    corner = Corner.from_env()
-    netlist = corner.netlist.read_text().lower()
-    for cell in ("sulmo_bias", "sulmo_rdd", "sulmo_ring", "sulmo_d2s"):
-        if f".subckt {cell} " not in netlist:
-            raise SimulationError(f"{cell} is not in {corner.netlist}")
-    with_filter = ".subckt sulmo_lf " in netlist
 
-    bands = []
-    for band in range(4):
-        freqs, power = simulate(corner, band, args.detection == "on", with_filter)
-        bands.append(freqs)
-        log(f"band {band}: " + " ".join(f"{f:.1f}" for f in freqs) + " MHz")
-        log(f"band {band} power at Vd 0: ring {power['vring']:.2f} mW, "
+    workdir = os.environ.get("SIGNOFF_DIR", "").strip()
+    vdd_text = os.environ.get("SIGNOFF_VDD", "").strip()
+    if not workdir or not vdd_text:
+        raise SimulationError("the osc post script needs SIGNOFF_DIR and SIGNOFF_VDD "
+                              "(run it through signoff)")
+    try:
+        vdd = float(vdd_text)
+    except ValueError:
+        raise SimulationError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
+
+    runs = DECK_RUNS if args.detection == "on" else DECK_RUNS[:1]
+    curves = {}
+    for name in runs:
+        bands, power = read_deck_run(Path(workdir) / f"osc_{name}.dat", vdd)
+        curves[name] = bands
+        for index, freqs in enumerate(bands):
+            log(f"{name}, band {index}: " + " ".join(f"{f:.1f}" for f in freqs) + " MHz")
+        log(f"{name}, band 3 at Vd 0: ring {power['vring']:.2f} mW, "
             f"bias and rdd {power['vbias']:.2f} mW, four d2s {power['vbuf']:.2f} mW")
+        if name == "corner":
+            result = figures(bands)
+            result["ring_power_mw"] = power["vring"]
+            result["bias_power_mw"] = power["vbias"]
+    if args.detection == "on":
+        result.update(hold_figures(curves["corner"], curves["cold"], curves["hot"]))
 
-    for key, value in figures(bands).items():
+    for key, value in result.items():
         print(f"{key} = {value:.4g}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, ValueError) as exc:
+        print(f"osc: {exc}", file=sys.stderr)
+        sys.exit(1)

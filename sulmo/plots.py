@@ -73,6 +73,36 @@ def lock(run, out):
     figure.savefig(out / "lock_transient.png", dpi=90)
 
 
+def phase_noise(run, out, corner="tt"):
+    path = run / "jitter" / corner / "phase_noise.csv"
+    if not path.is_file():
+        raise SystemExit(f"no jitter bench data at {path}")
+    with open(path) as handle:
+        names = handle.readline().strip().split(",")
+    data = np.loadtxt(path, delimiter=",", skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path} is garbled")
+    column = dict(zip(names, data.T))
+
+    figure, axis = plt.subplots(figsize=(6, 4))
+    offset = column["offset_hz"]
+    # the total is drawn wide and underneath, since one source often lies on it
+    styles = {"total_dbc_hz": {"color": "0.7", "linewidth": 4, "zorder": 1},
+              "ring_free_dbc_hz": {"color": "k", "linestyle": ":"}}
+    for name in names[1:]:
+        label = name.removesuffix("_dbc_hz").replace("_", " ")
+        axis.semilogx(offset, column[name], label=label, **styles.get(name, {"zorder": 2}))
+    axis.axvline(1e6, color="0.7", linewidth=0.8)
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L(f) (dBc/Hz)")
+    axis.set_title(f"Phase noise by source, N = 15, {corner}, estimate from .noise and ISF, "
+                   "jitter bench", fontsize=8)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(out / "phase_noise.png", dpi=90)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/sulmo/spec",

@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sulmo import loop, osc
+from sulmo import loop, measure, osc
 from sulmo.ngspice import SimulationError
 
 
@@ -43,6 +43,114 @@ def test_loop_needs_its_environment(monkeypatch):
         loop.main()
 
 
+def test_reference_leads_the_first_feedback_edge_by_the_step():
+    fb = np.array([3.9e-9, 28.972e-9, 53.965e-9])
+    assert loop.reference_delay(fb) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 1e-9)
+    assert loop.reference_delay(fb, 200e-12) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 2e-10)
+    with pytest.raises(SimulationError):
+        loop.reference_delay(fb[:0])
+    with pytest.raises(SimulationError):
+        loop.reference_delay(np.array([0.9e-9, 25.9e-9]))
+
+
+def test_pump_point_is_the_nearest_of_the_sweep():
+    assert loop.pump_vd_point(-0.16) == pytest.approx(-0.11)
+    assert loop.pump_vd_point(0.2) == pytest.approx(0.22)
+    assert loop.pump_vd_point(0.9) == pytest.approx(0.55)
+
+
+def step_records(count=20, period=25e-9):
+    times = np.arange(count) * period
+    errors = 1e-9 * np.exp(-np.arange(count) / 5.0)
+    return times, errors
+
+
+def test_step_error_on_known_records():
+    times, errors = step_records()
+    model = errors.copy()
+    model[3] += 120e-12
+    assert loop.step_error_pct((times, errors), (times, model), 1e-9) == pytest.approx(12.0)
+    assert loop.step_error_pct((times, errors), (times, model), 2e-9) == pytest.approx(6.0)
+    assert loop.step_error_pct((times, errors), (times, errors), 1e-9) == 0.0
+
+
+def test_step_error_takes_the_largest_of_either_sign():
+    times, errors = step_records()
+    model = errors.copy()
+    model[2] += 80e-12
+    model[7] -= 150e-12
+    assert loop.step_error_pct((times, errors), (times, model), 1e-9) == pytest.approx(15.0)
+    assert loop.step_error_pct((times, model), (times, errors), 1e-9) == pytest.approx(15.0)
+    model[7] += 300e-12
+    assert loop.step_error_pct((times, errors), (times, model), 1e-9) == pytest.approx(15.0)
+
+
+def test_step_error_pairs_edges_by_time():
+    times, errors = step_records()
+    # a longer model record with its edges a little late still pairs edge for edge
+    model_times = np.arange(-2, 25) * 25e-9 + 30e-12
+    model_errors = np.interp(model_times, times, errors)
+    value = loop.step_error_pct((times, errors), (model_times, model_errors), 1e-9)
+    assert value < 1.0
+
+
+def test_count_reads_ring_edges_between_feedback_edges():
+    ring = np.arange(0, 100) * 1e-9 + 0.3e-9
+    fb = np.array([5.5e-9, 20.5e-9, 35.5e-9, 50.5e-9])
+    assert loop.count_ok(fb, ring, 15) == 1
+    assert loop.count_ok(fb, ring, 16) == 0
+    assert loop.count_ok(np.array([5.5e-9, 20.5e-9, 36.5e-9]), ring, 15) == 0
+    with pytest.raises(measure.MeasureError):
+        loop.count_ok(fb, ring[10:], 15)
+    with pytest.raises(measure.MeasureError):
+        loop.count_ok(fb[::-1], ring, 15)
+
+
+def test_correction_sign_follows_error_and_vd():
+    shrinking = np.array([200e-12, 150e-12, 110e-12])
+    assert loop.correction_sign(shrinking, np.array([0.10, 0.101, 0.103])) == 1
+    assert loop.correction_sign(shrinking, np.array([0.10, 0.099, 0.097])) == -1
+    assert loop.correction_sign(-shrinking, np.array([0.10, 0.099, 0.097])) == 1
+    assert loop.correction_sign(-shrinking, np.array([0.10, 0.101, 0.103])) == -1
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(shrinking, np.array([0.1, 0.1, 0.1]))
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(shrinking, np.array([0.1, np.nan, 0.1]))
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(shrinking[:1], np.array([0.1]))
+
+
+def test_fitted_curve_passes_through_the_free_running_point():
+    points = np.array([-0.4, 0.0, 0.4])
+    frequencies = np.array([530e6, 590e6, 655e6])
+    coefficients = loop.fitted_curve(points, frequencies, 0.1, 600e6)
+    assert np.polyval(coefficients, 0.1) == pytest.approx(600e6)
+    ratio = np.polyval(coefficients, points) / frequencies
+    assert np.allclose(ratio, ratio[0])
+
+
+def test_step_error_refuses_missing_or_garbled_records():
+    times, errors = step_records()
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((np.delete(times, 5), np.delete(errors, 5)), (times, errors), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, errors), (times[:10], errors[:10]), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, errors), (times + 10e-9, errors), 1e-9)
+    garbled = errors.copy()
+    garbled[4] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, garbled), (times, errors), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, errors[:-1]), (times, errors), 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, errors), None, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times, errors), (times, errors), 0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.step_error_pct((times[::-1], errors), (times, errors), 1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Oscillator bench
 # ------------------------------------------------------------------------------
@@ -74,3 +182,85 @@ def test_gain_at_a_lock_point_of_a_straight_band():
     bands = [linear_band(300, 400), linear_band(380, 480), linear_band(470, 570),
              linear_band(550, 650)]
     assert osc.figures(bands)["kv_n15_mhz_per_v"] == pytest.approx(100.0, rel=1e-3)
+
+
+def centred_bands(centres, slope=100.0):
+    return [centre + slope * osc.VD_POINTS for centre in centres]
+
+
+def test_temperature_hold_takes_the_worst_of_both_orders():
+    cold = centred_bands([340, 420, 500, 580])
+    hot = centred_bands([350, 430, 510, 590])
+    corner = centred_bands([345, 425, 505, 585])
+    forward = osc.hold_figures(corner, cold, hot)
+    backward = osc.hold_figures(corner, hot, cold)
+    assert forward["hold_vd_max"] == pytest.approx(0.3)
+    assert backward["hold_vd_max"] == pytest.approx(0.3)
+    assert forward["centre_drift_pct"] == pytest.approx(100 * 10 / 345)
+
+
+def test_temperature_hold_extrapolates_past_the_band_end():
+    # N = 13 searched hot ties bands 1 and 2, takes band 1 and needs +1 V cold
+    cold = centred_bands([340, 420, 500, 580])
+    hot = centred_bands([400, 480, 560, 640])
+    assert osc.hold_figures(cold, cold, hot)["hold_vd_max"] == pytest.approx(1.0)
+
+
+def test_figures_refuse_garbled_bands():
+    bands = [linear_band(300, 400), linear_band(380, 480), linear_band(470, 620),
+             linear_band(590, 700)]
+    with pytest.raises(ValueError):
+        osc.figures(bands[:3])
+    bands[2] = bands[2].copy()
+    bands[2][4] = np.nan
+    with pytest.raises(ValueError):
+        osc.figures(bands)
+    with pytest.raises(ValueError):
+        osc.hold_figures(bands, bands, bands)
+
+
+def test_window_frequency_reads_a_slow_window_and_refuses_an_empty_one():
+    t = np.arange(0, 40e-9, 5e-12)
+    v = 0.9 + 0.5 * np.sin(2 * np.pi * 150e6 * t + 0.3)
+    start, stop = 5e-9, 19.5e-9
+    assert osc.window_frequency(t, v, 0.9, start, stop) == pytest.approx(150.0, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        osc.window_frequency(t, np.full_like(t, 0.9 - 0.1), 0.9, start, stop)
+
+
+def write_deck_run(path, frequency_of):
+    """Square wave whose frequency steps on the deck's schedule."""
+    stop = osc.slot_start_ns(osc.BANDS - 1, len(osc.VD_POINTS)) * 1e-9
+    t = np.arange(0, stop + 1e-9, 10e-12)
+    f = np.full_like(t, 200e6)
+    for band in range(osc.BANDS):
+        for index in range(len(osc.VD_POINTS)):
+            start = osc.slot_start_ns(band, index) * 1e-9
+            f[(t >= start) & (t < start + osc.DECK_SLOT_NS * 1e-9)] = frequency_of(band, index)
+    phase = 2 * np.pi * np.cumsum(f) * 10e-12
+    out = np.where(np.sin(phase) > 0, 1.8, 0.0)
+    current = np.full_like(t, -1e-3)
+    table = np.column_stack([t, out, current, current, current])
+    header = "time v(out0) i(vring) i(vbias) i(vbuf)"
+    np.savetxt(path, table, header=header, comments="", fmt="%.12e")
+
+
+def test_deck_run_follows_the_schedule(tmp_path):
+    path = tmp_path / "osc_corner.dat"
+    write_deck_run(path, lambda band, index: (300 + 100 * band + 10 * index) * 1e6)
+    bands, power = osc.read_deck_run(path, 1.8)
+    expected = np.array([[300 + 100 * band + 10 * index for index in range(len(osc.VD_POINTS))]
+                         for band in range(osc.BANDS)])
+    assert np.allclose(bands, expected, rtol=5e-3)
+    assert power["vring"] == pytest.approx(1.8)
+
+
+def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
+    path = tmp_path / "osc_corner.dat"
+    write_deck_run(path, lambda band, index: 400e6)
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(SimulationError):
+        osc.read_deck_run(path, 1.8)
+    with pytest.raises(SimulationError):
+        osc.read_deck_run(tmp_path / "osc_cold.dat", 1.8)
