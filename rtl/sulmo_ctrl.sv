@@ -4,7 +4,9 @@
 `timescale 1ns/1ps
 
 module sulmo_ctrl #(
-    parameter int          BIAS_CYCLES = 120,
+    // 3.5 us, since PRE takes Vd from 0.55 V to 10 mV in 3.3 us at ss (0.82 us
+    // time constant), which is longer than the start-up settling
+    parameter int          BIAS_CYCLES = 140,
     parameter logic [15:0] PUMP_SCALE  = 16'h8888
 ) (
     input  logic       ref_clk,

@@ -4,7 +4,7 @@
 `timescale 1ns/1ps
 
 module sulmo_ctrl_seq #(
-    parameter int BIAS_CYCLES = 120
+    parameter int BIAS_CYCLES = 140
 ) (
     input  logic       clk,
     input  logic       rst_n,
