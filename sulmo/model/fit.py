@@ -1,0 +1,207 @@
+# ==============================================================================
+# fit.py                       Loop parameters from block benches
+# ==============================================================================
+import os
+import sys
+
+import numpy as np
+
+from sulmo import measure, osc
+from sulmo.model.parameters import BANDS, Band, LoopParameters, ModelError
+from sulmo.ngspice import SimulationError, run
+
+CURVE_POINTS     = np.array([-0.5, -0.25, 0.0, 0.25, 0.5])
+PUMP_CODES       = (8, 15)
+DIVIDER_RATIO    = 15
+DIVIDER_IN_HZ    = 250e6
+DIVIDER_PERIODS  = 3
+SETTLE_BAND      = 3
+SETTLE_STOP      = 1.2e-6
+SETTLE_EN        = 5e-9
+SETTLE_TOLERANCE = 0.01
+SETTLE_DRIFT     = 0.002
+DIVIDER_DECK     = "spice/top/sulmo_div.spice"
+
+
+def log(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set, so the kit's standard cells can't be found")
+    return f".include {root}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+def band_curves(corner, points=CURVE_POINTS):
+    """One tuning curve a band on the oscillator bench's circuit, detection on."""
+    bands = []
+    for band in range(BANDS):
+        freqs, _ = osc.simulate(corner, band, True, True, points, name=f"fit_band{band}")
+        log(f"band {band}: " + ", ".join(f"{v:+.2f} V {f:.1f} MHz" for v, f in zip(points, freqs)))
+        try:
+            bands.append(Band(points, np.asarray(freqs) * 1e6))
+        except ModelError as exc:
+            raise SimulationError(f"band {band}: {exc}") from None
+    return bands
+
+
+def settle_time(corner):
+    """EN to the ring frequency within 1 % of its final value, band 3 at Vd = 0."""
+    vdd = corner.vdd
+    circuit = osc.circuit(corner, SETTLE_BAND, True, True, np.array([0.0]))
+    enable = f"Ven   en   0 {vdd}"
+    if enable not in circuit:
+        raise SimulationError("the oscillator bench's circuit no longer holds its EN source")
+    circuit = circuit.replace(
+        enable, f"Ven   en   0 PWL(0 0 {SETTLE_EN:.3e} 0 {SETTLE_EN + 0.5e-9:.3e} {vdd})")
+    circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
+    step = 1.0 / (40 * 900e6)
+    data = run(corner, "fit_settle", circuit,
+               f"tran {step * 1e12:.0f}p {SETTLE_STOP * 1e9:.1f}n 0 {step * 1e12:.0f}p",
+               ["v(out0)", "v(en)"])
+    settle, final = settle_from(data["time"], data["v(out0)"], data["v(en)"], vdd / 2)
+    log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN")
+    return settle
+
+
+def settle_from(t, clock, enable, level):
+    """(EN to the last period outside 1 % of the final frequency, final frequency)."""
+    enable = measure.crossings(t, enable, level)
+    if enable.size != 1:
+        raise SimulationError(f"start-up: EN rises {enable.size} times, once expected")
+    edges = measure.crossings(t, clock, level)
+    edges = edges[edges > enable[0]]
+    if edges.size < 40:
+        raise SimulationError(f"start-up: {edges.size} ring edges after EN")
+    frequency = 1 / np.diff(edges)
+
+    # The tail is judged on whole-window means, since single periods carry about
+    # 0.2 % of ripple from the time step.
+    tail = len(frequency) // 8
+    final = float(np.mean(frequency[-2 * tail:]))
+    drift = abs(np.mean(frequency[-tail:]) - np.mean(frequency[-2 * tail:-tail])) / final
+    if drift > SETTLE_DRIFT:
+        raise SimulationError(f"start-up: the ring still drifts by {100 * drift:.2f} % at the end "
+                              "of the run")
+    outside = np.nonzero(np.abs(frequency / final - 1) > SETTLE_TOLERANCE)[0]
+    if outside.size and outside[-1] >= len(frequency) - 2 * tail:
+        raise SimulationError("start-up: the ring leaves the 1 % window near the end of the run")
+    settle = (edges[outside[-1] + 1] if outside.size else edges[0]) - enable[0]
+    return float(settle), final
+
+
+# ------------------------------------------------------------------------------
+# Divider
+# ------------------------------------------------------------------------------
+def divider_delay(corner, ratio=DIVIDER_RATIO):
+    """Input edge to FB edge of sulmo_div, driven by a clkbuf_4 and loaded by the PFD."""
+    vdd = corner.vdd
+    code = ratio - 8
+    bits = [vdd if code >> index & 1 else 0.0 for index in range(3)]
+    period = 1 / DIVIDER_IN_HZ
+    stop = (DIVIDER_PERIODS + 1.5) * ratio * period
+    circuit = f"""
+{standard_cells()}
+Vdd   vdd  0 {vdd}
+Vp0   p0   0 {bits[0]}
+Vp1   p1   0 {bits[1]}
+Vp2   p2   0 {bits[2]}
+Vsrc  src  0 PULSE(0 {vdd} 2n 0.1n 0.1n {period / 2 - 0.1e-9:.4e} {period:.4e})
+Xdrv  src  0 0 vdd vdd ck sky130_fd_sc_hd__clkbuf_4
+Xdiv  vdd  0 ck p0 p1 p2 fb sulmo_div
+* FB drives the detector, held off
+Vref  ref  0 0
+Xpfd  vdd  0 ref fb 0 up upb dn dnb sulmo_pfd
+Cw_ck ck   0 10f
+Cw_fb fb   0 10f
+"""
+    step = 20e-12
+    data = run(corner, "fit_divider", circuit,
+               f"tran {step * 1e12:.0f}p {stop * 1e9:.2f}n 0 {step * 1e12:.0f}p",
+               ["v(ck)", "v(fb)"], includes=[DIVIDER_DECK])
+    t = data["time"]
+    clock = np.sort(np.concatenate([measure.crossings(t, data["v(ck)"], vdd / 2, "rise"),
+                                    measure.crossings(t, data["v(ck)"], vdd / 2, "fall")]))
+    fb = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    if fb.size < DIVIDER_PERIODS:
+        raise SimulationError(f"divider gave {fb.size} FB edges, {DIVIDER_PERIODS} needed")
+    fb = fb[1:]
+    counts = np.round(np.diff(fb) / period)
+    if np.any(counts != ratio):
+        raise SimulationError(f"divider counted {counts} input cycles, not {ratio}")
+    delays = []
+    for edge in fb:
+        before = clock[clock < edge]
+        if before.size == 0:
+            raise SimulationError("an FB edge comes before any input edge")
+        delays.append(edge - before[-1])
+    delay = float(np.mean(delays))
+    if not 0 < delay < period / 2:
+        raise SimulationError(f"divider delay {delay * 1e9:.3f} ns is out of range")
+    log(f"divider: {delay * 1e9:.3f} ns from input edge to FB edge at N = {ratio}")
+    return delay
+
+
+# ------------------------------------------------------------------------------
+# Pump, detector and filter
+# ------------------------------------------------------------------------------
+def pump_bench():
+    try:
+        from sulmo import characterise_pump
+    except ImportError as exc:
+        raise SimulationError(f"the pump characterisation cannot be loaded: {exc}") from None
+    return characterise_pump
+
+
+def pump_values(corner):
+    """Icp unit from two codes, and the UP-minus-DN offset at the higher."""
+    characterise_pump = pump_bench()
+
+    units, offset = [], None
+    for code in PUMP_CODES:
+        up, down = characterise_pump.pump_current(corner, code)
+        for name, value in (("UP", up), ("DN", down)):
+            if not np.isfinite(value) or value <= 0:
+                raise SimulationError(f"pump code {code}: {name} current {value} is not positive")
+        units.append((up + down) / 2 / code)
+        log(f"pump code {code}: UP {up * 1e6:.2f} uA, DN {down * 1e6:.2f} uA")
+        if code == max(PUMP_CODES):
+            offset = up - down
+    return float(np.mean(units)), float(offset)
+
+
+def detector_and_filter(corner):
+    characterise_pump = pump_bench()
+
+    pulse = characterise_pump.reset_pulse(corner)
+    values = characterise_pump.filter_values(corner)
+    try:
+        r, cs, cp = (float(values[key]) for key in ("r_ohm", "c_series_f", "c_shunt_f"))
+    except (KeyError, TypeError, ValueError) as exc:
+        raise SimulationError(f"filter values are garbled: {values!r} ({exc!r})") from None
+    log(f"reset pulse {pulse * 1e12:.0f} ps; filter R {r / 1e3:.2f} kOhm, "
+        f"C series {cs * 1e12:.2f} pF, C shunt {cp * 1e12:.3f} pF")
+    return float(pulse), r, cs, cp
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+def fit(corner):
+    """LoopParameters from this corner's block benches."""
+    bands = band_curves(corner)
+    unit, offset = pump_values(corner)
+    pulse, r, cs, cp = detector_and_filter(corner)
+    delay = divider_delay(corner)
+    settle = settle_time(corner)
+    try:
+        return LoopParameters(bands=bands, icp_unit=unit, icp_offset=offset,
+                              r_filter=r, c_series=cs, c_shunt=cp, reset_pulse=pulse,
+                              divider_delay=delay, settle_time=settle)
+    except ModelError as exc:
+        raise SimulationError(f"fitted loop parameters are out of range: {exc}") from None
