@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop osc divider test plots pending clean lint synth reset-test
+.PHONY: setup loop osc divider test plots pending clean lint synth reset-test crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -16,8 +16,8 @@ loop: setup
 osc divider: setup
 	signoff sim signoff/sulmo.toml $@ --corner tt
 
-# Unit tests, then every configuration whole; SIGNOFF FAIL fails the target
-test: setup
+# Unit tests, logic checks, then every configuration whole; SIGNOFF FAIL fails the target
+test: setup lint synth reset-test
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
@@ -28,6 +28,16 @@ plots:
 
 pending:
 	@cat signoff/pending
+
+# Every other block's shortest bench once at the four crossings, outside CI
+CROSSINGS     := ss_cold ff_hot_low_supply ss_hot_rc_low ff_cold_rc_high
+BLOCK_BENCHES := rdd pump phases divider startup
+
+crossings: setup
+	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/blocks.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
+	    cat build/crossings/$$corner.txt; done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,0 +1,100 @@
+Sulmo-Clock phase spacing bench
+* ==============================================================================
+* phases.spice                 Phase pin spacing at Vd = 0, bands 3 and 0
+* ==============================================================================
+* Two copies of the oscillator run side by side: one with all eight phase pins
+* at their rated load and one with PH0 alone loaded. sulmo.phases reads the
+* pins from phases_band3.dat and phases_band0.dat.
+
+.include $ROOT/benches/ring_core.spice
+
+* ------------------------------------------------------------------------------
+* Supplies and controls
+* ------------------------------------------------------------------------------
+Vdd    vdd    0      {vdd}
+Ven    en     0      {vdd}
+Vrdd   rdden  0      {vdd}
+
+* band code, 3 and then 0
+.param code=1
+Vb0    b0     0      {vdd*code}
+Vb1    b1     0      {vdd*code}
+Cw_b0  b0     0      10f
+Cw_b1  b1     0      10f
+
+* Vd = 0 about the pump's common mode
+Vctp   vctp   0      {vdd/2}
+Vctn   vctn   0      {vdd/2}
+
+* ------------------------------------------------------------------------------
+* All pins loaded
+* ------------------------------------------------------------------------------
+Xall   vdd 0 en rdden b0 b1 vctp vctn pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ka ring_core
+Xdiva  vdd 0 pa0 phase_dummy
+Xla0   pa0 0 0 vdd vdd xa0 sky130_fd_sc_hd__clkbuf_2
+Xla1   pa1 0 0 vdd vdd xa1 sky130_fd_sc_hd__clkbuf_2
+Xla2   pa2 0 0 vdd vdd xa2 sky130_fd_sc_hd__clkbuf_2
+Xla3   pa3 0 0 vdd vdd xa3 sky130_fd_sc_hd__clkbuf_2
+Xla4   pa4 0 0 vdd vdd xa4 sky130_fd_sc_hd__clkbuf_2
+Xla5   pa5 0 0 vdd vdd xa5 sky130_fd_sc_hd__clkbuf_2
+Xla6   pa6 0 0 vdd vdd xa6 sky130_fd_sc_hd__clkbuf_2
+Xla7   pa7 0 0 vdd vdd xa7 sky130_fd_sc_hd__clkbuf_2
+Cla0   pa0    0      20f
+Cla1   pa1    0      20f
+Cla2   pa2    0      20f
+Cla3   pa3    0      20f
+Cla4   pa4    0      20f
+Cla5   pa5    0      20f
+Cla6   pa6    0      20f
+Cla7   pa7    0      20f
+
+* ------------------------------------------------------------------------------
+* PH0 alone loaded
+* ------------------------------------------------------------------------------
+Xone   vdd 0 en rdden b0 b1 vctp vctn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 kb ring_core
+Xdivb  vdd 0 pb0 phase_dummy
+Xlb0   pb0 0 0 vdd vdd xb0 sky130_fd_sc_hd__clkbuf_2
+Clb0   pb0    0      20f
+
+* ------------------------------------------------------------------------------
+* Next stage of each clkbuf_2
+* ------------------------------------------------------------------------------
+Cxa0   xa0    0      5f
+Cxa1   xa1    0      5f
+Cxa2   xa2    0      5f
+Cxa3   xa3    0      5f
+Cxa4   xa4    0      5f
+Cxa5   xa5    0      5f
+Cxa6   xa6    0      5f
+Cxa7   xa7    0      5f
+Cxb0   xb0    0      5f
+
+* The symmetric DC point of the ring is an equilibrium that a noiseless
+* transient keeps, so a 20 fC kick on O0P starts each copy.
+Ika    0      ka     PULSE(0 100u 1n 50p 50p 0.2n 1)
+Ikb    0      kb     PULSE(0 100u 1n 50p 50p 0.2n 1)
+
+.options method=trap
+
+* ------------------------------------------------------------------------------
+* Runs
+* ------------------------------------------------------------------------------
+* The step is 1/170 of a period in either band. A coarser step moves single
+* edges by up to 0.15 deg.
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+option noinit
+save v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+
+tran 10p 56n 0 10p
+wrdata phases_band3.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+
+alterparam code=0
+reset
+tran 17p 94n 0 17p
+wrdata phases_band0.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+.endc
+.end
