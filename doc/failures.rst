@@ -234,3 +234,106 @@ block, in the order they were met.
   series resistors lacked the switch resistance. Fix: switches widened to
   380 Ohm, series resistors lengthened by half of that and the termination by
   all of it. The mid-code step is then 0.31 %.
+
+6. Oscillator at the crossings
+------------------------------
+
+- A replica amplifier that forced the ring swing to a fixed fraction of VDD
+  either cut off the load's bias pfet when hot (0.9 V target) or ran the ring
+  at a small swing with an erratic frequency (0.35 VDD). It was dropped for a
+  ring reference current of (VDD - VBP) over a resistor, which follows the
+  replica's swing.
+- With a fixed reference current the ring ran 18 % faster at 125 C than at
+  -40 C at tt, because the pfet load's source-gate voltage falls when hot.
+  Three quarters of the reference now follow the swing, which brought the
+  drift to 6 to 8 % at tt and ff. At ss and -40 C the ring still runs 16 to
+  21 % slow, since its tails sit at 0.08 V at 1.71 V. Not fixed.
+- At ss, -40 C and 1.71 V the V-I pair tails sat at 0.15 V and the ring tails
+  at 0.08 V. Low-threshold V-I pairs lifted the V-I tails to about 0.21 V.
+  The control sinks still fall to 0.04 V at Vd = +/-0.5 V. Not fixed.
+- Band overlap at ff fell to 8.1 %, because bands 0 and 1 lay too far apart. A
+  third band capacitor switched in only in band 0 (the NOR of B1 and B0) and a
+  larger bit-1 capacitor brought it to 12.5 %.
+- The ring still follows 1/(R C) at the crossings of resistor and capacitor
+  corners (+38 % with both low, -29 % with both high). A current that tracks
+  the capacitor corner exactly cut this only to about 8 %, because about 40 %
+  of each ring node's capacitance is device capacitance. A switched-MIM
+  reference at transistor level settled in 1.3 us and raised band 3 at ff,
+  -40 C with both high only from 431 to 459 MHz, and its settling would have
+  lengthened every bench built on the oscillator. Not adopted.
+- The first rdd bench printed a phase margin of 456 degrees: the phase was
+  unwrapped through the region below a few kHz where the 1 uF that holds the
+  short device's drain at AC ground no longer holds it. The sweep now starts
+  at 10 kHz and the crossover phase is wrapped.
+
+7. Phase buffers
+----------------
+
+- The plan's 11 um / 22 um output stage moved one loaded pin by 1.4 degrees
+  (0.29 ps/fF), because its slow predriver edge limited the drive. A chain of
+  three inverters with a 42 um output pfet brings it to 0.9 degrees.
+- A 3 um / 6 um predriver on the input inverter's output slowed the ring by
+  1.2 % through the input inverters' Miller capacitance. The first stage stays
+  at 1 um / 2 um and OUT is taken from the BP side.
+- A minimum-size cross-coupled latch between the two input inverters doubled
+  the spread of the phase spacing under mismatch, and larger latches were
+  worse. It was removed.
+- The feedback resistor biases each input inverter to the mean of its own
+  output, not to its trip point, so a trip offset becomes a duty error of
+  about the offset over 2.6 V. This gives a sigma of about 1.7 degrees of
+  spacing from the buffers alone. Not fixed, since a larger or differential
+  input stage changes the ring's load.
+- Under mismatch the ring at Vd = 0 in band 3 ran anywhere from 308 to
+  1251 MHz over ten samples at tt, and some samples lost the phase order, so
+  the phases bench can't measure the spacing of those samples. The detection
+  path turns a few millivolts of offset into a large share of the V-I
+  converter's steering. Not fixed.
+- A 20 ps maximum time step gave +/-0.15 degrees of edge noise. The bench uses
+  10 ps in band 3 and 17 ps in band 0.
+- The start-up run at ff with trap took about 12 Newton iterations a step and
+  rejected a quarter of its steps, and ran past 20 minutes. It uses gear.
+
+8. Detector, pump and loop model
+--------------------------------
+
+- Trapezoidal ringing on the zero-volt probe currents of the pump bench gave
+  up to 0.8 fC of error a cycle, so the charge did not rise steadily with the
+  offset. The sweep and lock runs use gear with reltol 1e-4.
+- Under mismatch the operating point left the floating filter at Vd = -1 V,
+  the dump followers sat 138 mV off and one sample read -83 ps. The bench sets
+  VCTP and VCTN to VDD/2 by initial conditions.
+- In the deck's control script, compose read "-200e-12 -150e-12" as a
+  subtraction. Negative values are now in parentheses.
+- The single PRE switch was about 1.8 kOhm at ss. Four units bring it to about
+  0.5 kOhm, but the filter still decays with a 0.82 us time constant, so PRE
+  needs 3.3 us at ss to bring Vd from 0.55 V to 10 mV. BIAS lasts 140 REF
+  cycles (3.5 us).
+- The detector's gain near lock is about 1.27 times Icp (1.24 to 1.28 over the
+  corners) and falls to 1.0 beyond +/-150 ps: the later flip-flop's pulse
+  shortens by about 25 ps as the offset grows. Weaker reset-gate pull-ups, a
+  two-inverter reset delay and wider pull-down stacks did not remove it. Not
+  fixed; the pump bench prints the gain.
+- Within 2 ps of zero charge the linear charge is near the charge error, so
+  one sample showed a false dead zone of 1.5 ps. Offsets that close are not
+  judged.
+- The logic bench's FB-aligned case first let the count-edge fault through,
+  because the loop driver placed every FB edge after its REF edge. A 1 ns
+  look-ahead lets FB edges fall on either side of REF.
+- A DCC model whose detector offset was added before the swap's sign could not
+  be cancelled by the swap. The swap now reverses the duty error and leaves
+  the detector's own offset in place, as the circuit does.
+- The ring took 547 ns to settle from EN at ss (237 ns at tt), overshooting to
+  644 MHz, so the model's 0.6 us start-up deck was too short. It runs 1.2 us
+  and judges window means.
+
+9. Jitter
+---------
+
+- The first jitter estimate was 581 ps at tt against 15 ps. 99 % came from
+  flicker noise of the detection bias reaching the ring's tails: the short
+  detection device and the VBF and VBS diodes. The ring's own tails (L =
+  0.3 um) set 60 to 65 % of its own phase noise, L(1 MHz) of about -86 dBc/Hz
+  at 600 MHz against a -97 dBc/Hz line.
+- At ff and -40 C the kit gives a NaN channel noise for the fully-on band
+  switches (nfet_01v8 at Vds = 0). The jitter bench leaves out that one
+  generator and names it in its log.

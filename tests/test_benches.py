@@ -44,13 +44,18 @@ def test_loop_needs_its_environment(monkeypatch):
 
 
 def test_reference_leads_the_first_feedback_edge_by_the_step():
-    fb = np.array([3.9e-9, 28.972e-9, 53.965e-9])
+    fb = np.array([11.472e-9, 36.484e-9, 61.485e-9])
     assert loop.reference_delay(fb) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 1e-9)
     assert loop.reference_delay(fb, 200e-12) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 2e-10)
     with pytest.raises(SimulationError):
         loop.reference_delay(fb[:0])
+    # REF may not start before the detector's clearing pulse has ended
+    early = np.array([loop.CLEAR_END + 1e-9, 29.5e-9])
+    assert loop.reference_delay(early) > 0
     with pytest.raises(SimulationError):
-        loop.reference_delay(np.array([0.9e-9, 25.9e-9]))
+        loop.reference_delay(early, earliest=loop.earliest_reference(True))
+    with pytest.raises(SimulationError):
+        loop.reference_delay(np.array([1.0e-9]))
 
 
 def test_pump_point_is_the_nearest_of_the_sweep():
