@@ -9,8 +9,6 @@
 * Each input inverter is biased by a feedback resistor, so the duty does not
 * depend on the ring common mode or the corner. The ring is designed against
 * this input load, so these devices stay as they are.
-* The two paths are not cross-coupled. A latch between BP and BN adds its own
-* offset, and under mismatch it doubled the spread of the phase spacing.
 XCP     INP    AP     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN     INN    AN     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XNAP    BP     AP     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -19,6 +17,17 @@ XNAN    BN     AN     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 a
 XPAN    BN     AN     VDD    VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRFP    AP     BP     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
 XRFN    AN     BN     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
+
+* ------------------------------------------------------------------------------
+* Cross-coupled pair, keeps BP and BN complementary
+* ------------------------------------------------------------------------------
+* The ring's capacitors are trimmed against the input inverters with this pair
+* on their outputs, and without it band 0 runs 6 % slower. Under mismatch it
+* doubles the buffers' share of the phase spacing spread.
+XNXP    BN     BP     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPXP    BN     BP     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XNXN    BP     BN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPXN    BP     BN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Output chains, three inverters from BP to OUT and from BN to OUTB
