@@ -4,7 +4,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop osc divider test plots pending clean lint synth reset-test crossings
+.PHONY: setup loop osc divider test plots results pending clean lint synth reset-test crossings
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -26,12 +26,17 @@ test: setup lint synth reset-test
 plots:
 	$(PYTHON) -m sulmo.plots build/signoff/sulmo/spec
 
+# README and doc/results.rst tables from the last whole sign-off run (generated, committed)
+RUN ?= the last sign-off run in build/signoff
+results:
+	$(PYTHON) -m sulmo.results build/signoff "$(RUN)"
+
 pending:
 	@cat signoff/pending
 
 # Every other block's shortest bench once at the four crossings, outside CI
 CROSSINGS     := ss_cold ff_hot_low_supply ss_hot_rc_low ff_cold_rc_high
-BLOCK_BENCHES := rdd pump phases divider startup
+BLOCK_BENCHES := rdd pump phases divider
 
 crossings: setup
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \

@@ -24,14 +24,18 @@ their drains equal. Their gate-voltage difference drives the detection pair of
 a differential V-I converter, in parallel with the control pair, so the
 interpolation currents are offset by the corner.
 
-All figures below are from the schematic with estimated wire loads. None comes
-from an extracted layout, since no block is drawn yet.
+The controller sulmo_ctrl, in SystemVerilog, holds the registers, starts the
+loop, searches the band by counting FB against REF, detects lock and loss of
+lock, and calibrates the DCC code by two successive-approximation searches with
+the duty detector's inputs swapped. All figures below are from the schematic
+with estimated wire loads or from the loop model fitted to it. None comes from
+an extracted layout, since no block is drawn yet.
 
 2. Pins
 -------
 
-The analog top, sulmo_pll, has the following pins. Control inputs are static
-levels of 0 or VDD until the control logic exists.
+The analog top, sulmo_pll, has the following pins. Its control inputs come from
+sulmo_ctrl, whose own ports are given in section 5.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +55,9 @@ levels of 0 or VDD until the control logic exists.
      - duty-corrected clock, rated for a clkbuf_16 input and 50 fF
    * - PH0 to PH7
      - out
-     - ring phases 45 degrees apart, unbuffered ring nodes
+     - phases 45 degrees apart, true (PH0 to PH3) and complement (PH4 to PH7)
+       outputs of the four ring buffers, each rated for a clkbuf_2 input and
+       20 fF
    * - EN
      - in
      - bias, detector and pump enable
@@ -83,99 +89,24 @@ levels of 0 or VDD until the control logic exists.
 3. Characteristics
 ------------------
 
-The following figures come from one run of .ci/run on a clean clone of
-commit ca5755c (2026-12-21), whose signoff run ended in SIGNOFF OPEN. All are
-from the schematic with estimated wire loads. The tt corner is 1.8 V and 27 C, ss 1.71 V and 125 C with
-resistors and capacitors high, ff 1.89 V and -40 C with both low. The loop
-rows come from the whole transistor deck at N = 15 after a 1 ns phase step.
-The tuning curves and the lock transient of this run are in doc/plots.
+The tt corner is 1.8 V and 27 C, ss 1.71 V and 125 C with resistors and
+capacitors high, ff 1.89 V and -40 C with both low. The results of every row
+at every corner, with the run that made them and whether each came from the
+schematic or the model, are in doc/results.rst (generated from the sign-off run
+by `make results`). The loop rows come from the whole transistor deck at
+N = 15 after a 1 ns phase step at tt and ss, and from the two-run form at ff.
+The bandwidth, phase margin and lock time come from the loop model fitted to
+the block benches of the same corner. The jitter is an estimate from .noise and
+the impulse sensitivity function, closed through the fitted loop.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Figure
-     - tt
-     - ss
-     - ff
-     - Limit
-   * - Lowest frequency, band 0 at Vd = -0.5 V (MHz)
-     - 289.4
-     - 294.5
-     - 302.6
-     - at most 320
-   * - Highest frequency, band 3 at Vd = +0.5 V (MHz)
-     - 660.9
-     - 658.6
-     - 696
-     - at least 600
-   * - Least band overlap (% of narrower span)
-     - 27.97
-     - 41
-     - 10.17
-     - at least 10
-   * - Best single-band cover of 320 to 600 MHz (%)
-     - 48.29
-     - 54.02
-     - 44.48
-     - 100, stretch
-   * - Vd to reach an adjacent band's midpoint (V)
-     - 0.4309
-     - 0.3379
-     - 0.5152
-     - at most 0.5, own row
-   * - Kv at the N = 15 lock point (MHz/V)
-     - 150.6
-     - 158.7
-     - 140.5
-     - 85 to 170, plan
-   * - Band centres at Vd = 0 (MHz)
-     - 348.2 / 409.3 / 481.3 / 590.7
-     - 363.1 / 419.9 / 487.2 / 585.3
-     - 349.8 / 419.6 / 501.6 / 625.5
-     - none
-   * - Divider count errors, band 3 fully steered
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Ring frequency in that run (MHz)
-     - 683.0
-     - 694.2
-     - 738.7
-     - none
-   * - Band used by the loop bench
-     - 3
-     - 3
-     - 3
-     - none
-   * - Cycles held within 100 ps at the end of 3 us
-     - 76
-     - 61
-     - 82
-     - at least 40
-   * - Mean phase error, last 40 cycles (ps)
-     - 13.68
-     - -15.13
-     - 10.18
-     - -100 to 100
-   * - Supply power in lock at 600 MHz (mW)
-     - 6.983
-     - 6.129
-     - 7.726
-     - at most 14, tt
-   * - Loop bench CPU time (min)
-     - 16.62
-     - 13.25
-     - 37.70
-     - 20, plan
+@SPREAD@
 
 4. Blocks
 ---------
 
 Each leaf cell is one hand-written subcircuit of kit devices. The table gives
 each cell's design and its device count, which sets the CPU time of the
-closed-loop run. The whole top holds 560 MOSFETs.
+closed-loop run.
 
 .. list-table::
    :header-rows: 1
@@ -187,8 +118,8 @@ closed-loop run. The whole top holds 560 MOSFETs.
      - Kit R, C
    * - sulmo_bias
      - An amplifier forces VDD/2 across a res_high_po resistor, so the pump's
-       unit current times the filter resistor tracks VDD. Sinks IRDD (20 uA)
-       and ICP (9.6 uA), start-up injector, off below 1 uA with EN low.
+       unit current times the filter resistor tracks VDD. Sinks IRDD and ICP,
+       start-up injector, off below 1 uA with EN low.
      - 16
      - 4
    * - sulmo_pfd
@@ -199,9 +130,9 @@ closed-loop run. The whole top holds 560 MOSFETs.
    * - sulmo_cp
      - Static 5-bit current DAC copied 1:1 into four always-on sources, each
        steered between its output and a dump node held at that output by a
-       follower. Continuous common-mode feedback to VDD/2 through
-       gate-sensing pairs.
-     - 61
+       follower. Continuous common-mode feedback to VDD/2, and a preset
+       switch of four units across the outputs.
+     - 64
      - 12
    * - sulmo_lf
      - 10 kOhm, 30 pF, 10 kOhm across VCTP and VCTN, 1.5 pF from each side to
@@ -211,19 +142,25 @@ closed-loop run. The whole top holds 560 MOSFETs.
    * - sulmo_rdd
      - Long (6/2) and short (0.45/0.15) nfet_01v8 at equal current, two-stage
        Miller opamp compensated with the short device's own stage in the
-       loop, detection and degenerated control pairs of the V-I converter,
-       load replica for VBP.
-     - 37
-     - 5
+       loop, detection and degenerated control pairs of low-threshold devices
+       in the V-I converter, load replica for VBP. Three quarters of the ring's
+       reference current is (VDD - VBP) over 63 kOhm, so it follows the
+       replica's swing.
+     - 44
+     - 7
    * - sulmo_ring
      - Four stages, each a slow pair from the previous stage and a fast pair
-       fed forward from two stages back on one symmetric load. Two binary
-       MIM capacitors switched on every output set the band.
-     - 60
-     - 32
+       fed forward from two stages back on one symmetric load. Two binary MIM
+       capacitors on every output, and a third switched in band 0 alone, set
+       the band. The fixed MIM on each node is the trim for layout
+       capacitance.
+     - 72
+     - 40
    * - sulmo_d2s
-     - AC-coupled self-biased inverters, cross-coupled pair, output buffer.
-     - 16
+     - AC-coupled self-biased inverters with a cross-coupled pair, then a chain
+       of three inverters to each of OUT and OUTB (42 um output pfet, so one
+       rated load moves its edge by about 0.9 degrees).
+     - 24
      - 4
    * - sulmo_div23
      - Modular 2/3 cell of two static flip-flops, every state returns to the
@@ -232,8 +169,8 @@ closed-loop run. The whole top holds 560 MOSFETs.
      - 0
    * - sulmo_dcc_drv
      - RC ramp and AC-coupled slicer whose level an integrator sets so that
-       the mean of OUT, summed with a 7-bit R-2R ladder, sits at VDD/2. Duty
-       = 50 % + 0.30 % x (code - 63), a resistor ratio at every corner.
+       the mean of OUT, summed with a 7-bit R-2R ladder, sits at VDD/2. This
+       is not yet the edge-adjust driver that the specification names.
      - 26
      - 37
    * - sulmo_dcc_det
@@ -246,12 +183,85 @@ closed-loop run. The whole top holds 560 MOSFETs.
      - 23
      - 0
 
+5. Control logic
+----------------
 
-5. Verification status
+sulmo_ctrl runs on REF. Its frequency counter runs on FB and hands each count to
+the REF domain by a toggle handshake. Yosys maps it to 856 sky130_fd_sc_hd cells
+with no latch, and Verilator's lint with -Wall is clean. Its registers are
+given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 56 20
+
+   * - Address
+     - Register
+     - Bits
+     - Reset
+   * - 0
+     - CTRL
+     - 0 pll_en, 1 rdd_en, 2 dcc_en, 3 band_auto, 4 pump_auto, 5 dcc_auto,
+       6 restart
+     - 0x3F
+   * - 1
+     - DIV
+     - 3:0 N, 8 to 15. Other values are refused, leave DIV and the loop
+       unchanged and set STATUS.refused.
+     - 15
+   * - 2
+     - BAND
+     - 1:0 band. Written when band_auto is 0, else reads the search result.
+     - 0
+   * - 3
+     - PUMP
+     - 4:0 code. pump_auto writes N scaled per band by the parameter
+       PUMP_SCALE (eighths, all ones by default).
+     - 15
+   * - 4
+     - DCC
+     - 6:0 code. dcc_auto writes the calibration result.
+     - 64
+   * - 5
+     - STATUS
+     - 0 locked, 1 lost, 2 band_done, 3 band_fail, 4 dcc_done, 5 dcc_fail,
+       6 busy, 7 refused. lost and refused are sticky and cleared by writing 1.
+     - 0
+   * - 6
+     - COUNT
+     - 7:0 last frequency count, saturating at 255
+     - 0
+
+The sequencer steps through BIAS, SEARCH, ACQUIRE, CAL and RUN. BIAS holds EN
+and PRE for BIAS_CYCLES (140 REF cycles, 3.5 us), long enough for PRE to bring
+Vd from 0.55 V to 10 mV at ss. SEARCH keeps PRE and sets the band bit by bit
+from 64-cycle counts, then counts the band found and its neighbour over 128
+cycles each and keeps the nearer count, the lower band on a tie. Count windows
+open and close on the falling REF edge. ACQUIRE releases PRE and waits for two
+consecutive counts within one of 64 with neither UP nor DN high at a falling
+REF edge. After eight windows without lock it restarts SEARCH once, then sets
+band_fail. CAL takes eight REF cycles a decision (two with the detector reset,
+four integrating, one strobe, then the decision) and loads (A + B + 1) / 2 from
+one search with SWAP low and one with SWAP high. A restart after a loss of
+lock passes through BIAS, so that PRE returns Vd to zero before the band is
+counted again. A watchdog clocked by FB clears LOCK and sets lost on the 11th
+FB edge after the last REF edge.
+
+6. Verification status
 ----------------------
 
 The configuration signoff/sulmo.toml of kind models includes the locked limits
-and runs three command benches at tt, ss and ff: osc, divider and loop. Every
-row that is not met, or whose bench, model, logic or layout is not built yet,
-stands in signoff/pending with its reason, so the run ends in SIGNOFF OPEN and
-not in SIGNOFF PASS.
+and runs its benches at tt, ss and ff: osc and osc_off (tuning curves with
+detection on and off), rdd (regulation loop margin), phases, divider, pump,
+startup, loop, jitter and model, with ten seeded mismatch samples at tt for the
+phase spacing and the static phase error. The logic bench runs once, since no
+corner bears on it. signoff/sulmo_crossings.toml holds the oscillator's range,
+overlap and temperature-hold rows at the four crossings of the specification's
+ranges. Three planted faults (a count window on the rising REF edge, a pump
+unit of half its current, and a phase buffer's complement output left at its
+former width) must each turn a passing row red.
+
+Every row that is not met, or whose bench, logic or layout is not built yet,
+stands in signoff/pending with its reason and best figure, so the run ends in
+SIGNOFF OPEN and not in SIGNOFF PASS. The attempts made on the rows still
+missed are kept in doc/failures.rst.

@@ -173,3 +173,127 @@ and the table keeps the outcome.
        takes the place of the single search and centring decision of the
        plan. No logic replays it yet.
      - not built yet, listed as dcc_calibration_sequence
+
+3. Findings on the first closed loop
+------------------------------------
+
+The first closed loop of first-cut transistors was read as netlists,
+waveforms and figures, and the oscillator bench was run again at the
+crossings of the specification's ranges and with detection off. The table
+keeps each finding with the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - F1
+     - high
+     - At the four crossings band 0 missed 320 MHz or the range collapsed
+       (ss, 125 C, res and cap low: band 0 from 404 MHz; ss, -40 C: 174 to
+       259 MHz), because the ring followed its bias resistor, its MIM loads
+       and temperature, and the detection read each as a process corner. The
+       V-I tails lost headroom at ss, -40 C and 1.71 V.
+     - Ring current that follows neither sheet resistance nor temperature,
+       and a V-I converter with saturated tails at ss, -40 C.
+     - configuration sulmo_crossings (osc range, overlap and hold rows at
+       the four crossing corners); range rows at every corner
+   * - F2
+     - high
+     - Band 3 moved from 554 to 607 MHz between -40 and 125 C at tt, and
+       midpoint_vd_max reached 0.99 V at -40 C.
+     - Band centres at 340, 420, 500 and 580 MHz and a temperature term in
+       the ring's bias.
+     - row temperature_hold (osc.hold_vd_max) at every corner and crossing
+   * - F3
+     - high
+     - The DCC driver locks its duty to an R-2R ratio, not the binary
+       edge-adjust drivers that the specification names.
+     - Edge-adjust driver with a step of at most 0.6 % and a range of at
+       least 14 %.
+     - rows duty_cycle and duty_cycle_corners (pending, driver not rebuilt)
+   * - F4
+     - high
+     - The transistor loop took 37.7 CPU minutes at ff.
+     - At most 25 CPU minutes a corner, or the two-run form at that corner.
+     - loop bench cpu figures; the README's measured CI time
+   * - F5
+     - high
+     - The phase pins were bare ring nodes, and 50 fF on PH0 alone moved the
+       spacing by 1.48 degrees.
+     - Phase pins from the true and complement outputs of the four buffers.
+     - phases bench, rows phase_spacing and phase_spacing_corners
+   * - F6
+     - medium
+     - The spread with detection off was not reported.
+     - The datasheet gives the spread with detection on and off.
+     - osc bench with detection off (bench osc_off), datasheet table
+   * - F7
+     - medium
+     - The shortest UP and DN pulses against the pump's turn-on at ss were
+       never measured, so a dead zone would pass every row.
+     - The pump bench prints dead_zone_ps.
+     - own row dead_zone; rows static_phase and static_phase_corners
+   * - F8
+     - medium
+     - PRE left 54 to 150 mV of Vd 1 us after a 0.5 V start.
+     - BIAS holds PRE until Vd is within 10 mV, and SEARCH keeps it.
+     - BIAS_CYCLES of sulmo_ctrl; startup bench; logic bench lock from reset
+       and model lock_time
+   * - F9
+     - low
+     - Benches were decks inside Python strings with a repeated block of
+       wire loads, and two empty files stood at the root.
+     - Block benches as plain decks under benches/ with post scripts.
+     - duplicates report; startup bench settle_us
+
+4. Findings on the revised plan
+-------------------------------
+
+The plan revised after the first loop was read again against the
+specification and the first loop's figures. The table keeps each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R15
+     - high
+     - Both DCC searches end on the last code below 50 %, so at a 0.8 % step
+       the loaded code leaves -0.76 % before any offset.
+     - Step at most 0.6 %, and one whole step counted in the duty budget.
+     - logic bench case with a 2 % detector offset; duty rows (pending)
+   * - R16
+     - high
+     - A band kept at -40 C and steered at 125 C sees the whole drift, 0.54 V
+       at N = 13 and tt with the first ring.
+     - Drift at most 4 % over the whole swing, lock points about 0.15 V from
+       their band's centre.
+     - row temperature_hold at every corner and crossing
+   * - R17
+     - high
+     - One loaded phase pin on a 3 um / 6 um output stage moves its edge by
+       3.8 degrees.
+     - 11 um / 22 um output stage and the same internal load on every output.
+     - phases bench with all pins loaded and PH0 alone
+   * - R18
+     - medium
+     - A constant ratio between band centres left N = 14 locking at +0.49 V
+       at ff.
+     - Band centres of 340, 420, 500 and 580 MHz within 3 % everywhere.
+     - osc band centres, row band_midpoint_reach
+   * - R19
+     - medium
+     - A drawn ring at 0.8 of the schematic would top out at 527 to 557 MHz.
+     - The range is judged on the extracted ring core, and the fixed MIM on
+       each ring node is the trim for layout capacitance.
+     - row core_fmax of the drawn core (configuration not yet built)

@@ -326,6 +326,25 @@ block, in the order they were met.
   644 MHz, so the model's 0.6 us start-up deck was too short. It runs 1.2 us
   and judges window means.
 
+- The loop bench set its preset and the REF placement from a free-running
+  frequency measured at pump code 0 from a cold ring start. At code 15 the
+  ring starts differently and runs 0.6 to 1.7 % slow in its first cycle, so
+  the step fell on an unsettled ring and the model disagreed by 33 % at tt and
+  50 % at ss. A two-cycle lead-in at the loop's own code now comes before the
+  step, and the model starts from the measured state at the step edge.
+- The short transistor run of the two-run form judged the correction sign
+  from Vd before the first REF edge against its mean over the last cycle.
+  When the loop overshot, Vd ended below its start although the correction
+  was right, so it printed -1. It is judged on the first cycle's error
+  decline, less the ring's own drift.
+- Device bypass in ngspice silently ran the ring at 262 MHz instead of
+  599 MHz in the loop deck. It is not used. With the default trtol at 50 steps
+  a cycle, ff rejected 22 % of its time points; trtol 20 halves the Newton
+  iterations at tt.
+- Clearing the detector by initial conditions on its outputs alone left its
+  internal nodes inconsistent, and DN set 0.18 ns into the run at tt. The
+  bench checks DN at 2 ns and clears it with one early REF pulse.
+
 9. Jitter
 ---------
 
@@ -337,3 +356,67 @@ block, in the order they were met.
 - At ff and -40 C the kit gives a NaN channel noise for the fully-on band
   switches (nfet_01v8 at Vds = 0). The jitter bench leaves out that one
   generator and names it in its log.
+
+10. Attempts on rows still missed
+---------------------------------
+
+Each attempt below was simulated on the schematic with estimated wire loads,
+at tt unless named. A quick deck (.noise of sulmo_rdd at the N = 15 lock
+point, closed through the nominal loop) ranked the jitter attempts and agreed
+with the jitter bench within 4 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 28 20
+
+   * - Row
+     - Attempt
+     - Result
+     - Kept
+   * - jitter
+     - Differential low-pass ahead of the detection pair, 2 x 49.5 kOhm
+       res_high_po and a floating 10 pF MIM (1 us).
+     - 341 to 173 ps at N = 15 by the quick deck
+     - carried into the next
+   * - jitter
+     - Ring tails 80/1 um with VBF and VBS diodes 10/1 um (11x gate area).
+     - 169 to 101 ps, but band 3 tops out at 575 MHz and overlap falls to
+       -0.8 % at tt
+     - no
+   * - jitter
+     - VBF and VBS diodes as four repeated 3/0.3 um units with matched
+       mirrors, so the tails see the same bias at four times the diode
+       current.
+     - 176 and 109 ps (N = 8 and 15), range unchanged
+     - carried into the next
+   * - jitter
+     - 8 us detection filter (2 x 201 kOhm, 20 pF) bridged by a start-up
+       timer, the detection bias off until EN.
+     - jitter bench 160.9 ps at N = 8 and 103.6 ps at N = 15 (tt), range
+       and rdd margin unchanged; start-up at ss still moving 5.8 % at the
+       end of the run, because the detection opamp starts cold and slews on
+       0.5 uA into 5.8 pF
+     - no, start-up at ss fails
+   * - temperature_hold
+     - Every ring tail doubled by a repeated instance, diode current halved,
+       for headroom at ss and -40 C.
+     - band 3 at ss, cold over hot 0.847 to 0.82; headroom is not the cause
+     - no
+   * - temperature_hold
+     - Ring tails at L = 1 um.
+     - hold_vd_max ss 4.58 to 0.68 V, tt 0.489 to 2.14 V, ff to 30 V
+     - no
+   * - temperature_hold
+     - Temperature term in the detection offset (res_generic_nd against
+       res_high_po in the divider).
+     - band 0 at ss, cold over hot 0.79 to 0.81; tt 1.06 to 1.31
+     - no
+
+At ss the cold ring carries 11 % more current but swings 45 % more
+(VDD - VBP of 1.11 V cold and 0.80 V hot), and the detection reads the cold
+devices as a fast corner and removes its boost. One offset term moves tt five
+times as far as ss, because the detection pair is nearly saturated at ss and
+linear at tt. The jitter that remains with the filter is spread over the V-I
+chain between Vd and the ring tails (diodes, control sinks, replica and pfet
+mirrors, each 25 to 60 Hz/sqrt(Hz) at 1 MHz), so about ten times less would
+need degenerated mirrors or fewer mirror steps in that path.

@@ -9,6 +9,7 @@ import resource
 import sys
 
 import numpy as np
+from scipy.optimize import brentq
 
 from sulmo import characterise_pump, measure, osc
 from sulmo.model.edge import EdgeLoop
@@ -32,6 +33,16 @@ CLEAR_AT         = 2.0e-9
 CLEAR_WIDTH      = 2.0e-9
 CLEAR_END        = CLEAR_AT + CLEAR_WIDTH + 2 * REF_EDGE
 PUMP_SWEEP       = (-0.55, 0.11)
+
+# ------------------------------------------------------------------------------
+# Lead-in
+# ------------------------------------------------------------------------------
+# The ring at the loop's own pump code takes about a reference cycle to settle
+# after the start, so REF runs just ahead of the ring's edges for two cycles
+# and the step is taken against the feedback edge of the settled ring.
+LEAD_CYCLES      = 2
+LEAD_IN          = 100e-12
+PWL_PAIRS        = 8
 
 # ------------------------------------------------------------------------------
 # Simulator settings of the whole deck
@@ -93,14 +104,31 @@ def controls(vdd, band, pump_code, divide, dcc_code):
     return "\n".join(lines)
 
 
-def loop_circuit(corner, band, vd_preset, ref_delay, pump_code=PUMP_CODE, clear=False):
+def reference_pulses(rises, high, edge=REF_EDGE, width=T_REF / 2 - REF_EDGE):
+    """PWL of REF pulses whose rising edges pass mid-supply at the times `rises`."""
+    rises = measure._vector("reference edges", rises)
+    high = measure._number("high level", high, positive=True)
+    starts = rises - edge / 2
+    if starts[0] <= 0:
+        raise measure.MeasureError(f"reference edge at {rises[0]:.4e} s starts before time 0")
+    if np.any(np.diff(starts) <= 2 * edge + width):
+        raise measure.MeasureError("reference edges lie closer than one pulse")
+    points = [(0.0, 0.0)]
+    for start in starts:
+        points += [(start, 0.0), (start + edge, high), (start + edge + width, high),
+                   (start + 2 * edge + width, 0.0)]
+    pairs = [f"{time:.6e} {level:g}" for time, level in points]
+    lines = [" ".join(pairs[i:i + PWL_PAIRS]) for i in range(0, len(pairs), PWL_PAIRS)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def loop_circuit(corner, band, vd_preset, ref_edges, pump_code=PUMP_CODE, clear=False):
     """The analog top with its reference, load and static controls."""
     vdd = corner.vdd
-    if ref_delay is None:
+    if ref_edges is None:
         reference = "Vrefsrc refsrc refclr 0"
     else:
-        reference = (f"Vrefsrc refsrc refclr pulse(0 {vdd:g} {ref_delay:.6e} {REF_EDGE:g} "
-                     f"{REF_EDGE:g} {T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+        reference = f"Vrefsrc refsrc refclr {reference_pulses(ref_edges, vdd)}"
     if clear:
         rise = CLEAR_AT + REF_EDGE
         fall = rise + CLEAR_WIDTH
@@ -142,9 +170,9 @@ def phase_loads():
     return "\n".join(lines)
 
 
-def run_loop(corner, band, vd_preset, ref_delay, stop, name, probes, pump_code=PUMP_CODE,
+def run_loop(corner, band, vd_preset, ref_edges, stop, name, probes, pump_code=PUMP_CODE,
              clear=False):
-    return run(corner, name, loop_circuit(corner, band, vd_preset, ref_delay, pump_code, clear),
+    return run(corner, name, loop_circuit(corner, band, vd_preset, ref_edges, pump_code, clear),
                f"tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}", probes,
                includes=PARENTS, options=OPTIONS, timeout=RUN_TIMEOUT)
 
@@ -168,14 +196,90 @@ def band_curve(corner, band, points=CURVE_POINTS):
     return np.asarray(points), frequencies * 1e6
 
 
-def free_frequency(corner, band, vd_preset):
-    """Feedback edges and the oscillator frequency of the whole deck with the pump at code 0."""
-    free = run_loop(corner, band, vd_preset, None, 2.8 * T_REF, "loop_free", ["v(fb)"],
-                    pump_code=0)
-    edges = measure.crossings(free["time"], free["v(fb)"], corner.vdd / 2)
-    if edges.size < 3:
-        raise SimulationError(f"{edges.size} feedback edges in the free-running start")
-    return edges, DIVIDE / (edges[2] - edges[1])
+def vd_probes(prefix="xpll."):
+    """Control voltage and the series capacitor's voltage of the filter."""
+    return [f"v({prefix}vctp)", f"v({prefix}vctn)", f"v({prefix}xlf.zp)", f"v({prefix}xlf.zn)"]
+
+
+def filter_state(data, prefix="xpll."):
+    vctp, vctn, zp, zn = vd_probes(prefix)
+    return data[vctp] - data[vctn], data[zp] - data[zn]
+
+
+def settled_frequency(fb_edges, times, vd, vd_preset, gain, divide=DIVIDE):
+    """Ring frequency over the last feedback period, referred to the preset Vd.
+
+    The pump's small corrections move Vd during the lead-in, so the mean Vd of
+    the period is taken back to the preset through the band's gain.
+    Returns the frequency and that mean Vd.
+    """
+    fb_edges = measure._vector("feedback edges", fb_edges, minimum=2)
+    times = measure._vector("sample times", times, minimum=2)
+    vd = measure._vector("control voltages", vd, minimum=2)
+    vd_preset = measure._number("preset Vd", vd_preset)
+    gain = measure._number("oscillator gain", gain, positive=True)
+    if times.shape != vd.shape:
+        raise measure.MeasureError(f"{times.size} sample times and {vd.size} control voltages")
+    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(times) <= 0):
+        raise measure.MeasureError("edge or sample times do not increase strictly")
+    begin, end = fb_edges[-2], fb_edges[-1]
+    inside = (times > begin) & (times < end)
+    if begin < times[0] or end > times[-1] or np.count_nonzero(inside) < 2:
+        raise measure.MeasureError("the samples do not cover the last feedback period")
+    grid = np.concatenate([[begin], times[inside], [end]])
+    mean_vd = np.trapezoid(np.interp(grid, times, vd), grid) / (end - begin)
+    return divide / (end - begin) - gain * (mean_vd - vd_preset), float(mean_vd)
+
+
+def lead_in_edges(first_edge, earliest=0.0, lead=LEAD_IN, cycles=LEAD_CYCLES, period=T_REF):
+    """REF edges of the lead-in, each `lead` ahead of the ring's expected feedback edge."""
+    first_edge = measure._number("first feedback edge", first_edge, positive=True)
+    edges = first_edge - lead + period * np.arange(cycles)
+    if edges[0] - REF_EDGE / 2 < max(earliest, 0.0) or edges[0] - REF_EDGE / 2 <= 0:
+        raise SimulationError(f"first feedback edge at {first_edge * 1e9:.3f} ns leaves no room "
+                              f"for the lead-in")
+    return edges
+
+
+def stepped_edges(lead_edges, settled_edge, step, stop, period=T_REF):
+    """Lead-in edges, then a steady train from `step` ahead of the settled feedback edge."""
+    lead_edges = measure._vector("lead-in edges", lead_edges)
+    step_edge = measure._number("settled feedback edge", settled_edge) - step
+    if step_edge - lead_edges[-1] < period / 2:
+        raise measure.MeasureError(f"the step edge at {step_edge:.4e} s follows the lead-in "
+                                   f"by less than half a period")
+    if stop <= step_edge:
+        raise measure.MeasureError("the run stops before the step")
+    train = step_edge + period * np.arange(int((stop - step_edge) // period) + 1)
+    return np.concatenate([lead_edges, train]), step_edge
+
+
+def settled_start(corner, band, vd_preset, gain):
+    """Lead-in of the whole deck at the loop's pump code: the settled edge and frequency."""
+    clear = detector_clear_needed(corner, band, vd_preset)
+    first_edge = first_feedback_edge(corner, band, vd_preset, clear)
+    lead = lead_in_edges(first_edge, earliest_reference(clear))
+    stop = lead[-1] + 1.3 * T_REF
+    data = run_loop(corner, band, vd_preset, lead, stop, "loop_lead_in",
+                    ["v(fb)"] + vd_probes(), clear=clear)
+    t = data["time"]
+    fb_edges = measure.crossings(t, data["v(fb)"], corner.vdd / 2)
+    fb_edges = fb_edges[fb_edges > lead[0] - T_REF / 4][:LEAD_CYCLES + 1]
+    if fb_edges.size < LEAD_CYCLES + 1:
+        raise SimulationError(f"{fb_edges.size} feedback edges in the lead-in, "
+                              f"{LEAD_CYCLES + 1} needed")
+    offsets = fb_edges[:LEAD_CYCLES] - lead
+    if np.any(np.abs(offsets) > T_REF / 4):
+        raise SimulationError("the lead-in's feedback edges do not follow its REF edges")
+    vd, _ = filter_state(data)
+    free, mean_vd = settled_frequency(fb_edges, t, vd, vd_preset, gain)
+    log(f"lead-in: first edge {first_edge * 1e9:.3f} ns, feedback edges "
+        f"{', '.join(f'{e * 1e9:.3f}' for e in fb_edges)} ns, "
+        f"{DIVIDE / (fb_edges[-1] - fb_edges[-2]) / 1e6:.2f} MHz at mean Vd {mean_vd:+.4f} V, "
+        f"{free / 1e6:.2f} MHz at the preset {vd_preset:+.4f} V"
+        + (", DN cleared by an early REF pulse" if clear else ""))
+    return {"clear": clear, "first": first_edge, "lead": lead, "settled": fb_edges[-1],
+            "free": free}
 
 
 def detector_clear_needed(corner, band, vd_preset):
@@ -198,7 +302,7 @@ def first_feedback_edge(corner, band, vd_preset, clear):
     """First FB edge of the deck at the loop's own pump code, before any REF edge.
 
     The pump code changes the operating point and with it the ring's start, so
-    this edge can lie several ns from the one of the free-running run at code 0.
+    every start measurement runs at the loop's own code.
     """
     start = run_loop(corner, band, vd_preset, None, 1.1 * T_REF, "loop_start", ["v(fb)"],
                      clear=clear)
@@ -345,27 +449,47 @@ def model_parameters(corner, band, points, frequencies, vd_free, f_free, vd_lock
     return parameters, {"up": up, "down": down, "reset": reset, **passive}
 
 
-def model_errors(parameters, band, vd_preset, first_error, span):
-    """Phase errors of the edge model from the transistor run's start.
+def model_errors(parameters, band, vd, vc, first_error, span):
+    """Phase errors of the edge model from the transistor record's state at its first judged edge.
 
-    The model's first REF edge is placed `first_error` ahead of its first
-    feedback edge, as the transistor run's is, so the divider delay drops out.
-    Times are returned from that first REF edge.
+    The model starts at that REF edge with the record's Vd and series capacitor
+    voltage, and its ring phase is set so that its feedback edge follows REF by
+    `first_error`, as the record's does. Times are returned from that edge.
     """
-    # Without REF the detector holds DN after the first feedback edge, so only
-    # that first edge of the probe is a free-running one.
-    probe = EdgeLoop(parameters, band, DIVIDE, PUMP_CODE, vd=vd_preset)
-    rises = [time for time, name, level in probe.advance(1.5 * T_REF) if name == "fb" and level]
-    if not rises:
-        raise SimulationError("the edge model gave no feedback edge in its free run")
-    ref_delay = rises[0] - first_error
-    if ref_delay < 0:
-        raise SimulationError(f"the edge model's first feedback edge at {rises[0] * 1e9:.3f} ns "
-                              f"leaves no room for the step")
-    model = EdgeLoop(parameters, band, DIVIDE, PUMP_CODE, vd=vd_preset)
-    result = model.run(ref_delay + span + T_REF / 2, ref_delay=ref_delay)
-    times, errors = measure.phase_errors(result["ref"], result["fb"], T_REF)
-    return times - ref_delay, errors
+    def started(phase):
+        model = EdgeLoop(parameters, band, DIVIDE, PUMP_CODE, vd=vd)
+        model.vc = float(vc)
+        model.ring_high = True
+        model.phase = phase
+        return model
+
+    def first_rise(phase):
+        model = started(phase)
+        model.ref_edge(0.0)
+        rises = [time for time, name, level in model.advance(T_REF / 2) if name == "fb" and level]
+        return rises[0] if rises else T_REF / 2
+
+    late, early = DIVIDE // 2, DIVIDE
+    if not first_rise(early) < first_error < first_rise(late):
+        raise SimulationError(f"no ring phase of the edge model gives a first error of "
+                              f"{first_error * 1e12:.0f} ps")
+    phase = brentq(lambda x: first_rise(x) - first_error, late, early, xtol=1e-12)
+    result = started(phase).run(span + T_REF / 2, ref_delay=0.0)
+    return measure.phase_errors(result["ref"], result["fb"], T_REF)
+
+
+def judged_record(data, level, step_edge, prefix="xpll."):
+    """Phase errors from the step edge on, and Vd and Vc at that edge."""
+    t = data["time"]
+    ref_edges = measure.crossings(t, data["v(ref)"], level)
+    ref_edges = ref_edges[ref_edges > step_edge - T_REF / 4]
+    times, errors = measure.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], level),
+                                         T_REF)
+    if abs(times[0] - step_edge) > T_REF / 4:
+        raise SimulationError(f"the first judged REF edge at {times[0] * 1e9:.3f} ns is not "
+                              f"the step edge at {step_edge * 1e9:.3f} ns")
+    vd, vc = filter_state(data, prefix)
+    return times, errors, float(np.interp(times[0], t, vd)), float(np.interp(times[0], t, vc))
 
 
 # ------------------------------------------------------------------------------
@@ -435,17 +559,14 @@ Rfb fbs fb 100
 
 
 def settling_run(corner, coefficients, vd_preset):
-    """Phase errors of the settling run, REF leading the first FB edge by the step."""
+    """Judged record of the settling run, REF leading the first FB edge by the step."""
     first_rise = DIVIDE / np.polyval(coefficients, vd_preset) / 4
     ref_delay = reference_delay([first_rise])
     circuit = settling_circuit(corner, coefficients, vd_preset, ref_delay)
     data = run(corner, "loop_settling", circuit,
                f"tran {SETTLING_STEP:.4e} {RUN_TIME:.4e} 0 {SETTLING_STEP:.4e}",
-               ["v(ref)", "v(fb)"], options=OPTIONS, timeout=RUN_TIMEOUT)
-    t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], corner.vdd / 2)
-    fb_edges = measure.crossings(t, data["v(fb)"], corner.vdd / 2)
-    return measure.phase_errors(ref_edges, fb_edges, T_REF)
+               ["v(ref)", "v(fb)"] + vd_probes(""), options=OPTIONS, timeout=RUN_TIMEOUT)
+    return judged_record(data, corner.vdd / 2, ref_delay + REF_EDGE / 2, "")
 
 
 # ------------------------------------------------------------------------------
@@ -463,51 +584,48 @@ def count_ok(fb_edges, ring_edges, divide=DIVIDE):
     return int(np.all(counts == divide))
 
 
-def correction_sign(errors, vd):
-    """+1 when Vd moves the way that shrinks the phase error, -1 when it moves the other way.
+def correction_sign(errors, drift=0.0):
+    """+1 when the first correction moves the phase error towards zero, -1 when away.
 
-    An FB edge late on REF (error > 0) needs a faster ring, so Vd must rise.
+    The change of the error over the first cycle is taken less the drift of the
+    free-running ring (its feedback period minus the reference period), which
+    would move the error without any correction.
     """
     errors = measure._vector("phase errors", errors, minimum=2)
-    vd = measure._vector("control voltages", vd, minimum=2)
+    drift = measure._number("drift", drift)
     if errors[0] == 0:
         raise measure.MeasureError("the short run starts with no phase error to correct")
-    change = vd[-1] - vd[0]
+    change = errors[1] - errors[0] - drift
     if change == 0:
-        raise measure.MeasureError("Vd did not move in the short run")
-    return int(np.sign(change) * np.sign(errors[0]))
+        raise measure.MeasureError("the first correction did not move the phase error")
+    return int(-np.sign(change) * np.sign(errors[0]))
 
 
-def short_run(corner, band, vd_preset, first_edge, clear):
-    """Ten reference cycles of the whole deck, REF leading the first FB edge a little.
+def short_run(corner, band, vd_preset, gain, start):
+    """Ten reference cycles of the whole deck after the lead-in, from a small step.
 
-    Vd is read before the first REF edge and averaged over the last cycle, so
-    that the pump's proportional kick of each cycle does not mask the change.
+    The drift is that of the ring at the Vd of the step edge, which the lead-in
+    has moved a few mV from the preset.
     """
-    ref_delay = reference_delay([first_edge], SHORT_OFFSET, earliest_reference(clear))
-    stop = ref_delay + (SHORT_CYCLES + 0.5) * T_REF
-    data = run_loop(corner, band, vd_preset, ref_delay, stop, "loop_short",
-                    ["v(ref)", "v(fb)", "v(ph0)", "v(xpll.vctp)", "v(xpll.vctn)", "i(vdd)"],
-                    clear=clear)
+    stop = start["settled"] - SHORT_OFFSET + (SHORT_CYCLES + 0.5) * T_REF
+    edges, step_edge = stepped_edges(start["lead"], start["settled"], SHORT_OFFSET, stop)
+    data = run_loop(corner, band, vd_preset, edges, stop, "loop_short",
+                    ["v(ref)", "v(fb)", "v(ph0)", "i(vdd)"] + vd_probes(), clear=start["clear"])
     t = data["time"]
     level = corner.vdd / 2
-    ref_edges = measure.crossings(t, data["v(ref)"], level)
-    ref_edges = ref_edges[ref_edges > earliest_reference(clear)]
-    fb_edges = measure.crossings(t, data["v(fb)"], level)
-    ring_edges = measure.crossings(t, data["v(ph0)"], level)
-    times, errors = measure.phase_errors(ref_edges, fb_edges, T_REF)
+    times, errors, vd_step, _ = judged_record(data, level, step_edge)
     if times.size < SHORT_CYCLES:
         raise SimulationError(f"only {times.size} reference cycles in the short run")
-    vd = data["v(xpll.vctp)"] - data["v(xpll.vctn)"]
-    last = (t >= times[-2]) & (t <= times[-1])
-    vd_ends = np.array([np.interp(times[0] - REF_EDGE, t, vd),
-                        np.trapezoid(vd[last], t[last]) / (t[last][-1] - t[last][0])])
+    fb_edges = measure.crossings(t, data["v(fb)"], level)
+    ring_edges = measure.crossings(t, data["v(ph0)"], level)
     counted = fb_edges[(fb_edges > ring_edges[0]) & (fb_edges < ring_edges[-1])]
+    drift = DIVIDE / (start["free"] + gain * (vd_step - vd_preset)) - T_REF
     power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[0], times[-1])
     return {"count_ok": count_ok(counted, ring_edges),
-            "sign": correction_sign(errors, vd_ends),
-            "first_ps": errors[0] * 1e12, "last_ps": errors[-1] * 1e12,
-            "vd_change_mv": (vd_ends[-1] - vd_ends[0]) * 1e3, "power_mw": power * 1e3}
+            "sign": correction_sign(errors, drift),
+            "first_ps": errors[0] * 1e12, "second_ps": errors[1] * 1e12,
+            "last_ps": errors[-1] * 1e12, "drift_ps": drift * 1e12,
+            "power_mw": power * 1e3}
 
 
 # ------------------------------------------------------------------------------
@@ -524,48 +642,37 @@ def main():
     log(f"band {band}, preset Vd {vd_preset:+.4f} V, Kv {gain / 1e6:.1f} MHz/V")
 
     # The whole deck loads the ring a little more than the bench does, so the
-    # preset is corrected from its own free-running frequency.
-    fb_edges, free = free_frequency(corner, band, vd_preset)
-    vd_free = vd_preset
-    log(f"free-running at {free / 1e6:.2f} MHz with Vd {vd_preset:+.4f} V")
+    # preset is corrected from its own settled frequency.
+    start = settled_start(corner, band, vd_preset, gain)
     for _ in range(PRESET_STEPS):
-        if abs(free - target) <= PRESET_TOLERANCE:
+        if abs(start["free"] - target) <= PRESET_TOLERANCE:
             break
-        vd_preset += (target - free) / gain
-        fb_edges, free = free_frequency(corner, band, vd_preset)
-        vd_free = vd_preset
-        log(f"free-running at {free / 1e6:.2f} MHz with Vd {vd_preset:+.4f} V")
-    clear = detector_clear_needed(corner, band, vd_preset)
-    first_edge = first_feedback_edge(corner, band, vd_preset, clear)
-    log(f"free-running feedback edges at {', '.join(f'{e * 1e9:.3f}' for e in fb_edges)} ns, "
-        f"first edge at pump code {PUMP_CODE} at {first_edge * 1e9:.3f} ns, "
-        f"{'DN cleared by an early REF pulse' if clear else 'detector clear'}")
+        vd_preset += (target - start["free"]) / gain
+        start = settled_start(corner, band, vd_preset, gain)
+    free = start["free"]
 
     # model parameters first, so that a failed block run stops the bench early
-    parameters, fitted = model_parameters(corner, band, points, frequencies, vd_free, free,
+    parameters, fitted = model_parameters(corner, band, points, frequencies, vd_preset, free,
                                            vd_preset)
 
     # settling run, on transistors or in the two-run form
     before = cpu_seconds()
     if two_runs:
-        coefficients = fitted_curve(points, frequencies, vd_free, free)
-        times, errors = settling_run(corner, coefficients, vd_preset)
+        coefficients = fitted_curve(points, frequencies, vd_preset, free)
+        times, errors, vd_start, vc_start = settling_run(corner, coefficients, vd_preset)
         settling_cpu = cpu_seconds() - before
         log(f"settling run {settling_cpu:.0f} s")
         before = cpu_seconds()
-        short = short_run(corner, band, vd_preset, first_edge, clear)
+        short = short_run(corner, band, vd_preset, gain, start)
         transistor_cpu = cpu_seconds() - before
     else:
-        ref_delay = reference_delay([first_edge], STEP, earliest_reference(clear))
-        data = run_loop(corner, band, vd_preset, ref_delay, RUN_TIME, "loop",
-                        ["v(ref)", "v(fb)", "i(vdd)"], clear=clear)
+        stop = start["settled"] - STEP + RUN_TIME
+        edges, step_edge = stepped_edges(start["lead"], start["settled"], STEP, stop)
+        data = run_loop(corner, band, vd_preset, edges, stop, "loop",
+                        ["v(ref)", "v(fb)", "i(vdd)"] + vd_probes(), clear=start["clear"])
         transistor_cpu = cpu_seconds() - before
         t = data["time"]
-        ref_edges = measure.crossings(t, data["v(ref)"], corner.vdd / 2)
-        ref_edges = ref_edges[ref_edges > earliest_reference(clear)]
-        times, errors = measure.phase_errors(ref_edges,
-                                             measure.crossings(t, data["v(fb)"], corner.vdd / 2),
-                                             T_REF)
+        times, errors, vd_start, vc_start = judged_record(data, corner.vdd / 2, step_edge)
     if errors.size < HELD_CYCLES + 5:
         raise SimulationError(f"only {errors.size} reference cycles with a feedback edge")
     if abs(errors[0] - STEP) > STEP_TOLERANCE * STEP:
@@ -573,11 +680,12 @@ def main():
                               f"not {STEP * 1e12:.0f} ps")
     held = measure.cycles_held(errors, LOCK_WINDOW)
     last = errors[-HELD_CYCLES:]
-    log(f"initial error {errors[0] * 1e12:.0f} ps, run {transistor_cpu:.0f} s")
+    log(f"initial error {errors[0] * 1e12:.0f} ps, Vd {vd_start:+.4f} V, "
+        f"Vc {vc_start:+.4f} V, run {transistor_cpu:.0f} s")
 
     # model from the same start
     before = cpu_seconds(children=False)
-    model_times, model_error = model_errors(parameters, band, vd_preset, errors[0],
+    model_times, model_error = model_errors(parameters, band, vd_start, vc_start, errors[0],
                                             times[-1] - times[0])
     model_cpu = cpu_seconds(children=False) - before
     agreement = step_error_pct((times - times[0], errors), (model_times, model_error), STEP)
@@ -598,6 +706,7 @@ def main():
     print(f"reset_pulse_ps = {fitted['reset'] * 1e12:.1f}")
     print(f"two_runs = {int(two_runs)}")
     print(f"step_ps = {errors[0] * 1e12:.1f}")
+    print(f"vd_start_v = {vd_start:.4f}")
     print(f"lock_cycles = {held}")
     print(f"phase_error_ps = {np.mean(last) * 1e12:.2f}")
     print(f"step_error_pct = {agreement:.2f}")
@@ -606,8 +715,9 @@ def main():
         print(f"transistor_count_ok = {short['count_ok']}")
         print(f"transistor_correction_sign = {short['sign']}")
         print(f"transistor_first_error_ps = {short['first_ps']:.1f}")
+        print(f"transistor_second_error_ps = {short['second_ps']:.1f}")
         print(f"transistor_last_error_ps = {short['last_ps']:.1f}")
-        print(f"transistor_vd_change_mv = {short['vd_change_mv']:.3f}")
+        print(f"transistor_drift_ps = {short['drift_ps']:.2f}")
         print(f"transistor_power_mw = {short['power_mw']:.3f}")
     else:
         power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[-HELD_CYCLES],

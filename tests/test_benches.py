@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from sulmo import loop, measure, osc
+from sulmo.model.parameters import LoopParameters
 from sulmo.ngspice import SimulationError
 
 
@@ -111,18 +112,130 @@ def test_count_reads_ring_edges_between_feedback_edges():
         loop.count_ok(fb[::-1], ring, 15)
 
 
-def test_correction_sign_follows_error_and_vd():
+def test_correction_sign_follows_the_error_decline():
     shrinking = np.array([200e-12, 150e-12, 110e-12])
-    assert loop.correction_sign(shrinking, np.array([0.10, 0.101, 0.103])) == 1
-    assert loop.correction_sign(shrinking, np.array([0.10, 0.099, 0.097])) == -1
-    assert loop.correction_sign(-shrinking, np.array([0.10, 0.099, 0.097])) == 1
-    assert loop.correction_sign(-shrinking, np.array([0.10, 0.101, 0.103])) == -1
+    assert loop.correction_sign(shrinking) == 1
+    assert loop.correction_sign(-shrinking) == 1
+    assert loop.correction_sign(shrinking[::-1]) == -1
+    assert loop.correction_sign(-shrinking[::-1]) == -1
+
+
+def test_correction_sign_counts_an_overshoot_as_a_correction():
+    assert loop.correction_sign(np.array([175e-12, -30e-12, -20e-12])) == 1
+    assert loop.correction_sign(np.array([-175e-12, 30e-12, 20e-12])) == 1
+
+
+def test_correction_sign_takes_out_the_drift():
+    # a ring 40 ps a cycle fast lowers the error by itself
+    errors = np.array([200e-12, 170e-12])
+    assert loop.correction_sign(errors) == 1
+    assert loop.correction_sign(errors, drift=-40e-12) == -1
+    assert loop.correction_sign(-errors[::-1], drift=-40e-12) == 1
+    assert loop.correction_sign(errors, drift=20e-12) == 1
+
+
+def test_correction_sign_refuses_missing_or_garbled_records():
     with pytest.raises(measure.MeasureError):
-        loop.correction_sign(shrinking, np.array([0.1, 0.1, 0.1]))
+        loop.correction_sign(np.array([200e-12]))
     with pytest.raises(measure.MeasureError):
-        loop.correction_sign(shrinking, np.array([0.1, np.nan, 0.1]))
+        loop.correction_sign(np.array([200e-12, np.nan]))
     with pytest.raises(measure.MeasureError):
-        loop.correction_sign(shrinking[:1], np.array([0.1]))
+        loop.correction_sign(np.array([0.0, 100e-12]))
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(np.array([2e-10, 1e-10]), drift=-1e-10)
+    with pytest.raises(measure.MeasureError):
+        loop.correction_sign(np.array([200e-12, 180e-12]), drift="fast")
+
+
+def test_settled_frequency_at_the_preset():
+    times = np.linspace(0, 60e-9, 601)
+    vd = np.full_like(times, 0.13)
+    fb = np.array([10e-9, 35e-9, 60e-9])
+    frequency, mean_vd = loop.settled_frequency(fb, times, vd, 0.13, 150e6)
+    assert frequency == pytest.approx(600e6)
+    assert mean_vd == pytest.approx(0.13)
+
+
+def test_settled_frequency_refers_the_mean_vd_to_the_preset():
+    times = np.linspace(0, 60e-9, 601)
+    fb = np.array([10e-9, 35e-9, 60e-9])
+    # Vd rising linearly from 0.12 to 0.14 V over the last period averages 0.13 V
+    vd = np.interp(times, [35e-9, 60e-9], [0.12, 0.14])
+    assert loop.settled_frequency(fb, times, vd, 0.12, 100e6)[0] == pytest.approx(599e6)
+    assert loop.settled_frequency(fb, times, vd, 0.14, 100e6)[0] == pytest.approx(601e6)
+    assert loop.settled_frequency(fb, times, vd, 0.12, 100e6)[1] == pytest.approx(0.13)
+
+
+def test_settled_frequency_refuses_missing_or_garbled_records():
+    times = np.linspace(0, 60e-9, 601)
+    vd = np.full_like(times, 0.13)
+    fb = np.array([10e-9, 35e-9, 60e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb[:1], times, vd, 0.13, 150e6)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb, times[:300], vd[:300], 0.13, 150e6)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb, times, vd[:-1], 0.13, 150e6)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb[::-1], times, vd, 0.13, 150e6)
+    garbled = vd.copy()
+    garbled[400] = np.nan
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb, times, garbled, 0.13, 150e6)
+    with pytest.raises(measure.MeasureError):
+        loop.settled_frequency(fb, times, vd, 0.13, 0.0)
+
+
+def test_lead_in_runs_just_ahead_of_the_ring_and_the_step_follows():
+    lead = loop.lead_in_edges(11.5e-9)
+    assert lead == pytest.approx([11.5e-9 - loop.LEAD_IN, 36.5e-9 - loop.LEAD_IN])
+    edges, step_edge = loop.stepped_edges(lead, 61.6e-9, 1e-9, 61.6e-9 + 100e-9)
+    assert step_edge == pytest.approx(60.6e-9)
+    assert edges[:2] == pytest.approx(lead)
+    assert np.diff(edges[2:]) == pytest.approx(np.full(4, 25e-9))
+    assert edges.size == 7
+    # a late step: the reference period before it is longer by the step
+    assert loop.stepped_edges(lead, 61.6e-9, -1e-9, 200e-9)[1] == pytest.approx(62.6e-9)
+
+
+def test_lead_in_refuses_a_start_without_room():
+    with pytest.raises(SimulationError):
+        loop.lead_in_edges(loop.CLEAR_END, earliest=loop.CLEAR_END)
+    with pytest.raises(SimulationError):
+        loop.lead_in_edges(0.2e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.lead_in_edges(float("nan"))
+    lead = loop.lead_in_edges(11.5e-9)
+    with pytest.raises(measure.MeasureError):
+        loop.stepped_edges(lead, 40e-9, 1e-9, 3e-6)
+    with pytest.raises(measure.MeasureError):
+        loop.stepped_edges(lead, 61.6e-9, 1e-9, 50e-9)
+
+
+def test_model_starts_from_the_given_error_and_state():
+    parameters = LoopParameters.nominal()
+    times, errors = loop.model_errors(parameters, 3, 0.16, 0.16, 950e-12, 10 * loop.T_REF)
+    assert times[0] == 0.0
+    assert errors[0] == pytest.approx(950e-12, abs=1e-15)
+    assert np.diff(times) == pytest.approx(np.full(times.size - 1, loop.T_REF))
+    assert abs(errors[-1]) < errors[0]
+    # FB late on REF: the first correction shortens the next error
+    assert errors[1] < errors[0]
+    with pytest.raises(SimulationError):
+        loop.model_errors(parameters, 3, 0.16, 0.16, 0.1 * parameters.divider_delay,
+                          10 * loop.T_REF)
+
+
+def test_reference_pulses_cross_mid_supply_at_the_edges():
+    text = loop.reference_pulses(np.array([10e-9, 35e-9]), 1.8)
+    values = np.array(text[4:-1].replace("\n+", " ").split(), dtype=float).reshape(-1, 2)
+    assert np.all(np.diff(values[:, 0]) > 0)
+    rises = [np.interp(0.9, values[i:i + 2, 1], values[i:i + 2, 0]) for i in (1, 5)]
+    assert rises == pytest.approx([10e-9, 35e-9])
+    with pytest.raises(measure.MeasureError):
+        loop.reference_pulses(np.array([10e-9, 20e-9]), 1.8)
+    with pytest.raises(measure.MeasureError):
+        loop.reference_pulses(np.array([0.1e-9]), 1.8)
 
 
 def test_fitted_curve_passes_through_the_free_running_point():
