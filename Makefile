@@ -36,7 +36,7 @@ pending:
 
 # Every other block's shortest bench once at the four crossings, outside CI
 CROSSINGS     := ss_cold ff_hot_low_supply ss_hot_rc_low ff_cold_rc_high
-BLOCK_BENCHES := rdd pump phases divider
+BLOCK_BENCHES := rdd pump phases divider osc_off
 
 crossings: setup
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \

@@ -330,7 +330,7 @@ block, in the order they were met.
   frequency measured at pump code 0 from a cold ring start. At code 15 the
   ring starts differently and runs 0.6 to 1.7 % slow in its first cycle, so
   the step fell on an unsettled ring and the model disagreed by 33 % at tt and
-  50 % at ss. A two-cycle lead-in at the loop's own code now comes before the
+  50 % at ss. A two-cycle run-in at the loop's own code now comes before the
   step, and the model starts from the measured state at the step edge.
 - The short transistor run of the two-run form judged the correction sign
   from Vd before the first REF edge against its mean over the last cycle.

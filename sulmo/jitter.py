@@ -13,7 +13,6 @@ Oscillators" (Hajimiri and Lee) and closed through the linear loop model.
 import argparse
 import dataclasses
 import resource
-import subprocess
 import sys
 
 import numpy as np
@@ -21,7 +20,7 @@ import numpy as np
 from sulmo import measure, osc
 from sulmo.model.linear import closed_loop, filter_impedance, open_loop
 from sulmo.model.parameters import Band, LoopParameters
-from sulmo.ngspice import Corner, SimulationError, check_log, read_wrdata
+from sulmo.ngspice import Corner, SimulationError, read_wrdata, run_deck
 
 F_REF           = 40e6
 RATIOS          = (8, 15)
@@ -109,17 +108,7 @@ def run_control(corner, name, circuit, control, solver="", timeout=1800):
             (corner.workdir / line.split()[1]).unlink(missing_ok=True)
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace", timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from exc
-    except OSError as exc:
-        raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
-    (corner.workdir / f"{name}.log").write_text(result.stdout)
-    check_log(name, result.returncode, result.stdout)
-    return result.stdout
+    return run_deck(corner, name, deck, timeout)
 
 
 def table(corner, filename, probes):

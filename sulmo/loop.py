@@ -35,13 +35,13 @@ CLEAR_END        = CLEAR_AT + CLEAR_WIDTH + 2 * REF_EDGE
 PUMP_SWEEP       = (-0.55, 0.11)
 
 # ------------------------------------------------------------------------------
-# Lead-in
+# Run-in
 # ------------------------------------------------------------------------------
 # The ring at the loop's own pump code takes about a reference cycle to settle
 # after the start, so REF runs just ahead of the ring's edges for two cycles
 # and the step is taken against the feedback edge of the settled ring.
-LEAD_CYCLES      = 2
-LEAD_IN          = 100e-12
+RUN_IN_CYCLES      = 2
+RUN_IN_ADVANCE          = 100e-12
 PWL_PAIRS        = 8
 
 # ------------------------------------------------------------------------------
@@ -209,7 +209,7 @@ def filter_state(data, prefix="xpll."):
 def settled_frequency(fb_edges, times, vd, vd_preset, gain, divide=DIVIDE):
     """Ring frequency over the last feedback period, referred to the preset Vd.
 
-    The pump's small corrections move Vd during the lead-in, so the mean Vd of
+    The pump's small corrections move Vd during the run-in, so the mean Vd of
     the period is taken back to the preset through the band's gain.
     Returns the frequency and that mean Vd.
     """
@@ -231,54 +231,54 @@ def settled_frequency(fb_edges, times, vd, vd_preset, gain, divide=DIVIDE):
     return divide / (end - begin) - gain * (mean_vd - vd_preset), float(mean_vd)
 
 
-def lead_in_edges(first_edge, earliest=0.0, lead=LEAD_IN, cycles=LEAD_CYCLES, period=T_REF):
-    """REF edges of the lead-in, each `lead` ahead of the ring's expected feedback edge."""
+def run_in_edges(first_edge, earliest=0.0, advance=RUN_IN_ADVANCE, cycles=RUN_IN_CYCLES, period=T_REF):
+    """REF edges of the run-in, each `advance` ahead of the ring's expected feedback edge."""
     first_edge = measure._number("first feedback edge", first_edge, positive=True)
-    edges = first_edge - lead + period * np.arange(cycles)
+    edges = first_edge - advance + period * np.arange(cycles)
     if edges[0] - REF_EDGE / 2 < max(earliest, 0.0) or edges[0] - REF_EDGE / 2 <= 0:
         raise SimulationError(f"first feedback edge at {first_edge * 1e9:.3f} ns leaves no room "
-                              f"for the lead-in")
+                              f"for the run-in")
     return edges
 
 
-def stepped_edges(lead_edges, settled_edge, step, stop, period=T_REF):
-    """Lead-in edges, then a steady train from `step` ahead of the settled feedback edge."""
-    lead_edges = measure._vector("lead-in edges", lead_edges)
+def stepped_edges(early_edges, settled_edge, step, stop, period=T_REF):
+    """Run-in edges, then a steady train from `step` ahead of the settled feedback edge."""
+    early_edges = measure._vector("run-in edges", early_edges)
     step_edge = measure._number("settled feedback edge", settled_edge) - step
-    if step_edge - lead_edges[-1] < period / 2:
-        raise measure.MeasureError(f"the step edge at {step_edge:.4e} s follows the lead-in "
+    if step_edge - early_edges[-1] < period / 2:
+        raise measure.MeasureError(f"the step edge at {step_edge:.4e} s follows the run-in "
                                    f"by less than half a period")
     if stop <= step_edge:
         raise measure.MeasureError("the run stops before the step")
     train = step_edge + period * np.arange(int((stop - step_edge) // period) + 1)
-    return np.concatenate([lead_edges, train]), step_edge
+    return np.concatenate([early_edges, train]), step_edge
 
 
 def settled_start(corner, band, vd_preset, gain):
-    """Lead-in of the whole deck at the loop's pump code: the settled edge and frequency."""
+    """Run-in of the whole deck at the loop's pump code: the settled edge and frequency."""
     clear = detector_clear_needed(corner, band, vd_preset)
     first_edge = first_feedback_edge(corner, band, vd_preset, clear)
-    lead = lead_in_edges(first_edge, earliest_reference(clear))
-    stop = lead[-1] + 1.3 * T_REF
-    data = run_loop(corner, band, vd_preset, lead, stop, "loop_lead_in",
+    early = run_in_edges(first_edge, earliest_reference(clear))
+    stop = early[-1] + 1.3 * T_REF
+    data = run_loop(corner, band, vd_preset, early, stop, "loop_run_in",
                     ["v(fb)"] + vd_probes(), clear=clear)
     t = data["time"]
     fb_edges = measure.crossings(t, data["v(fb)"], corner.vdd / 2)
-    fb_edges = fb_edges[fb_edges > lead[0] - T_REF / 4][:LEAD_CYCLES + 1]
-    if fb_edges.size < LEAD_CYCLES + 1:
-        raise SimulationError(f"{fb_edges.size} feedback edges in the lead-in, "
-                              f"{LEAD_CYCLES + 1} needed")
-    offsets = fb_edges[:LEAD_CYCLES] - lead
+    fb_edges = fb_edges[fb_edges > early[0] - T_REF / 4][:RUN_IN_CYCLES + 1]
+    if fb_edges.size < RUN_IN_CYCLES + 1:
+        raise SimulationError(f"{fb_edges.size} feedback edges in the run-in, "
+                              f"{RUN_IN_CYCLES + 1} needed")
+    offsets = fb_edges[:RUN_IN_CYCLES] - early
     if np.any(np.abs(offsets) > T_REF / 4):
-        raise SimulationError("the lead-in's feedback edges do not follow its REF edges")
+        raise SimulationError("the run-in's feedback edges do not follow its REF edges")
     vd, _ = filter_state(data)
     free, mean_vd = settled_frequency(fb_edges, t, vd, vd_preset, gain)
-    log(f"lead-in: first edge {first_edge * 1e9:.3f} ns, feedback edges "
+    log(f"run-in: first edge {first_edge * 1e9:.3f} ns, feedback edges "
         f"{', '.join(f'{e * 1e9:.3f}' for e in fb_edges)} ns, "
         f"{DIVIDE / (fb_edges[-1] - fb_edges[-2]) / 1e6:.2f} MHz at mean Vd {mean_vd:+.4f} V, "
         f"{free / 1e6:.2f} MHz at the preset {vd_preset:+.4f} V"
         + (", DN cleared by an early REF pulse" if clear else ""))
-    return {"clear": clear, "first": first_edge, "lead": lead, "settled": fb_edges[-1],
+    return {"clear": clear, "first": first_edge, "early": early, "settled": fb_edges[-1],
             "free": free}
 
 
@@ -342,8 +342,8 @@ def choose_band(corner, target):
     return band, reaching[band]
 
 
-def reference_delay(fb_edges, lead=STEP, earliest=0.0):
-    """Start of the reference pulse whose mid-edge leads the first feedback edge by `lead`.
+def reference_delay(fb_edges, advance=STEP, earliest=0.0):
+    """Start of the reference pulse whose mid-edge leads the first feedback edge by `advance`.
 
     REF must come first, since a feedback edge alone sets DN until the next REF
     edge and pulls the ring down by several per cent. It must also come after
@@ -352,10 +352,10 @@ def reference_delay(fb_edges, lead=STEP, earliest=0.0):
     fb_edges = np.asarray(fb_edges, dtype=float)
     if fb_edges.size < 1:
         raise SimulationError("no feedback edge to place the step against")
-    delay = fb_edges[0] - lead - REF_EDGE / 2
+    delay = fb_edges[0] - advance - REF_EDGE / 2
     if delay < earliest:
         raise SimulationError(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns leaves no room "
-                              f"for a {lead * 1e9:g} ns lead")
+                              f"for a {advance * 1e9:g} ns advance")
     return delay
 
 
@@ -602,13 +602,13 @@ def correction_sign(errors, drift=0.0):
 
 
 def short_run(corner, band, vd_preset, gain, start):
-    """Ten reference cycles of the whole deck after the lead-in, from a small step.
+    """Ten reference cycles of the whole deck after the run-in, from a small step.
 
-    The drift is that of the ring at the Vd of the step edge, which the lead-in
+    The drift is that of the ring at the Vd of the step edge, which the run-in
     has moved a few mV from the preset.
     """
     stop = start["settled"] - SHORT_OFFSET + (SHORT_CYCLES + 0.5) * T_REF
-    edges, step_edge = stepped_edges(start["lead"], start["settled"], SHORT_OFFSET, stop)
+    edges, step_edge = stepped_edges(start["early"], start["settled"], SHORT_OFFSET, stop)
     data = run_loop(corner, band, vd_preset, edges, stop, "loop_short",
                     ["v(ref)", "v(fb)", "v(ph0)", "i(vdd)"] + vd_probes(), clear=start["clear"])
     t = data["time"]
@@ -667,7 +667,7 @@ def main():
         transistor_cpu = cpu_seconds() - before
     else:
         stop = start["settled"] - STEP + RUN_TIME
-        edges, step_edge = stepped_edges(start["lead"], start["settled"], STEP, stop)
+        edges, step_edge = stepped_edges(start["early"], start["settled"], STEP, stop)
         data = run_loop(corner, band, vd_preset, edges, stop, "loop",
                         ["v(ref)", "v(fb)", "i(vdd)"] + vd_probes(), clear=start["clear"])
         transistor_cpu = cpu_seconds() - before

@@ -104,23 +104,28 @@ def run(corner, name, circuit, analysis, probes, includes=(), options="", timeou
     if not probes:
         raise SimulationError(f"{name}: no probes to save")
     deck = write_deck(corner, name, circuit, analysis, probes, includes, options)
-    log = corner.workdir / f"{name}.log"
     data = corner.workdir / f"{name}.dat"
     if data.exists():
         data.unlink()
 
+    run_deck(corner, name, deck, timeout)
+    return read_wrdata(data, len(probes), probes)
+
+
+def run_deck(corner, name, deck, timeout=3600):
+    """Run a written deck in batch mode, keep its log as NAME.log, and check it."""
     try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=corner.workdir,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                                 text=True, errors="replace", timeout=timeout)
     except subprocess.TimeoutExpired as exc:
         raise SimulationError(f"{name}: ngspice ran over {timeout} s") from exc
     except OSError as exc:
         raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
-    log.write_text(result.stdout)
+    (corner.workdir / f"{name}.log").write_text(result.stdout)
 
     check_log(name, result.returncode, result.stdout)
-    return read_wrdata(data, len(probes), probes)
+    return result.stdout
 
 
 def check_log(name, returncode, text):

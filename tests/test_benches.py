@@ -186,30 +186,30 @@ def test_settled_frequency_refuses_missing_or_garbled_records():
         loop.settled_frequency(fb, times, vd, 0.13, 0.0)
 
 
-def test_lead_in_runs_just_ahead_of_the_ring_and_the_step_follows():
-    lead = loop.lead_in_edges(11.5e-9)
-    assert lead == pytest.approx([11.5e-9 - loop.LEAD_IN, 36.5e-9 - loop.LEAD_IN])
-    edges, step_edge = loop.stepped_edges(lead, 61.6e-9, 1e-9, 61.6e-9 + 100e-9)
+def test_run_in_runs_just_ahead_of_the_ring_and_the_step_follows():
+    early = loop.run_in_edges(11.5e-9)
+    assert early == pytest.approx([11.5e-9 - loop.RUN_IN_ADVANCE, 36.5e-9 - loop.RUN_IN_ADVANCE])
+    edges, step_edge = loop.stepped_edges(early, 61.6e-9, 1e-9, 61.6e-9 + 100e-9)
     assert step_edge == pytest.approx(60.6e-9)
-    assert edges[:2] == pytest.approx(lead)
+    assert edges[:2] == pytest.approx(early)
     assert np.diff(edges[2:]) == pytest.approx(np.full(4, 25e-9))
     assert edges.size == 7
     # a late step: the reference period before it is longer by the step
-    assert loop.stepped_edges(lead, 61.6e-9, -1e-9, 200e-9)[1] == pytest.approx(62.6e-9)
+    assert loop.stepped_edges(early, 61.6e-9, -1e-9, 200e-9)[1] == pytest.approx(62.6e-9)
 
 
-def test_lead_in_refuses_a_start_without_room():
+def test_run_in_refuses_a_start_without_room():
     with pytest.raises(SimulationError):
-        loop.lead_in_edges(loop.CLEAR_END, earliest=loop.CLEAR_END)
+        loop.run_in_edges(loop.CLEAR_END, earliest=loop.CLEAR_END)
     with pytest.raises(SimulationError):
-        loop.lead_in_edges(0.2e-9)
+        loop.run_in_edges(0.2e-9)
     with pytest.raises(measure.MeasureError):
-        loop.lead_in_edges(float("nan"))
-    lead = loop.lead_in_edges(11.5e-9)
+        loop.run_in_edges(float("nan"))
+    early = loop.run_in_edges(11.5e-9)
     with pytest.raises(measure.MeasureError):
-        loop.stepped_edges(lead, 40e-9, 1e-9, 3e-6)
+        loop.stepped_edges(early, 40e-9, 1e-9, 3e-6)
     with pytest.raises(measure.MeasureError):
-        loop.stepped_edges(lead, 61.6e-9, 1e-9, 50e-9)
+        loop.stepped_edges(early, 61.6e-9, 1e-9, 50e-9)
 
 
 def test_model_starts_from_the_given_error_and_state():

@@ -76,7 +76,7 @@ Other targets are given in the following table.
 |---|---|
 | `make osc`, `make divider` | one bench at tt |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with no latch, Icarus reset test |
-| `make crossings` | the block benches rdd, pump, phases and divider once at the four crossings of the ranges, outside CI |
+| `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, outside CI |
 | `make plots`, `make results` | datasheet plots and results tables from the last whole sign-off run |
 
 ## 4. Contents
