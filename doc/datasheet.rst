@@ -247,7 +247,64 @@ lock passes through BIAS, so that PRE returns Vd to zero before the band is
 counted again. A watchdog clocked by FB clears LOCK and sets lost on the 11th
 FB edge after the last REF edge.
 
-6. Verification status
+6. Crossings of the ranges
+--------------------------
+
+The block benches ran once at the four crossings of the specification's ranges
+(`make crossings`, outside CI), on the cells of this release. The crossings are
+ss at -40 C and 1.71 V with resistors and capacitors high (ss cold), ff at
+125 C and 1.71 V with both low (ff hot), ss at 125 C and 1.71 V with both low
+(ss rc low), and ff at -40 C and 1.89 V with both high (ff rc high). The
+results are given in the following table. The start-up bench was not run at
+the crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 17 17 18 18
+
+   * - Figure
+     - ss cold
+     - ff hot
+     - ss rc low
+     - ff rc high
+   * - rdd loop phase margin (deg)
+     - 102.0
+     - 77.6
+     - 66.4
+     - 119.9
+   * - Static phase error (ps)
+     - 0.78
+     - 0.96
+     - 1.15
+     - 0.83
+   * - Dead zone (ps)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Reference spur (dBc)
+     - -102.5
+     - -101.3
+     - -95.9
+     - -107.3
+   * - Phase spacing error (deg)
+     - not measured
+     - 1.02
+     - 1.46
+     - not measured
+   * - Divider count errors, band 3 fully steered
+     - 2
+     - 0
+     - 0
+     - 1
+
+The phases bench can't measure the two cold crossings, because band 0 runs too
+slowly there for its fixed run length to hold 20 cycles. The divider miscounts
+at both cold crossings with the ring at 516 and 514 MHz, as it did once at ss
+and -40 C with the first ring. Both stand in signoff/pending. The oscillator's
+own rows at the crossings are judged in signoff/sulmo_crossings.toml.
+
+7. Verification status
 ----------------------
 
 The configuration signoff/sulmo.toml of kind models includes the locked limits

@@ -1,8 +1,8 @@
 # ==============================================================================
 # plots.py                     Datasheet plots from a sign-off run
 # ==============================================================================
-"""Draw the tuning curves and the lock transient from the run folders of
-`signoff run signoff/sulmo.toml`, or of `signoff sim`, into doc/plots/."""
+"""Draw the tuning curves, the lock transient and the phase noise by source from
+the run folders of `signoff run signoff/sulmo.toml` into doc/plots/."""
 
 import argparse
 import sys
@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sulmo import measure, osc
+from sulmo import loop, osc
 from sulmo.ngspice import project_root, read_wrdata
 
 
@@ -21,19 +21,12 @@ def tuning(run, out):
     figure, axis = plt.subplots(figsize=(6, 4))
     drawn = 0
     for corner, style in (("tt", "-"), ("ss", "--"), ("ff", ":")):
-        folder = run / "osc" / corner
-        for band in range(4):
-            path = folder / f"osc_band{band}.dat"
-            if not path.is_file():
-                continue
-            data = read_wrdata(path, 4, ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"])
-            t, clock = data["time"], data["v(out0)"]
-            vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
-            freqs = []
-            for index in range(len(osc.VD_POINTS)):
-                start, stop = osc.window(index)
-                inside = (t >= start) & (t <= stop)
-                freqs.append(measure.frequency(t[inside], clock[inside], vdd / 2, skip=1) / 1e6)
+        path = run / "osc" / corner / "osc_corner.dat"
+        if not path.is_file():
+            continue
+        vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
+        bands, _ = osc.read_deck_run(path, vdd)
+        for band, freqs in enumerate(bands):
             axis.plot(osc.VD_POINTS, freqs, style, color=f"C{band}",
                       label=f"band {band}, {corner}" if corner == "tt" or band == 0 else None)
             drawn += 1
@@ -51,20 +44,24 @@ def tuning(run, out):
 
 def lock(run, out):
     folder = run / "loop" / "tt"
-    errors = np.loadtxt(folder / "phase_error.txt")
-    data = read_wrdata(folder / "loop.dat", 5,
-                       ["v(ref)", "v(fb)", "v(xpll.vctp)", "v(xpll.vctn)", "i(vdd)"])
+    errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+    model = np.loadtxt(folder / "model_phase_error.txt", ndmin=2)
+    probes = ["v(ref)", "v(fb)", "i(vdd)"] + loop.vd_probes()
+    data = read_wrdata(folder / "loop.dat", len(probes), probes)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-")
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", label="transistors")
+    top.plot(model[:, 0] * 1e6, model[:, 1] * 1e12, "-", label="edge model")
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Lock from a 1 ns step, N = 15, tt, schematic transistors, loop bench", fontsize=9)
+    top.set_title("Lock from a 1 ns step, N = 15, tt, schematic transistors and fitted model, "
+                  "loop bench", fontsize=8)
+    top.legend(fontsize=7)
     top.grid(alpha=0.3)
     step = max(1, len(data["time"]) // 4000)
-    vd = data["v(xpll.vctp)"] - data["v(xpll.vctn)"]
-    common = (data["v(xpll.vctp)"] + data["v(xpll.vctn)"]) / 2
-    bottom.plot(data["time"][::step] * 1e6, vd[::step], label="Vd")
-    bottom.plot(data["time"][::step] * 1e6, common[::step] - 0.9, label="common mode - 0.9 V")
+    vctp, vctn = data[probes[3]], data[probes[4]]
+    bottom.plot(data["time"][::step] * 1e6, (vctp - vctn)[::step], label="Vd")
+    bottom.plot(data["time"][::step] * 1e6, ((vctp + vctn) / 2 - 0.9)[::step],
+                label="common mode - 0.9 V")
     bottom.set_xlabel("time (us)")
     bottom.set_ylabel("V")
     bottom.legend(fontsize=7)
@@ -113,6 +110,7 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     tuning(run, out)
     lock(run, out)
+    phase_noise(run, out)
     print(f"plots written to {out}", file=sys.stderr)
 
 
