@@ -12,7 +12,6 @@ Oscillators" (Hajimiri and Lee) and closed through the linear loop model.
 
 import argparse
 import dataclasses
-import resource
 import sys
 
 import numpy as np
@@ -20,7 +19,7 @@ import numpy as np
 from sulmo import measure, osc
 from sulmo.model.linear import closed_loop, filter_impedance, open_loop
 from sulmo.model.parameters import Band, LoopParameters
-from sulmo.ngspice import Corner, SimulationError, read_wrdata, run_deck
+from sulmo.ngspice import Corner, SimulationError, cpu_seconds, read_wrdata, run_deck
 
 F_REF           = 40e6
 RATIOS          = (8, 15)
@@ -79,12 +78,6 @@ NOISE_SOLVER    = "sparse"
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def bits(value, count):

@@ -5,7 +5,6 @@
 voltage after a 1 ns phase step, then the edge model from the same start."""
 
 import os
-import resource
 import sys
 
 import numpy as np
@@ -14,7 +13,7 @@ from scipy.optimize import brentq
 from sulmo import characterise_pump, measure, osc
 from sulmo.model.edge import EdgeLoop
 from sulmo.model.parameters import BANDS, Band, LoopParameters
-from sulmo.ngspice import Corner, run, SimulationError
+from sulmo.ngspice import Corner, cpu_seconds, run, SimulationError
 
 F_REF            = 40e6
 T_REF            = 1 / F_REF
@@ -72,15 +71,6 @@ SHORT_CYCLES     = 10
 SHORT_OFFSET     = 200e-12
 SETTLING_STEP    = 50e-12
 FB_SHARPNESS     = 20
-
-
-def cpu_seconds(children=True):
-    used = resource.getrusage(resource.RUSAGE_SELF)
-    total = used.ru_utime + used.ru_stime
-    if children:
-        used = resource.getrusage(resource.RUSAGE_CHILDREN)
-        total += used.ru_utime + used.ru_stime
-    return total
 
 
 def log(text):

@@ -5,6 +5,7 @@
 
 import math
 import os
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +26,16 @@ FATAL_TEXT = ("fatal", "simulation interrupted", "no simulations run", "simulati
               "timestep too small", "singular matrix", "undefined parameter",
               "cannot compute substitute", "no such command", "no such vector",
               "is not a valid", "can't find model", "could not find")
+
+
+def cpu_seconds(children=True):
+    """CPU time of this process, and of the simulators it started when `children`."""
+    used = resource.getrusage(resource.RUSAGE_SELF)
+    total = used.ru_utime + used.ru_stime
+    if children:
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        total += used.ru_utime + used.ru_stime
+    return total
 
 
 def project_root():

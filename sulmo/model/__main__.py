@@ -2,26 +2,19 @@
 # __main__.py                  Model bench: fit, loop gain and cold start
 # ==============================================================================
 import json
-import resource
 import subprocess
 import sys
 
 from sulmo.model import linear
 from sulmo.model.fit import fit
 from sulmo.model.parameters import DIVIDES, ModelError
-from sulmo.ngspice import Corner, SimulationError, project_root
+from sulmo.ngspice import Corner, SimulationError, cpu_seconds, project_root
 
 LOCK_RESULTS = "lock_results.jsonl"
 
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
-
-
-def cpu_seconds():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # ------------------------------------------------------------------------------
