@@ -294,13 +294,24 @@ def first_feedback_edge(corner, band, vd_preset, clear):
     The pump code changes the operating point and with it the ring's start, so
     every start measurement runs at the loop's own code.
     """
-    start = run_loop(corner, band, vd_preset, None, 1.1 * T_REF, "loop_start", ["v(fb)"],
+    start = run_loop(corner, band, vd_preset, None, 2.2 * T_REF, "loop_start", ["v(fb)"],
                      clear=clear)
     edges = measure.crossings(start["time"], start["v(fb)"], corner.vdd / 2)
-    edges = edges[edges > earliest_reference(clear)]
-    if edges.size < 1:
-        raise SimulationError("no feedback edge in the first reference period")
-    return edges[0]
+    return periodic_edge(edges[edges > earliest_reference(clear)])
+
+
+def periodic_edge(edges, period=T_REF, tolerance=0.25):
+    """First feedback edge that the next one follows by about a reference period.
+
+    The divider's power-up state can toggle FB within the first ns, before the
+    ring has counted a cycle, and that edge is no grid point of the ring.
+    """
+    edges = np.asarray(edges, dtype=float)
+    for first, second in zip(edges[:-1], edges[1:]):
+        if abs(second - first - period) <= tolerance * period:
+            return float(first)
+    raise SimulationError(f"no two feedback edges a reference period apart in the start run "
+                          f"({', '.join(f'{e * 1e9:.3f}' for e in edges)} ns)")
 
 
 def preset_from_curve(points, frequencies, target):

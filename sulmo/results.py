@@ -41,8 +41,13 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise ResultsError(f"{path}: value {line['value']!r} of row "
                                    f"{line['row']} is not a number") from None
-            table.setdefault(line["row"], {})[line["where"]] = (value, line["unit"],
-                                                                line["netlist"])
+            cells = table.setdefault(line["row"], {})
+            where = line["where"]
+            # a 3-sigma row gives the two ends of mean +/- 3 sigma under one place
+            if where in cells:
+                cells[f"{where}, low end"] = cells.pop(where)
+                where = f"{where}, high end"
+            cells[where] = (value, line["unit"], line["netlist"])
     if not table:
         raise ResultsError(f"{path} holds no rows")
     return table

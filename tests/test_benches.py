@@ -382,3 +382,16 @@ def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
         osc.read_deck_run(path, 1.8)
     with pytest.raises(SimulationError):
         osc.read_deck_run(tmp_path / "osc_cold.dat", 1.8)
+
+
+def test_periodic_edge_skips_the_power_up_toggle():
+    edges = np.array([1.955e-9, 14.417e-9, 39.42e-9])
+    assert loop.periodic_edge(edges) == pytest.approx(14.417e-9)
+    assert loop.periodic_edge(np.array([5.17e-9, 30.2e-9])) == pytest.approx(5.17e-9)
+
+
+def test_periodic_edge_fails_without_a_period():
+    with pytest.raises(loop.SimulationError):
+        loop.periodic_edge(np.array([1.9e-9, 14.4e-9]))
+    with pytest.raises(loop.SimulationError):
+        loop.periodic_edge(np.array([]))

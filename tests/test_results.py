@@ -10,7 +10,7 @@ from conftest import CASES
 
 def test_values_keep_rows_and_corners_in_file_order():
     table = results.read_values(CASES / "values.csv")
-    assert list(table) == ["range_low", "lock_time"]
+    assert list(table) == ["range_low", "lock_time", "static_phase"]
     assert list(table["range_low"]) == ["tt", "ss", "ff"]
     assert table["range_low"]["ss"] == (289.1, "MHz", "schematic")
     assert table["lock_time"]["tt"][2] == "model"
@@ -19,7 +19,7 @@ def test_values_keep_rows_and_corners_in_file_order():
 def test_rows_give_value_text_limit_and_source():
     table = results.read_values(CASES / "values.csv")
     limits = {"range_low": (None, 320, False), "lock_time": (None, 25, False)}
-    first, second = results.rows(table, limits)
+    first, second, _ = results.rows(table, limits)
     assert first[0] == "range_low"
     assert first[1] == [("tt", "293.5"), ("ss", "289.1"), ("ff", "303.1")]
     assert first[3] == "at most 320"
@@ -62,3 +62,9 @@ def test_missing_or_empty_file_fails(tmp_path):
 def test_readme_without_markers_fails():
     with pytest.raises(results.ResultsError, match="markers"):
         results.replace_between("no markers here", "table")
+
+
+def test_both_ends_of_a_three_sigma_row_are_kept():
+    cells = results.read_values(CASES / "values.csv")["static_phase"]
+    assert cells == {"tt, 3sigma of 10 samples, low end": (-42.5, "ps", "schematic"),
+                     "tt, 3sigma of 10 samples, high end": (43.8, "ps", "schematic")}
