@@ -97,9 +97,62 @@ by `make results`). The loop rows come from the whole transistor deck at
 N = 15 after a 1 ns phase step at tt and ss, and from the two-run form at ff.
 The bandwidth, phase margin and lock time come from the loop model fitted to
 the block benches of the same corner. The jitter is an estimate from .noise and
-the impulse sensitivity function, closed through the fitted loop.
+the impulse sensitivity function, closed through the fitted loop. The tuning
+curves, the lock transient at tt (transistors against the edge model) and the
+phase noise by source at tt are drawn from the same CI run in doc/plots.
 
-@SPREAD@
+The oscillator's spread with detection on and off is given in the following
+table, from the osc bench (detection on) and the osc_off bench (RDDEN low). The
+detection-on figures at the sign-off corners and the range at the crossings
+come from the CI run named in doc/results.rst, the band centres at the
+crossings from the same run's logs, and the detection-off figures from
+`signoff sim` runs of osc_off on the same cells (`make crossings` at the
+crossings). The crossings are named as in section 6. All are schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 24 20 22
+
+   * - Corner
+     - Range, on (MHz)
+     - Centres at Vd = 0, on (MHz)
+     - Range, off (MHz)
+     - Centres at Vd = 0, off (MHz)
+   * - tt
+     - 293.5 to 668.5
+     - 345 / 420 / 509 / 591
+     - 230.4 to 541.8
+     - 269 / 333 / 410 / 480
+   * - ss
+     - 289.1 to 648.1
+     - 352 / 421 / 498 / 570
+     - 170.9 to 414.1
+     - 198 / 247 / 306 / 360
+   * - ff
+     - 303.1 to 689.7
+     - 344 / 426 / 527 / 617
+     - 371.7 to 819.4
+     - 423 / 518 / 631 / 735
+   * - ss cold
+     - 217.7 to 511.7
+     - 278 / 337 / 410 / 479
+     - 207.7 to 494.6
+     - 267 / 324 / 395 / 463
+   * - ff hot
+     - 301.7 to 679.1
+     - 347 / 424 / 516 / 596
+     - 326.4 to 740.9
+     - 382 / 464 / 560 / 645
+   * - ss rc low
+     - 411.4 to 874.2
+     - 497 / 586 / 687 / 775
+     - 282.8 to 612.3
+     - 322 / 391 / 474 / 547
+   * - ff rc high
+     - 202.9 to 490.5
+     - 231 / 292 / 367 / 437
+     - 253.1 to 590.0
+     - 290 / 360 / 445 / 526
 
 4. Blocks
 ---------

@@ -28,8 +28,7 @@ row whose test is not built yet names the pending entry that holds it open.
        bandwidth, above the 2.5 MHz limit.
      - 2.4 uA unit, 30 pF across the filter, Kv window 85 to 170 MHz/V at
        lock.
-     - model rows bandwidth_low, bandwidth_high, phase_margin (pending:
-       the model is not built)
+     - model rows bandwidth_low, bandwidth_high, phase_margin
    * - R2
      - high
      - An undegenerated control pair steers fully at Vd = 0.35 V at ff and
@@ -42,26 +41,26 @@ row whose test is not built yet names the pending entry that holds it open.
      - N = 8 lies below band 0 at Vd = 0, so a search that ends at its limit
        flagged every good part.
      - band_fail only after two failed ACQUIRE phases.
-     - logic bench (pending)
+     - logic bench: lock from reset at N = 8 and 15, and a target outside
+       every band
    * - R4
      - high
      - A stopped reference also stops the REF-clocked logic, so LOCK stays
        set while the loop drifts.
      - Watchdog on FB clears LOCK after 8 FB cycles without REF.
-     - logic bench case (pending)
+     - logic bench case with a stopped reference
    * - R5
      - high
      - A 5 us transistor loop with its fit took about 29 minutes a corner.
      - 3 us loop, fit of the band in use only, short mismatch runs.
-     - loop bench CPU time, recorded in the README: 16.6 minutes at tt and
-       13.3 at ss, but 37.7 at ff, over the budget
+     - loop bench CPU figures, recorded in the README (two-run form at ff)
    * - R6
      - high
      - Lowering the ring current in low bands gave 16.3 ps of jitter at N = 8,
        ss, 125 C.
      - Bands switch capacitance, and the ring current stays the same in every
        band.
-     - jitter bench at N = 8 and 15 (pending)
+     - jitter bench at N = 8 and 15 (row jitter pending)
    * - R7
      - medium
      - At ss the pull-in drives the ring to 631 MHz; a divider that drops
@@ -73,13 +72,14 @@ row whose test is not built yet names the pending entry that holds it open.
      - Count windows on the rising REF edge sat within 100 ps of an FB edge
        in lock, so counts read 63 to 65.
      - Windows on the falling REF edge, and one count of tolerance.
-     - logic bench case (pending)
+     - logic bench case with FB dithered about the REF edges, and the
+       planted fault logic_count_edge
    * - R9
      - medium
      - One count in 64 cycles is 9.4 MHz, so a wrong band pick left the lock
        point at Vd = 0.51 V.
      - The chosen band and its neighbour are counted over 128 cycles.
-     - logic bench and model lock_time (pending)
+     - logic bench case with the target at a band midpoint; model lock_time
    * - R10
      - medium
      - A 6-bit DCC lacked range at ff and left a full step after the SAR.
@@ -93,17 +93,17 @@ row whose test is not built yet names the pending entry that holds it open.
      - The detection loop has a third gain stage in the short device, and
        follower compensation left 17 degrees at ff.
      - The regulation loop is compensated as a whole.
-     - rdd bench, row rdd_loop_margin (pending)
+     - rdd bench, row rdd_loop_margin
    * - R12
      - low
      - A refused DIV write had no flag and restarted a locked loop.
      - STATUS bit 7, and a refused write changes nothing else.
-     - logic bench register case (pending)
+     - logic bench case with a refused DIV write
    * - R13
      - low
      - Systematic static-phase terms add to 55 ps against a 40 ps target.
      - Target raised to 60 ps, limit of 100 ps unchanged.
-     - pump bench rows static_phase and static_phase_corners (pending)
+     - pump bench rows static_phase and static_phase_corners
    * - R14
      - low
      - A floating MIM was said to take half the area of a grounded pair.
@@ -144,7 +144,7 @@ and the table keeps the outcome.
      - The case holds, smaller than estimated. 50 fF on PH0 alone, band 3 at
        Vd = 0, tt, moves the ring from 600.2 to 591.4 MHz and the worst
        spacing error from 0.01 to 1.48 degrees, most of the 2.5 degree limit.
-     - still open, listed as phase_buffers
+     - built: phase pins from the four buffers, phases bench
    * - S3
      - With unequal band spans, the band nearest in count may need more than
        the pump's range, while its neighbour would lock.
@@ -153,14 +153,15 @@ and the table keeps the outcome.
        0.5 V. The oscillator bench prints midpoint_vd_max. After the band
        capacitors were resized it is met at tt (0.431 V) and ss, and missed
        at ff (0.578 V, bands 2 and 3).
-     - still open, listed under its row
+     - met at tt, ss and ff since the band-0 capacitor (0.36, 0.26 and
+       0.45 V)
    * - S4
      - No bench starts bias, detection loop and ring from power-up, so a slow
        or stuck start passes every row.
      - Not built yet. The bias settles to 1 % in 0.2 to 0.37 us after EN in
        its development bench, and starts from a 1 us supply ramp by itself.
        The whole start-up chain has no bench.
-     - not built yet, listed as startup_bench
+     - built: startup bench and row startup_settle
    * - S5
      - DCC calibration relies on swapping the detector's inputs, but neither
        the detector nor the sequence had a swap.
@@ -172,7 +173,8 @@ and the table keeps the outcome.
        codes is loaded. The detector's own offset drops out of the mean. This
        takes the place of the single search and centring decision of the
        plan. No logic replays it yet.
-     - not built yet, listed as dcc_calibration_sequence
+     - built in sulmo_ctrl and replayed by the logic bench; the dcc bench
+       is not built
 
 3. Findings on the first closed loop
 ------------------------------------
