@@ -79,8 +79,10 @@ Ikb    0      kb     PULSE(0 100u 1n 50p 50p 0.2n 1)
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* The step is 1/170 of a period in either band. A coarser step moves single
-* edges by up to 0.15 deg.
+* The step is 1/170 of a period in either band at tt. A coarser step moves
+* single edges by up to 0.15 deg. Each run holds the 27 cycles that the post
+* script needs down to 350 MHz in band 3 and 200 MHz in band 0, which the
+* cold crossings with res and cap high reach.
 .control
 set num_threads=1
 set wr_singlescale
@@ -89,12 +91,12 @@ set numdgt=12
 option noinit
 save v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 
-tran 10p 56n 0 10p
+tran 10p 80n 0 10p
 wrdata phases_band3.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 
 alterparam code=0
 reset
-tran 17p 94n 0 17p
+tran 17p 140n 0 17p
 wrdata phases_band0.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 .endc
 .end

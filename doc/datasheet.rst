@@ -341,20 +341,23 @@ the crossings.
      - -95.9
      - -107.3
    * - Phase spacing error (deg)
-     - not measured
+     - 0.88
      - 1.02
      - 1.46
-     - not measured
+     - 0.53
    * - Divider count errors, band 3 fully steered
      - 2
      - 0
      - 0
      - 1
 
-The phases bench can't measure the two cold crossings, because band 0 runs too
-slowly there for its fixed run length to hold 20 cycles. The divider miscounts
+The phases bench first failed to measure the two cold crossings, because band
+0 ran too slowly there for its run length to hold 20 cycles. Its runs now hold
+27 cycles down to 350 MHz in band 3 and 200 MHz in band 0, and the two cold
+crossings were run again with it alone (`signoff sim` of the phases bench on
+signoff/crossings/blocks.toml), giving band 0 at 278 and 232 MHz. The divider miscounts
 at both cold crossings with the ring at 516 and 514 MHz, as it did once at ss
-and -40 C with the first ring. Both stand in signoff/pending. The oscillator's
+and -40 C with the first ring, and stands in signoff/pending. The oscillator's
 own rows at the crossings are judged in signoff/sulmo_crossings.toml.
 
 7. Verification status

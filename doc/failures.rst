@@ -290,6 +290,10 @@ block, in the order they were met.
   converter's steering. Not fixed.
 - A 20 ps maximum time step gave +/-0.15 degrees of edge noise. The bench uses
   10 ps in band 3 and 17 ps in band 0.
+- At the two cold crossings the phases bench failed to measure, because its
+  56 ns and 94 ns runs held fewer than the 27 cycles the post script needs
+  (band 3 ran at 437 MHz and band 0 at 232 MHz at ff, -40 C with res and cap
+  high). The runs are now 80 ns and 140 ns, enough down to 350 and 200 MHz.
 - The start-up run at ff with trap took about 12 Newton iterations a step and
   rejected a quarter of its steps, and ran past 20 minutes. It uses gear.
 
