@@ -56,7 +56,7 @@ Ikick  0      kick   PULSE(0 100u 1n 50p 50p 0.2n 1)
 * Runs
 * ------------------------------------------------------------------------------
 * Each run holds 20 ns of start and at least 11 FB periods with the ring at
-* 550 MHz or faster.
+* 450 MHz or faster, which the cold crossings with the ring at 514 MHz need.
 .control
 set num_threads=1
 set wr_singlescale
@@ -65,12 +65,12 @@ set numdgt=12
 option noinit
 save v(ph0) v(fb)
 
-tran 20p 182n 0 20p
+tran 20p 222n 0 20p
 wrdata divider_n8.dat v(ph0) v(fb)
 
 alterparam code=1
 reset
-tran 20p 322n 0 20p
+tran 20p 390n 0 20p
 wrdata divider_n15.dat v(ph0) v(fb)
 .endc
 .end

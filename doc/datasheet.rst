@@ -346,18 +346,22 @@ the crossings.
      - 1.46
      - 0.53
    * - Divider count errors, band 3 fully steered
-     - 2
      - 0
      - 0
-     - 1
+     - 0
+     - 0
 
 The phases bench first failed to measure the two cold crossings, because band
 0 ran too slowly there for its run length to hold 20 cycles. Its runs now hold
 27 cycles down to 350 MHz in band 3 and 200 MHz in band 0, and the two cold
 crossings were run again with it alone (`signoff sim` of the phases bench on
-signoff/crossings/blocks.toml), giving band 0 at 278 and 232 MHz. The divider miscounts
-at both cold crossings with the ring at 516 and 514 MHz, as it did once at ss
-and -40 C with the first ring, and stands in signoff/pending. The oscillator's
+signoff/crossings/blocks.toml), giving band 0 at 278 and 232 MHz.
+
+The divider bench first reported 2 and 1 count errors at the two cold
+crossings, because its runs held 11 FB periods only down to 550 MHz and the
+ring reached 516 and 514 MHz there. Its runs now hold them down to 450 MHz,
+and the same runs give no count error at either cold crossing (`signoff sim`
+of the divider bench on signoff/crossings/blocks.toml). The oscillator's
 own rows at the crossings are judged in signoff/sulmo_crossings.toml.
 
 7. Verification status

@@ -171,6 +171,11 @@ block, in the order they were met.
   with "Timestep too small" part way through. The pulse breakpoints drifted
   against the step grid. Rounding the period to 1 fs cleared it. The cell itself
   counts right up to 1.7 GHz at ss and miscounts (9 for N = 8) at 1.8 GHz.
+- At the two cold crossings the divider bench reported 2 and 1 count errors.
+  Every FB period in the waveforms counted exactly N, and the errors were
+  the post script's missing-period rule: the 182 ns and 322 ns runs held 11
+  FB periods only with the ring at 550 MHz or faster, and it ran at 516 and
+  514 MHz there. The runs are now 222 ns and 390 ns, enough down to 450 MHz.
 
 5. Duty-cycle corrector
 -----------------------
@@ -287,7 +292,18 @@ block, in the order they were met.
   1251 MHz over ten samples at tt, and some samples lost the phase order, so
   the phases bench can't measure the spacing of those samples. The detection
   path turns a few millivolts of offset into a large share of the V-I
-  converter's steering. Not fixed.
+  converter's steering. Not fixed. An operating-point deck of sulmo_bias and
+  sulmo_rdd alone at Vd = 0, run over the same ten samples, gave a fast tail
+  share of 0.194 to 0.322 (sigma 0.044) against 0.268 at tt, 0.305 at ss and
+  0.199 at ff, so mismatch spans more than the corners do. Altering each
+  device's threshold by 10 mV and weighting it by the kit's mismatch sigma
+  for its size predicts a sigma of 0.047, of which 0.046 comes from the
+  short detection device (0.45/0.15 um, about 50 mV of threshold sigma once
+  the kit's narrow and short factors are applied). Repeated units of that
+  size help only as the square root of their number, so the cure is one
+  wider short device (about 3/0.15 um, 8 mV) with the long device and the
+  reference mirrors scaled to the same current density, about 0.5 mW more,
+  and the detection offset centred again at tt, ss and ff. Not yet built.
 - A 20 ps maximum time step gave +/-0.15 degrees of edge noise. The bench uses
   10 ps in band 3 and 17 ps in band 0.
 - At the two cold crossings the phases bench failed to measure, because its
