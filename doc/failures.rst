@@ -431,12 +431,29 @@ with the jitter bench within 4 %.
        res_high_po in the divider).
      - band 0 at ss, cold over hot 0.79 to 0.81; tt 1.06 to 1.31
      - no
+   * - crossing rows
+     - The 63 kOhm swing-referenced resistor replaced by a 0.4 pF MIM
+       switched at 40 MHz from REF (non-overlapping phases in sulmo_rdd,
+       1.6 pF hold on XR, sample and hold ahead of the amplifier).
+     - osc bench at tt: no tuning curve. The reference loop swung XR by
+       0.5 V and the ring between 218 and 422 MHz, then latched with the
+       ring at about 2 GHz. Without an initial condition the operating
+       point itself is the latched state.
+     - no
 
 At ss the cold ring carries 11 % more current but swings 45 % more
 (VDD - VBP of 1.11 V cold and 0.80 V hot), and the detection reads the cold
 devices as a fast corner and removes its boost. One offset term moves tt five
 times as far as ss, because the detection pair is nearly saturated at ss and
-linear at tt. The jitter that remains with the filter is spread over the V-I
+linear at tt. The switched reference failed because its hold capacitor adds a second
+integrator to the reference loop, while the path from GN through IRDD and
+VBP back to GN is fast and positive, so above the hold's 1.6 MHz pole the
+positive path wins. A stable version needs a common-gate hold of XR at VBP
+feeding a filtered diode, so that no slow integrator sits in the loop, and
+a switched capacitor carries no current at an operating point, so the rdd
+and jitter benches would need its averaged equivalent.
+
+The jitter that remains with the filter is spread over the V-I
 chain between Vd and the ring tails (diodes, control sinks, replica and pfet
 mirrors, each 25 to 60 Hz/sqrt(Hz) at 1 MHz), so about ten times less would
 need degenerated mirrors or fewer mirror steps in that path.
