@@ -193,13 +193,14 @@ closed-loop run.
      - 0
      - 24
    * - sulmo_rdd
-     - Long (6/2) and short (0.45/0.15) nfet_01v8 at equal current, two-stage
-       Miller opamp compensated with the short device's own stage in the
-       loop, detection and degenerated control pairs of low-threshold devices
-       in the V-I converter, load replica for VBP. Three quarters of the ring's
+     - Long (6/2) and short (0.45/0.15) nfet_01v8 at equal current, each
+       eight separate units against mismatch, two-stage Miller opamp
+       compensated with the short devices' own stage in the loop, detection
+       and degenerated control pairs of low-threshold devices in the V-I
+       converter, load replica for VBP. Three quarters of the ring's
        reference current is (VDD - VBP) over 63 kOhm, so it follows the
        replica's swing.
-     - 44
+     - 58
      - 7
    * - sulmo_ring
      - Four stages, each a slow pair from the previous stage and a fast pair

@@ -290,20 +290,35 @@ block, in the order they were met.
   input stage changes the ring's load.
 - Under mismatch the ring at Vd = 0 in band 3 ran anywhere from 308 to
   1251 MHz over ten samples at tt, and some samples lost the phase order, so
-  the phases bench can't measure the spacing of those samples. The detection
-  path turns a few millivolts of offset into a large share of the V-I
-  converter's steering. Not fixed. An operating-point deck of sulmo_bias and
-  sulmo_rdd alone at Vd = 0, run over the same ten samples, gave a fast tail
-  share of 0.194 to 0.322 (sigma 0.044) against 0.268 at tt, 0.305 at ss and
-  0.199 at ff, so mismatch spans more than the corners do. Altering each
-  device's threshold by 10 mV and weighting it by the kit's mismatch sigma
-  for its size predicts a sigma of 0.047, of which 0.046 comes from the
+  the phases bench measured only 4 of 10 samples. The detection path turns a
+  few millivolts of offset into a large share of the V-I converter's
+  steering. An operating-point deck of sulmo_bias and sulmo_rdd alone at
+  Vd = 0, run over the same ten samples, gave a fast tail share of 0.194 to
+  0.322 (sigma 0.044) against 0.268 at tt, 0.305 at ss and 0.199 at ff, so
+  mismatch spans more than the corners do. Nearly all of it comes from the
   short detection device (0.45/0.15 um, about 50 mV of threshold sigma once
-  the kit's narrow and short factors are applied). Repeated units of that
-  size help only as the square root of their number, so the cure is one
-  wider short device (about 3/0.15 um, 8 mV) with the long device and the
-  reference mirrors scaled to the same current density, about 0.5 mW more,
-  and the detection offset centred again at tt, ss and ff. Not yet built.
+  the kit's narrow and short factors are applied). The operating point of
+  the phases bench's own netlist, with both copies in each of the ten
+  samples, gave a sigma of 0.053.
+- A single wider short device (3/0.15 um, with the long device at 40/2 and
+  the two mirrors at 133 uA) cut that sigma to 0.017 but also halved G2 - G1
+  from ss to ff (0.050 V against 0.105 V), because the kit scales the corner
+  shift of the threshold by the same narrow and short factors as its
+  mismatch. With the offset divider centred again at tt (XRA 11.9 um, XRB
+  88.1 um) the shares were 0.260 at tt, 0.284 at ss and 0.220 at ff, which
+  would have cost the correction about 40 % of its span. Not adopted.
+- Eight separate 0.45/0.15 um short devices and eight 6/2 long devices, with
+  the mirrors at 160 uA, keep the shares at tt, ss and ff within 0.0002 of
+  the single pair and give a sigma of 0.018 (0.5 mW more). The phases bench
+  (`signoff sim`, tt, ten samples) now measures all ten samples, with band 3 between 424 and 752 MHz. The
+  short devices still give most of the share's sigma (about 0.017 by
+  themselves), then XPFD/XPFO (0.007), XPNREF/XNNREF (0.005), the detection
+  pair and its tail (0.005) and XPSD/XPSO (0.003).
+- The spacing error under mismatch is still 2.7 to 14.4 degrees a sample
+  (16.8 degrees at three sigma). Band 0 shows nearly the same error as band 3
+  in each sample, although its frequency is 40 % lower, so it comes from
+  mismatch between the ring's stages and buffers rather than from the
+  detection. Not fixed.
 - A 20 ps maximum time step gave +/-0.15 degrees of edge noise. The bench uses
   10 ps in band 3 and 17 ps in band 0.
 - At the two cold crossings the phases bench failed to measure, because its

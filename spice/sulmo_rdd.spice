@@ -8,8 +8,9 @@
 * ------------------------------------------------------------------------------
 * IRDD is sunk by the bias cell, so this diode sets every current below
 XPREF   IRDD   IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPML    G1     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XPMS    DS     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* 160 uA each, eight times the single-device current of the detection core
+XPML    G1     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
+XPMS    DS     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=160 l=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XPTAIL  OT     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XPLOAD  G2     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPNREF  NREF   IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -22,8 +23,26 @@ XNNREF  NREF   NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.6
 * ------------------------------------------------------------------------------
 * Equal W/L (3) and equal current. The long device sits on the square law and
 * the short one in velocity saturation, so G1 - G2 tracks the corner.
-XNLONG  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XNSHORT DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+* Each side is eight separate 20 uA devices, which divides the short device's
+* threshold mismatch (about 50 mV alone) by the square root of eight. One wide
+* device would lose the narrow-width part of the corner shift, about half of
+* G2 - G1 from ss to ff.
+XNLONG1  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG2  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG3  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG4  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG5  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG6  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG7  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNLONG8  G1     G1     VSS    VSS sky130_fd_pr__nfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XNSHORT1 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT2 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT3 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT4 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT5 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT6 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT7 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XNSHORT8 DS     G2     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 
 * ------------------------------------------------------------------------------
 * Two-stage Miller opamp, holds DS at G1, 0.5 uA tail
@@ -112,9 +131,9 @@ CwWA   WA   VSS 1f $ 5 um
 CwWT   WT   VSS 1f $ 5 um
 
 * wire loads
-CwG1   G1   VSS 2f $ 10 um
-CwG2   G2   VSS 2f $ 10 um
-CwDS   DS   VSS 1f $ 5 um
+CwG1   G1   VSS 4f $ 20 um
+CwG2   G2   VSS 3f $ 15 um
+CwDS   DS   VSS 3f $ 15 um
 CwOT   OT   VSS 1f $ 5 um
 CwXA   XA   VSS 1f $ 5 um
 CwX    X    VSS 1f $ 5 um

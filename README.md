@@ -79,8 +79,8 @@ Oscillator at the crossings
 Every row that is not met stands in `signoff/pending` with its reason and best
 figure, so the run ends in SIGNOFF OPEN. The rows missed are the random jitter
 (99 % flicker noise of the detection bias reaching the ring), the temperature
-hold at ss and ff, the phase spacing under mismatch (the detection path turns
-device offsets into large ring-current offsets), the model's agreement with the
+hold at ss and ff, the phase spacing under mismatch (mismatch between the ring's
+stages and buffers), the model's agreement with the
 transistors in the first cycle after the step, and the oscillator at the
 crossings of resistor and capacitor corners. doc/failures.rst keeps the
 attempts made on each. The duty rows wait for the rebuilt DCC driver, and the
