@@ -80,9 +80,8 @@ Every row that is not met stands in `signoff/pending` with its reason and best
 figure, so the run ends in SIGNOFF OPEN. The rows missed are the random jitter
 (99 % flicker noise of the detection bias reaching the ring), the temperature
 hold at ss and ff, the phase spacing under mismatch (mismatch between the ring's
-stages and buffers), the model's agreement with the
-transistors in the first cycle after the step, and the oscillator at the
-crossings of resistor and capacitor corners. doc/failures.rst keeps the
+stages and buffers), and the oscillator at the crossings of resistor and
+capacitor corners, where three switched-MIM references were tried. doc/failures.rst keeps the
 attempts made on each. The duty rows wait for the rebuilt DCC driver, and the
 flow rows for the OpenROAD flow of sulmo_ctrl.
 
