@@ -487,6 +487,22 @@ with the jitter bench within 4 %.
        rdd bench (resistor in place) keeps 95 degrees.
      - no, the crossings still miss, and the overlap at ff, -40 C and
        range_low at ss are lost
+   * - vi_headroom, kv_window
+     - V-I control pair as native nfet_03v3_nvt 0.42/0.6 um (Vgs about
+       0.35 V at ss, -40 C), degeneration 92 to 42 um of res_high_po, branch
+       diodes and mirrors as pfet_01v8_lvt 80/2 um with outputs of 69 and
+       73 um, because a standard pfet diode leaves PF at 0.45 V at ss,
+       -40 C and 1.71 V.
+     - Quick .dc deck at ss, -40 C, 1.71 V over Vd = +/-0.5 V: least
+       Vds - Vdsat of XNCT1 and XNCT2 from -38 to +230 mV, XNDETT from 159
+       to 166 mV, the pair from -10 to +74 mV. tt: 297.0 to 671.3 MHz,
+       overlap 31.7 %, centres 343.6, 418.2, 506.6 and 588.8 MHz, Kv 100
+       to 160 MHz/V, but hold 0.69 V (0.48 V before). ff: Kv at N = 8
+       46 MHz/V (82 before), since band 0 flattens below Vd = -0.3 V and
+       N = 8 locks at -0.47 V, hold 0.68 V. ss: 270.5 to 606.0 MHz, Kv 125
+       to 162 MHz/V, hold 1.49 V (4.58 V before). rdd margin 94.9 degrees
+       at tt and 64.1 at ss.
+     - no, tt temperature hold lost and Kv at ff lower
 
 At ss the cold ring carries 11 % more current but swings 45 % more
 (VDD - VBP of 1.11 V cold and 0.80 V hot), and the detection reads the cold
@@ -534,6 +550,15 @@ than at -40 C, the temperature_hold row), the narrowing of the bands at ff,
 at ss, -40 C. None of the switched references is kept, since each costs a
 microsecond of settling in every oscillator bench and a REF ripple, and the
 crossing rows stay open with the 63 kOhm resistor's figures.
+
+The native V-I pair removes the headroom limit, but the ring runs about 6 %
+faster with it than the DC tail currents of a .dc deck predict, at every
+Vd, so the mirror outputs were trimmed against the oscillator bench. The
+slope of f over temperature at tt then doubles (band 0 from 348.5 MHz
+cold to 309.7 MHz hot), and at ff band 0 narrows at its low end, which
+moves N = 8 to the edge of the band. Kv at ff depends on where N = 8 falls
+in band 0, so it needs the band centres of the corners closer together
+rather than more gain in the V-I converter.
 
 The jitter that remains with the filter is spread over the V-I
 chain between Vd and the ring tails (diodes, control sinks, replica and pfet
