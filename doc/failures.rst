@@ -503,6 +503,15 @@ with the jitter bench within 4 %.
        to 162 MHz/V, hold 1.49 V (4.58 V before). rdd margin 94.9 degrees
        at tt and 64.1 at ss.
      - no, tt temperature hold lost and Kv at ff lower
+   * - phase_spacing
+     - Phase buffers without the cross-coupled pair, input inverters 4/8 um
+       at L = 0.6 um behind 12 um MIMs, ring fixed MIMs 10.9 um to make up
+       for the larger buffer input.
+     - 16.8 to 4.54 deg at three sigma (1.4 to 3.4 deg a sample); osc
+       rows still met at tt, ss and ff, but temperature_hold at ss 4.62 to
+       9.69 V, Kv at N = 8 at ff 82.5 to 70.4 MHz/V and band 1 at tt 3.4 %
+       below its centre; loop, model and crossings not run on it
+     - no, the row is still missed and three open items move the wrong way
 
 At ss the cold ring carries 11 % more current but swings 45 % more
 (VDD - VBP of 1.11 V cold and 0.80 V hot), and the detection reads the cold
@@ -559,6 +568,20 @@ cold to 309.7 MHz hot), and at ff band 0 narrows at its low end, which
 moves N = 8 to the edge of the band. Kv at ff depends on where N = 8 falls
 in band 0, so it needs the band centres of the corners closer together
 rather than more gain in the V-I converter.
+
+The phase spacing under mismatch was traced by removing the mismatch of one
+device group at a time in a scratch copy (a large mult, which in the kit's
+wrappers scales only the threshold mismatch) over the same ten samples in
+band 3. With every group the three-sigma error was 16.2 degrees, without the
+ring's 15.1, without the buffers' cross-coupled pair 12.4, without their
+input inverters 10.6 and without both 2.7. The pair's 0.42/0.15 um nfet has
+about 55 mV of threshold sigma after the kit's narrow and short factors, and
+its hysteresis turns its own and the inverters' offsets into edge shifts.
+With the buffers free of mismatch the ring alone leaves about 3.4 degrees at
+three sigma, and its pairs are not the cause (their loads and tails were not
+separated). The larger buffer input is not a fixed capacitance over the
+corners: with fixed MIMs of 10.55 um the tt centres came back, but band 0 at
+ff ran 5.7 % faster while band 3 did not move.
 
 The jitter that remains with the filter is spread over the V-I
 chain between Vd and the ring tails (diodes, control sinks, replica and pfet
