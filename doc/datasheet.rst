@@ -105,9 +105,10 @@ The oscillator's spread with detection on and off is given in the following
 table, from the osc bench (detection on) and the osc_off bench (RDDEN low). The
 detection-on figures at the sign-off corners and the range at the crossings
 come from the CI run named in doc/results.rst, the band centres at the
-crossings from the same run's logs, and the detection-off figures from
-`signoff sim` runs of osc_off on the same cells (`make crossings` at the
-crossings). The crossings are named as in section 6. All are schematic.
+crossings from the same run's logs. The detection-off figures at the
+crossings come from `signoff sim` runs of osc_off on the same cells, and those
+at tt, ss and ff from earlier runs of osc_off, on the cells before the
+detection core became eight units. The crossings are named as in section 6. All are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -119,40 +120,40 @@ crossings). The crossings are named as in section 6. All are schematic.
      - Range, off (MHz)
      - Centres at Vd = 0, off (MHz)
    * - tt
-     - 293.5 to 668.5
-     - 345 / 420 / 509 / 591
+     - 293.0 to 667.6
+     - 344 / 419 / 508 / 591
      - 230.4 to 541.8
      - 269 / 333 / 410 / 480
    * - ss
-     - 289.1 to 648.1
-     - 352 / 421 / 498 / 570
+     - 288.5 to 647.3
+     - 352 / 420 / 498 / 569
      - 170.9 to 414.1
      - 198 / 247 / 306 / 360
    * - ff
-     - 303.1 to 689.7
-     - 344 / 426 / 527 / 617
+     - 303.2 to 689.9
+     - 344 / 426 / 528 / 617
      - 371.7 to 819.4
      - 423 / 518 / 631 / 735
    * - ss cold
-     - 217.7 to 511.7
-     - 278 / 337 / 410 / 479
-     - 207.7 to 494.6
-     - 267 / 324 / 395 / 463
+     - 217.2 to 510.9
+     - 278 / 336 / 409 / 478
+     - 208.5 to 496.1
+     - 268 / 325 / 396 / 464
    * - ff hot
-     - 301.7 to 679.1
-     - 347 / 424 / 516 / 596
-     - 326.4 to 740.9
-     - 382 / 464 / 560 / 645
+     - 302.2 to 680.4
+     - 347 / 424 / 517 / 597
+     - 324.8 to 737.0
+     - 379 / 461 / 557 / 642
    * - ss rc low
-     - 411.4 to 874.2
-     - 497 / 586 / 687 / 775
-     - 282.8 to 612.3
-     - 322 / 391 / 474 / 547
+     - 410.4 to 872.6
+     - 496 / 585 / 686 / 773
+     - 291.1 to 637.5
+     - 336 / 407 / 491 / 566
    * - ff rc high
-     - 202.9 to 490.5
-     - 231 / 292 / 367 / 437
-     - 253.1 to 590.0
-     - 290 / 360 / 445 / 526
+     - 203.2 to 490.9
+     - 232 / 293 / 367 / 437
+     - 251.9 to 587.5
+     - 288 / 358 / 443 / 523
 
 4. Blocks
 ---------
@@ -322,10 +323,10 @@ the crossings.
      - ss rc low
      - ff rc high
    * - rdd loop phase margin (deg)
-     - 102.0
-     - 77.6
-     - 66.4
-     - 119.9
+     - 101.5
+     - 77.0
+     - 65.4
+     - 119.0
    * - Static phase error (ps)
      - 0.78
      - 0.96
@@ -338,14 +339,14 @@ the crossings.
      - 0
    * - Reference spur (dBc)
      - -102.5
-     - -101.3
+     - -101.2
      - -95.9
-     - -107.3
+     - -107.5
    * - Phase spacing error (deg)
-     - 0.88
-     - 1.02
-     - 1.46
-     - 0.53
+     - 0.89
+     - 1.03
+     - 1.43
+     - 0.54
    * - Divider count errors, band 3 fully steered
      - 0
      - 0
