@@ -55,22 +55,61 @@ Ikick  0      kick   PULSE(0 100u 1n 50p 50p 0.2n 1)
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Each run holds 20 ns of start and at least 11 FB periods with the ring at
-* 450 MHz or faster, which the cold crossings with the ring at 514 MHz need.
+* Each run stops once FB has risen 12 times after the 20 ns of start, the 11
+* judged periods and one more, checked every 10 ns. The limits hold those
+* edges with the ring at 450 MHz or faster, which the cold crossings with the
+* ring at 514 MHz need, and an FB that stops runs to the limit.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(ph0) v(fb)
+save v(vdd) v(ph0) v(fb)
 
-tran 20p 222n 0 20p
-wrdata divider_n8.dat v(ph0) v(fb)
+let needed = 12
+foreach ratio 8 15
+  let code = ($ratio - 8) / 7
+  alterparam code = $&code
+  reset
+  if code > 0.5
+    let limit = 390n
+  else
+    let limit = 222n
+  end
+  let check = 100n
+  delete all
+  stop when time > $&check
+  tran 20p $&limit 0 20p
 
-alterparam code=1
-reset
-tran 20p 390n 0 20p
-wrdata divider_n15.dat v(ph0) v(fb)
+  * FB rises after the start, until the run ends or stalls
+  let count = 0
+  let previous = 0
+  while count < needed
+    let last = length(time) - 1
+    let high = v(fb) gt (v(vdd)[last] / 2)
+    let rises = (high[1,last] - high[0,last - 1]) * (time[1,last] gt 20n)
+    let count = mean(rises gt 0.5) * last
+    let reached = time[last]
+    if count < needed
+      let ended = 1
+      if reached < limit - 20p
+        if reached > previous
+          let ended = 0
+        end
+      end
+      if ended > 0.5
+        let count = needed
+      else
+        let previous = reached
+        delete all
+        let check = reached + 10n
+        stop when time > $&check
+        resume
+      end
+    end
+  end
+  wrdata divider_n{$ratio}.dat v(ph0) v(fb)
+end
 .endc
 .end

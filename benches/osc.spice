@@ -84,28 +84,50 @@ Cw_o3n  o3n   0  10f
 * kick on O0P starts it.
 Ikick  0  o0p  PULSE(0 100u 1n 50p 50p 0.2n 1)
 
-.options method=trap
+* The corner's own temperature, read back in the runs below
+Btemp  tcorner 0  V=temper
+Rtemp  tcorner 0  1k
+
+* The looser truncation test takes a third less CPU time and moves each
+* frequency by about 0.1 % at tt.
+.options method=trap trtol=20
 
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 * The corner's own temperature first, then -40 C and 125 C at the corner's
-* process and supply, set here for the temperature hold.
+* process and supply, set here for the temperature hold. A corner that already
+* sits at one of those ends gives that end's data from its own run.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(out0) i(vring) i(vbias) i(vbuf)
+save v(out0) i(vring) i(vbias) i(vbuf) v(tcorner)
 tran 22p 880.0n 0 22p
 wrdata osc_corner.dat v(out0) i(vring) i(vbias) i(vbuf)
-option temp=-40
-tran 22p 880.0n 0 22p
-wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
-option temp=125
-tran 22p 880.0n 0 22p
-wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+let corner_temp = v(tcorner)[0]
+if corner_temp < -39.5
+  wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+  option temp=125
+  tran 22p 880.0n 0 22p
+  wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+else
+  if corner_temp > 124.5
+    wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+    option temp=-40
+    tran 22p 880.0n 0 22p
+    wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+  else
+    option temp=-40
+    tran 22p 880.0n 0 22p
+    wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+    option temp=125
+    tran 22p 880.0n 0 22p
+    wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+  end
+end
 .endc
 
 .end

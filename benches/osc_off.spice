@@ -84,7 +84,9 @@ Cw_o3n  o3n   0  10f
 * kick on O0P starts it.
 Ikick  0  o0p  PULSE(0 100u 1n 50p 50p 0.2n 1)
 
-.options method=trap
+* The looser truncation test takes a third less CPU time and moves each
+* frequency by about 0.1 % at tt.
+.options method=trap trtol=20
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -80,23 +80,73 @@ Ikb    0      kb     PULSE(0 100u 1n 50p 50p 0.2n 1)
 * Runs
 * ------------------------------------------------------------------------------
 * The step is 1/170 of a period in either band at tt. A coarser step moves
-* single edges by up to 0.15 deg. Each run holds the 27 cycles that the post
-* script needs down to 350 MHz in band 3 and 200 MHz in band 0, which the
-* cold crossings with res and cap high reach.
+* single edges by up to 0.15 deg. Each run stops once every pin of both copies
+* has passed the rising edges that sulmo.phases reads (6 settling cycles and
+* 11 judged edges, two more for the last phases), checked every 5 ns. The
+* limits hold those edges down to 350 MHz in band 3 and 200 MHz in band 0,
+* which the cold crossings with res and cap high reach.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+save v(vdd) v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 
-tran 10p 80n 0 10p
-wrdata phases_band3.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+let needed = 19
+foreach band 3 0
+  let code = $band / 3
+  alterparam code = $&code
+  reset
+  if code > 0.5
+    let step = 10p
+    let limit = 80n
+  else
+    let step = 17p
+    let limit = 140n
+  end
 
-alterparam code=0
-reset
-tran 17p 140n 0 17p
-wrdata phases_band0.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+  * first check after the ring has started
+  let check = 20n
+  delete all
+  stop when time > $&check
+  tran $&step $&limit 0 $&step
+
+  * fewest rising edges over the sixteen pins, until the run ends or stalls
+  let fewest = 0
+  let previous = 0
+  while fewest < needed
+    let last = length(time) - 1
+    let level = v(vdd)[last] / 2
+    let fewest = 1e9
+    foreach pin pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
+      let high = v($pin) gt level
+      let rises = high[1,last] - high[0,last - 1]
+      let count = mean(rises gt 0.5) * last
+      if count < fewest
+        let fewest = count
+      end
+    end
+    let reached = time[last]
+    if fewest < needed
+      let ended = 1
+      if reached < limit - step
+        if reached > previous
+          let ended = 0
+        end
+      end
+      if ended > 0.5
+        let fewest = needed
+      else
+        let previous = reached
+        delete all
+        let check = reached + 5n
+        stop when time > $&check
+        resume
+      end
+    end
+  end
+  wrdata phases_band{$band}.dat v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
+end
 .endc
 .end

@@ -299,3 +299,183 @@ specification and the first loop's figures. The table keeps each finding.
      - The range is judged on the extracted ring core, and the fixed MIM on
        each ring node is the trim for layout capacitance.
      - row core_fmax of the drawn core (configuration not yet built)
+
+5. Findings on the oscillator rework
+------------------------------------
+
+The reworked oscillator (the eight-unit detection core, the
+swing-referenced ring current and the phase buffers) was read as netlists,
+plots and bench logs, and the jitter bench was run once more at tt to read its
+breakdown by device. The table keeps each finding with the test or run that
+covers it. Where the fix comes with a later part, the cover names the pending
+entry that holds it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - high
+     - Jitter of 335 ps at N = 8 and 209 ps at N = 15 at tt, 99 % of it from
+       the ring's bias lines, which move all four stages together at 30 to
+       55 times Kv and come from small unfiltered diodes.
+     - A filtered static path and a wideband control path into the ring,
+       each held to a budget of frequency noise at the ring.
+     - row jitter (pending); own rows on the static and control noise come
+       with the two paths
+   * - G2
+     - high
+     - The ring alone gives -86.1 dBc/Hz at 1 MHz and 600 MHz, 24.8 ps at
+       N = 15, 90 % of it tail flicker.
+     - Tails at twice the minimum length or more with the area that flicker
+       needs, and the ring current planned from its white floor.
+     - row jitter (pending); own rows on the ring's L(1 MHz) come with the
+       resized ring
+   * - G3
+     - high
+     - Phase spacing under mismatch of 16.8 degrees at 3 sigma, nearly the
+       same in band 0 as in band 3, set by the buffers' single-ended input
+       inverters and cross-coupled pair.
+     - A differential input stage in sulmo_d2s and ring stage devices sized
+       for 0.8 % delay sigma.
+     - rows phase_spacing (pending, three attempts in the failure log) and
+       phase_spacing_corners
+   * - G4
+     - medium
+     - The edge model undershoots -90 ps where the transistors reach
+       -230 ps, since it takes the pump's DC current and the detector's gain
+       near lock is 1.27 times Icp.
+     - The model takes the pump bench's charge against offset.
+     - row model_agreement; bandwidth and phase-margin rows
+   * - G5
+     - medium
+     - The clean-clone CI run took 57 minutes against its 30-minute aim. The
+       start-up bench alone took about 25 CPU minutes at ff.
+     - The start-up bench stops once the ring has settled, the phases and
+       divider benches once their edges are in, the oscillator bench runs
+       each temperature once, and faults sit on short benches.
+     - the README's measured CI time
+   * - G6
+     - medium
+     - temperature_hold is 4.6 V at ss and 0.59 V at ff, and three of the
+       four crossings miss their range, each after three recorded attempts.
+     - None yet. The rows stay pending with their best figures, and the
+       noise work must not widen the drift.
+     - row temperature_hold and the crossing configuration (pending)
+   * - G7
+     - high
+     - Three quarters of the ring's reference follow the replica pfet's
+       source-gate voltage, so a die whose pfets are skewed against its nfets
+       moves the ring with no correction.
+     - A static reference that follows neither the pfet threshold nor the
+       sheet resistance, and the osc bench at sf and fs outside CI.
+     - osc bench at sf and fs with the crossings (not yet run)
+   * - G8
+     - medium
+     - At a skewed process the curves of bands 1 to 3 fold at high Vd, and a
+       loop that reaches the far side of a fold runs away.
+     - The fast share's limit holds at every process, and the osc bench
+       fails a curve that folds.
+     - osc bench at every corner and crossing (the failing check comes with
+       the static path)
+   * - G9
+     - high
+     - In ten seeded samples at tt band 3 at Vd = 0 spans 426 to 752 MHz,
+       about 14 % one sigma, so most parts miss 320 to 600 MHz while every
+       range row is met.
+     - The static path's generators get the area that their offset needs,
+       and the range is held at 3 sigma of ten samples.
+     - own rows on fmin and fmax at 3 sigma (come with the static path)
+
+6. Findings on the noise plan
+-----------------------------
+
+The noise plan (static and control paths, FAST, the differential buffer
+input) was reviewed by reading and hand calculation against the netlists and
+the jitter bench's breakdown. The table keeps each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - high
+     - The control sinks take their gates from NREF past any filter, so the
+       reference's noise enters both control branches, about 97 Hz/rtHz at
+       1 MHz.
+     - The control sinks and every fixed current on a control branch take a
+       filtered copy of the reference.
+     - control-path noise row and jitter (come with the control path)
+   * - R21
+     - high
+     - Linearity over +/-0.5 V ties the control sinks to 92 kOhm of
+       degeneration, 140 nV/rtHz a sink at Vd, 10 to 25 ps.
+     - A few kOhm of degeneration at 0.2 to 0.3 mA a side, checked for
+       headroom at ss, -40 C and 1.71 V.
+     - control-path noise row; power
+   * - R22
+     - high
+     - The ring's white floor alone takes 10 to 13 ps, and area does not
+       move it.
+     - Ring current from its measured white floor and one band-3 node
+       budget, loop bandwidth of 1.3 to 2.3 MHz.
+     - ring L(1 MHz) rows; jitter; power
+   * - R23
+     - medium
+     - A filter alone on VBF would need a 2.6 ms time constant, and
+       bypassing only its resistor leaves 7 to 12 us of settling.
+     - FAST precharges each static line from a low-impedance copy, and the
+       static settling enters the start-up bench.
+     - startup settle_us; lock_time
+   * - R24
+     - high
+     - Without buffer mismatch the ring alone leaves 2.7 to 3.4 degrees of
+       spacing at 3 sigma, and a d2s pair of 1.7 mV offset sigma loads each
+       ring node by 0.1 to 0.3 pF.
+     - One band-3 node budget on the extracted core, the spacing split taken
+       again from the measured shares.
+     - phase_spacing and phase_spacing_corners; core_fmax
+
+7. Findings on the control logic
+--------------------------------
+
+sulmo_ctrl was read in full with its testbench and traced cycle by cycle. The
+table keeps each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - L1
+     - medium
+     - Clearing dcc_auto during CAL does not end CAL, and the averaged code
+       later overwrites a DCC register write.
+     - CAL ends at once when its enable falls, and the DCC returns to its
+       register code.
+     - logic bench case that clears dcc_auto in CAL (comes with FAST)
+   * - L2
+     - low
+     - A host BAND write on the edge of the search's last count loses to the
+       search result.
+     - The host write wins in the same cycle.
+     - logic bench case with that write (comes with FAST)
+   * - L3
+     - low
+     - The ACQUIRE timeout is about 14.4 us, not the 12.8 us of the plan text.
+     - Plan text corrected, logic unchanged.
+     - logic bench case of a target outside every band

@@ -100,6 +100,28 @@ block, in the order they were met.
   move the shortfall to the band 1 to band 2 pair at ff (not simulated).
   Not fixed yet.
 
+- With EN low the detection bias and the ring run at full current. A DC
+  sweep of VDD with EN low at tt (plain ngspice, the bench's netlist) held GN
+  at 0.69 V, IRDD at 0.66 V and the ring tails at 0.74 V, and the start-up
+  bench's ring runs through its whole 10 us supply ramp. The swing-referenced
+  loop (XNSW, XNSW2 and the amplifier on GN) holds itself on from its own
+  current, and only the bias cell's 5 uA is switched by EN. Not fixed.
+- Two power-down forms were tried and not kept. Switches that opened both
+  legs of the loop left GN floating at 1.36 V, and at EN the loop latched
+  with XR at 26 mV and VBP at 0.17 V, both below the amplifier's nfet input
+  range, with the ring at 327 MHz in band 3 (settling run of the model bench
+  at tt). Holding GN low and taking the amplifier's load off its supply
+  brought the same sweep to 4 nA through bias, detection bias and ring, but
+  from that zero start the loop came up in the same kind of state, with the
+  ring at 320.6 MHz in band 3 after 1.2 us (same run). The loop has a second
+  stable state at high current, which the slow supply ramp of the present
+  circuit happens to avoid, so a faster ramp may reach it too (not
+  simulated). The reference of the static path must start from zero into
+  its one intended state.
+- The four phase buffers draw about 1.3 mA with EN low, through their
+  self-biased input inverters (same sweep with the buffers removed: 4 nA).
+  The buffer has no enable yet.
+
 3. Bias, detector, pump and filter
 ----------------------------------
 
@@ -512,6 +534,48 @@ with the jitter bench within 4 %.
        9.69 V, Kv at N = 8 at ff 82.5 to 70.4 MHz/V and band 1 at tt 3.4 %
        below its centre; loop, model and crossings not run on it
      - no, the row is still missed and three open items move the wrong way
+   * - phase_spacing
+     - Phase buffer with a differential input stage: an nfet pair of
+       12/0.5 um (about 1.6 mV offset sigma) on a mirrored tail of about
+       200 uA, res_high_po loads that hold AL and AR at the trip point of
+       a 3/6 um first inverter, and the output chain kept. Ring fixed MIMs
+       9.62 um and band capacitors 5.12 and 5.71 um for the larger input
+       load.
+     - phases, ten samples at tt: 16.8 to 5.75 deg at three sigma (2.25 to
+       4.58 deg a sample); corners tt 0.96, ss 1.21, ff 0.74 deg. osc at
+       tt: centres 347.9, 423.1, 513.2 and 596.1 MHz, Kv 92.9 to
+       168.4 MHz/V, hold 0.54 V (0.48 V before). ss: Kv up to 204.7 MHz/V,
+       hold 5.15 V. ff (its 125 C run finished outside the bench's 20-minute
+       limit): fmin 326.9 MHz, so N = 8 has no band, hold 0.75 V.
+       divider at tt: no count errors. Four buffers 4.93 mW against 3.18 mW
+       (tt, band 3, Vd = 0)
+     - no, temperature hold at tt and range_low at ff lost
+   * - phase_spacing
+     - As above, with each ring load device as two repeated 24/0.15 um
+       units, the load replica doubled to four 3 um units to keep the
+       swing ratio, and the ring capacitors trimmed again (fixed MIMs
+       10.5 um, band capacitors 5.78, 6.45 and 5.38 um).
+     - phases, ten samples at tt: 5.91 deg at three sigma (2.68 to 4.75
+       deg a sample); corners tt 0.94, ss 2.16, ff 0.82 deg. osc at tt:
+       centres 347.1, 423.4, 513.4 and 596.6 MHz, Kv 106.2 to
+       196.4 MHz/V, hold 0.70 V, centre drift 17 %. ss: Kv up to
+       270.1 MHz/V, hold 4.28 V. ff: fmin 325.3 MHz, hold 0.57 V. divider
+       at tt: no count errors. Four buffers 4.96 mW. On a short deck with
+       the same draws, single 48 um loads, 29/0.18 um loads (ring at
+       365 MHz), lvt 56/0.35 um loads, a 28 % larger swing and 48/0.6 um
+       tails left the spread unchanged or worse, since the kit's pfet
+       mismatch at L = 0.15 um does not fall with width
+     - no, spacing no better, range_low at ff still lost, and hold and Kv
+       move the wrong way
+
+The two differential-input buffers were measured in the same ten seeded
+samples. With the buffers' input pair at about 1.6 mV offset sigma, a short
+band-3 deck of six seeds put most of what remains on the ring's pfet loads,
+a little on the tails and nothing measurable on the pairs. Wider, longer,
+low-threshold or doubled loads, a larger swing and longer tails left that
+spread unchanged or larger in those runs, and the pair's input load, which
+moves with corner and temperature, cost the temperature hold at tt and
+range_low at ff. phase_spacing stays pending with its three attempts.
 
 At ss the cold ring carries 11 % more current but swings 45 % more
 (VDD - VBP of 1.11 V cold and 0.80 V hot), and the detection reads the cold

@@ -12,7 +12,9 @@ from sulmo.ngspice import SimulationError, read_wrdata
 
 BANDS = ("band3", "band0")
 COPIES = {"all": "pa", "ph0": "pb"}
-CYCLES = 20
+# A noiseless run repeats every cycle, and 10, 12 and 20 judged cycles gave
+# the same worst spacing to 0.001 deg over the corners and ten samples.
+CYCLES = 10
 
 # The ring's amplitude, and with it the frequency, settles within about six
 # cycles of the kick, so those cycles are not judged.
