@@ -98,14 +98,17 @@ N = 15 after a 1 ns phase step at tt and ss, and from the two-run form at ff.
 The bandwidth, phase margin and lock time come from the loop model fitted to
 the block benches of the same corner. The jitter is an estimate from .noise and
 the impulse sensitivity function, closed through the fitted loop. The tuning
-curves, the lock transient at tt (transistors against the edge model) and the
-phase noise by source at tt are drawn from the same CI run in doc/plots.
+curves and the lock transient at tt (transistors against the edge model) are
+drawn from the same CI run in doc/plots, and the phase noise by source at tt
+from the CI run of e41a681, since the jitter bench gave no figure in the later
+run.
 
 The oscillator's spread with detection on and off is given in the following
 table, from the osc bench (detection on) and the osc_off bench (RDDEN low). The
 detection-on figures at the sign-off corners and the range at the crossings
-come from the CI run named in doc/results.rst, the band centres at the
-crossings from the same run's logs. The detection-off figures at the
+come from the CI run of e41a681, the band centres at the crossings from the
+same run's logs. The CI run named in doc/results.rst, on the same cells, moved
+none of them by more than 0.2 %. The detection-off figures at the
 crossings come from `signoff sim` runs of osc_off on the same cells, and those
 at tt, ss and ff from earlier runs of osc_off, on the cells before the
 detection core became eight units. The crossings are named as in section 6. All are schematic.
