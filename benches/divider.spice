@@ -48,17 +48,21 @@ Cw_fb  fb     0      10f
 
 * The symmetric DC point of the ring is an equilibrium that a noiseless
 * transient keeps, so a 20 fC kick on O0P starts it.
-Ikick  0      kick   PULSE(0 100u 1n 50p 50p 0.2n 1)
+Ikick  0      kick   PULSE(0 100u 0.2n 50p 50p 0.2n 1)
 
-.options method=trap
+* A looser trtol keeps the count with 30 % fewer Newton iterations than the
+* default of 7, since far fewer steps are rejected; at 20, or with reltol at
+* 2e-3, the run stops on too small a time step where it resumes, and gear
+* takes more than twice the time points.
+.options method=trap trtol=12
 
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Each run stops once FB has risen 12 times after the 20 ns of start, the 11
-* judged periods and one more, checked every 10 ns. The limits hold those
-* edges with the ring at 450 MHz or faster, which the cold crossings with the
-* ring at 514 MHz need, and an FB that stops runs to the limit.
+* Each run stops once FB has risen 11 times after the 10 ns of start, the 10
+* judged periods, checked every 5 ns. The limits hold those edges with the
+* ring at 450 MHz or faster, which the cold crossings with the ring at 514 MHz
+* need, and an FB that stops runs to the limit.
 .control
 set num_threads=1
 set wr_singlescale
@@ -67,7 +71,7 @@ set numdgt=12
 option noinit
 save v(vdd) v(ph0) v(fb)
 
-let needed = 12
+let needed = 11
 foreach ratio 8 15
   let code = ($ratio - 8) / 7
   alterparam code = $&code
@@ -88,7 +92,7 @@ foreach ratio 8 15
   while count < needed
     let last = length(time) - 1
     let high = v(fb) gt (v(vdd)[last] / 2)
-    let rises = (high[1,last] - high[0,last - 1]) * (time[1,last] gt 20n)
+    let rises = (high[1,last] - high[0,last - 1]) * (time[1,last] gt 10n)
     let count = mean(rises gt 0.5) * last
     let reached = time[last]
     if count < needed
@@ -103,7 +107,7 @@ foreach ratio 8 15
       else
         let previous = reached
         delete all
-        let check = reached + 10n
+        let check = reached + 5n
         stop when time > $&check
         resume
       end

@@ -70,9 +70,11 @@ Cxa7   xa7    0      5f
 Cxb0   xb0    0      5f
 
 * The symmetric DC point of the ring is an equilibrium that a noiseless
-* transient keeps, so a 20 fC kick on O0P starts each copy.
-Ika    0      ka     PULSE(0 100u 1n 50p 50p 0.2n 1)
-Ikb    0      kb     PULSE(0 100u 1n 50p 50p 0.2n 1)
+* transient keeps, so a 20 fC kick on O0P starts each copy. It comes at
+* 0.2 ns, since nothing moves before it; five times the charge leaves the
+* ring further from its running state after the 6 settling cycles.
+Ika    0      ka     PULSE(0 100u 0.2n 50p 50p 0.2n 1)
+Ikb    0      kb     PULSE(0 100u 0.2n 50p 50p 0.2n 1)
 
 .options method=trap
 
@@ -80,11 +82,12 @@ Ikb    0      kb     PULSE(0 100u 1n 50p 50p 0.2n 1)
 * Runs
 * ------------------------------------------------------------------------------
 * The step is 1/170 of a period in either band at tt. A coarser step moves
-* single edges by up to 0.15 deg. Each run stops once every pin of both copies
-* has passed the rising edges that sulmo.phases reads (6 settling cycles and
-* 11 judged edges, two more for the last phases), checked every 5 ns. The
-* limits hold those edges down to 350 MHz in band 3 and 200 MHz in band 0,
-* which the cold crossings with res and cap high reach.
+* single edges by up to 0.15 deg, and a tighter trtol with a coarser step
+* takes more time points. Each run stops once every pin of both copies has
+* passed the rising edges that sulmo.phases reads (6 settling cycles and the
+* 3 edges of 2 judged cycles, one more for the last phases), checked every
+* 2 ns from 10 ns. The limits hold those edges down to 150 MHz in band 3 and
+* 80 MHz in band 0, well below the cold crossings with res and cap high.
 .control
 set num_threads=1
 set wr_singlescale
@@ -93,7 +96,7 @@ set numdgt=12
 option noinit
 save v(vdd) v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 
-let needed = 19
+let needed = 10
 foreach band 3 0
   let code = $band / 3
   alterparam code = $&code
@@ -107,7 +110,7 @@ foreach band 3 0
   end
 
   * first check after the ring has started
-  let check = 20n
+  let check = 10n
   delete all
   stop when time > $&check
   tran $&step $&limit 0 $&step
@@ -140,7 +143,7 @@ foreach band 3 0
       else
         let previous = reached
         delete all
-        let check = reached + 5n
+        let check = reached + 2n
         stop when time > $&check
         resume
       end

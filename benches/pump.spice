@@ -138,7 +138,7 @@ Cw_o3n   o3n   0 10f
 
 * The ring's symmetric operating point holds in a noiseless transient, so a
 * 20 fC kick on O0P starts it.
-Ikick  0 o0p pulse(0 {100u*ring} 1n 50p 50p 0.2n 1)
+Ikick  0 o0p pulse(0 {100u*ring} 0.2n 50p 50p 0.2n 1)
 
 * ------------------------------------------------------------------------------
 * Runs
@@ -155,11 +155,15 @@ set numdgt=12
 
 * offset sweep
 save v(vctp) v(vctn) i(vamp) i(vamn) v(ref) v(fb)
-tran 0.1n 485n 0 0.5n
+tran 0.1n 475n 0 0.5n
 wrdata pump_sweep.dat v(ref) v(fb) i(vamp) i(vamn)
 
 * Zero net charge by a straight line through the offsets within 20 ps, which
 * places the lock run. The post script finds the figure from the same data.
+* Every cycle of the sweep stays: the lock run's ripple follows that zero to
+* hundredths of a picosecond (moving the warm and outer cycles moved the spur
+* by up to 3 dB), and the dead zone's outer lines need 100 and 200 ps on
+* either side once mismatch moves the zero by 20 ps or more.
 compose offsets values (-200e-12) (-100e-12) (-50e-12) (-20e-12) (-12e-12) (-8e-12) (-4e-12) (-2e-12) 0e-12 2e-12 4e-12 8e-12 12e-12 20e-12 50e-12 100e-12 200e-12
 let charge = (i(vamp) - i(vamn)) / 2
 let n = 0
@@ -190,25 +194,26 @@ alterparam lock = 1
 alterparam xlock = $&zero
 reset
 save v(vctp) v(vctn) v(ref) v(fb) i(vamp) i(vamn)
-tran 0.1n 110n 0 0.5n
+tran 0.1n 100n 0 0.5n
 wrdata pump_lock.dat v(ref) v(fb) v(vctp) v(vctn) i(vamp) i(vamn)
 
 * Oscillator at Vd = -0.1 and +0.1 V. Trapezoidal integration at the looser
-* tolerance of the oscillator bench keeps these two runs short.
+* tolerances of the oscillator bench (trtol=20) keeps these two runs short;
+* the kick at 0.2 ns starts the ring 0.8 ns earlier than at 1 ns.
 alterparam lock = 0
 alterparam pump = 0
 alterparam ring = 1
 alterparam vring = -0.1
 reset
-option reltol=1e-3 method=trap
+option reltol=1e-3 method=trap trtol=20
 save v(out0)
-tran 22p 16n 0 22p
+tran 22p 15.2n 0 22p
 wrdata pump_ring_low.dat v(out0)
 alterparam vring = 0.1
 reset
-option reltol=1e-3 method=trap
+option reltol=1e-3 method=trap trtol=20
 save v(out0)
-tran 22p 16n 0 22p
+tran 22p 15.2n 0 22p
 wrdata pump_ring_high.dat v(out0)
 .endc
 .end

@@ -204,12 +204,19 @@ Xlf   vctp vctn 0 sulmo_lf
 """
 
 
-def half_admittance(corner, frequency):
-    """Differential-mode admittance of one side of the filter at `frequency`."""
-    data = run(corner, f"filter_ac_{frequency:.0f}", FILTER_CIRCUIT,
-               f"ac lin 1 {frequency:g} {frequency:g}", ["i(vmp)", "i(vmn)"])
-    current = (data["i(vmp)"][0] - data["i(vmn)"][0]) / 2
-    return complex(current) / 0.5
+def half_admittances(corner, low, high):
+    """Differential-mode admittance of one side of the filter at `low` and at `high`.
+
+    Both ends come from one linear sweep. It takes three points, since ngspice
+    drops the end point of a two-point linear sweep.
+    """
+    data = run(corner, "filter_ac", FILTER_CIRCUIT, f"ac lin 3 {low:g} {high:g}",
+               ["i(vmp)", "i(vmn)"])
+    frequency = np.real(data[next(iter(data))])
+    if frequency.size != 3 or not np.allclose(frequency[[0, -1]], [low, high], rtol=1e-9):
+        raise SimulationError(f"filter_ac: swept {frequency} Hz, not {low:g} to {high:g} Hz")
+    current = (data["i(vmp)"] - data["i(vmn)"]) / 2
+    return complex(current[0]) / 0.5, complex(current[-1]) / 0.5
 
 
 def filter_values(corner):
@@ -218,8 +225,7 @@ def filter_values(corner):
     Each differential half is C_shunt to ground in parallel with R in series with
     2 C_series, the floating capacitor's midpoint being a virtual ground.
     """
-    low = half_admittance(corner, LOW_HZ)
-    mid = half_admittance(corner, MID_HZ)
+    low, mid = half_admittances(corner, LOW_HZ, MID_HZ)
     total = low.imag / (2 * np.pi * LOW_HZ)
     omega = 2 * np.pi * MID_HZ
     if not (total > 0 and mid.real > 0 and mid.imag > 0):

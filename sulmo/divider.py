@@ -16,8 +16,10 @@ RATIOS = (8, 15)
 PERIODS_REQUIRED = 10
 FB_HIGH_MIN_NS = 1.0
 
-# FB periods that begin before SETTLE_NS are start-up and are not judged.
-SETTLE_NS = 20.0
+# FB periods that begin before SETTLE_NS are start-up and are not judged. The
+# ring's first edge comes about 3 ns after its kick at 0.2 ns, and its
+# frequency is within 1 % of its final value 4 ns later.
+SETTLE_NS = 10.0
 
 
 def log(text):

@@ -15,6 +15,7 @@ import dataclasses
 import sys
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 from sulmo import measure, osc
 from sulmo.model.linear import closed_loop, filter_impedance, open_loop
@@ -31,19 +32,32 @@ REFERENCE_DBC   = -150.0
 # ------------------------------------------------------------------------------
 # Tuning
 # ------------------------------------------------------------------------------
+# Each coarse Vd level is read over WINDOW_CYCLES after the osc bench's
+# settling time. The ring's frequency settles by a factor of about three a
+# cycle after a Vd step, so Kv is read only after FINE_SETTLE cycles.
 COARSE_VD       = np.linspace(-0.5, 0.5, 5)
 FINE_VD         = 0.04
+FINE_SETTLE     = 6
+TUNE_STEPS      = 100
+TUNE_START_NS   = 40.0
+WINDOW_CYCLES   = 4
 
 # ------------------------------------------------------------------------------
 # Kicks
 # ------------------------------------------------------------------------------
 # Each node gets KICKS kicks at phases spread over the cycle. A control slot
 # with no charge every CONTROL_EVERY slots measures the drift of the run itself.
-KICKS           = 20
+# A kick's phase step settles to about 1 % in three cycles, and the few percent
+# still to come would pass into the next slot. The slot before a control slot
+# is therefore CONTROL_SETTLE cycles longer, so the drift is not read from the
+# tail of a kick.
+KICKS           = 10
 CONTROL_EVERY   = 11
-SLOT_CYCLES     = 8
-SETTLE_CYCLES   = 4
-START_CYCLES    = 12
+SLOT_CYCLES     = 5
+SETTLE_CYCLES   = 3
+CONTROL_SETTLE  = 3
+START_NS        = 50.0
+START_CYCLES    = 3
 KICK_CHARGE     = 2e-15
 KICK_EDGE       = 5e-12
 KICK_FLAT       = 10e-12
@@ -54,14 +68,14 @@ STEPS_A_CYCLE   = 200
 # ------------------------------------------------------------------------------
 BIAS_NODES      = ("vbf", "vbs", "vbp")
 BIAS_CURRENT    = 5e-6
-BIAS_CYCLES     = 24
-BIAS_SETTLE     = 10
+BIAS_CYCLES     = 8
+BIAS_SETTLE     = 4
 
 # ------------------------------------------------------------------------------
 # Noise
 # ------------------------------------------------------------------------------
-BIAS_POINTS     = 24
-NOISE_START     = 1e3
+BIAS_POINTS     = 12
+NOISE_START     = 1e4
 NOISE_STOP      = 1e9
 NOISE_PER_DEC   = 3
 OFFSETS         = np.logspace(np.log10(F_LOW), np.log10(F_HIGH), 67)
@@ -101,7 +115,10 @@ def run_control(corner, name, circuit, control, solver="", timeout=1800):
             (corner.workdir / line.split()[1]).unlink(missing_ok=True)
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
-    return run_deck(corner, name, deck, timeout)
+    before = cpu_seconds()
+    text = run_deck(corner, name, deck, timeout)
+    log(f"{name}: {cpu_seconds() - before:.1f} CPU seconds")
+    return text
 
 
 def table(corner, filename, probes):
@@ -129,47 +146,125 @@ def at_offsets(freq, density, offsets=OFFSETS):
 
 
 # ------------------------------------------------------------------------------
+# Control schedule
+# ------------------------------------------------------------------------------
+# sulmo_lf would sit between the two ideal control sources, so the ring decks
+# leave it out.
+def ring_circuit(corner, band, vd, steps=()):
+    """osc circuit held at Vd, then stepped to each (time, Vd) of `steps`."""
+    circuit = osc.circuit(corner, band, True, False, np.array([vd]))
+    edge = osc.EDGE_NS * 1e-9
+    lines = circuit.splitlines()
+    for name, sign in (("Vctp", 1.0), ("Vctn", -1.0)):
+        level = corner.vdd / 2 + sign * vd / 2
+        points = [(0.0, level)]
+        for time, value in steps:
+            points += [(time - edge, level), (time, corner.vdd / 2 + sign * value / 2)]
+            level = points[-1][1]
+        pwl = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+        source = f"{name} {name.lower()} 0 PWL({pwl})"
+        found = [index for index, line in enumerate(lines) if line.startswith(f"{name} ")]
+        if len(found) != 1:
+            raise SimulationError(f"osc circuit holds {len(found)} {name} sources, not one")
+        lines[found[0]] = source
+    return "\n".join(lines) + "\n"
+
+
+def vd_steps(levels, start, period, settle=osc.SETTLE_NS * 1e-9):
+    """(start, window) of Vd levels one after another, and the time after the last."""
+    edge = osc.EDGE_NS * 1e-9
+    result = []
+    for _ in levels:
+        window = (start + settle, start + settle + WINDOW_CYCLES * period)
+        result.append((start, window))
+        start = window[1] + edge
+    return result, start
+
+
+def window_frequency(data, window):
+    t = data["time"]
+    inside = (t >= window[0]) & (t <= window[1])
+    diff = data["v(o0p)"][inside] - data["v(o0n)"][inside]
+    return measure.frequency(t[inside], diff, 0.0, skip=0)
+
+
+# ------------------------------------------------------------------------------
 # Lock point
 # ------------------------------------------------------------------------------
-def lock_point(corner, ratio, with_filter):
-    """(Vd, Kv in Hz/V) of the band in use at N fref, from two short tuning runs."""
+def lock_point(corner, ratio):
+    """Band and Vd at N fref from a coarse run over the control range."""
     band = BAND_OF[ratio]
     target = ratio * F_REF
-    coarse, _ = osc.simulate(corner, band, True, with_filter, COARSE_VD, f"tune_n{ratio}")
-    log(f"N {ratio} band {band}: " + " ".join(f"{f:.1f}" for f in coarse) + " MHz")
-    curve = Band(COARSE_VD, np.maximum.accumulate(coarse * 1e6) + np.arange(coarse.size))
+    period = 1 / target
+    first = TUNE_START_NS * 1e-9
+    steps, stop = vd_steps(COARSE_VD[1:], first, period)
+    windows = [(first - osc.EDGE_NS * 1e-9 - WINDOW_CYCLES * period, first - osc.EDGE_NS * 1e-9)]
+    windows += [window for _, window in steps]
+    circuit = ring_circuit(corner, band, COARSE_VD[0],
+                           [(time, vd) for (time, _), vd in zip(steps, COARSE_VD[1:])])
+
+    name = f"tune_n{ratio}"
+    step = period / TUNE_STEPS
+    run_control(corner, name, circuit,
+                ["save v(o0p) v(o0n)", f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                 f"wrdata {name}.dat v(o0p) v(o0n)"])
+    data = table(corner, f"{name}.dat", ["v(o0p)", "v(o0n)"])
+    coarse = np.array([window_frequency(data, window) for window in windows])
+    log(f"N {ratio} band {band}: " + " ".join(f"{f / 1e6:.1f}" for f in coarse) + " MHz")
+
+    curve = Band(COARSE_VD, np.maximum.accumulate(coarse) + np.arange(coarse.size))
     vd = curve.vd_for(target)
     if abs(vd) > 0.6:
         raise SimulationError(f"N {ratio}: band {band} needs Vd = {vd:+.2f} V for "
                               f"{target / 1e6:.0f} MHz, outside the control range")
+    log(f"N {ratio}: lock at Vd {vd:+.4f} V from the coarse curve")
+    return band, vd
 
-    points = vd + FINE_VD * np.array([-1.0, 0.0, 1.0])
-    fine, _ = osc.simulate(corner, band, True, with_filter, points, f"tune_fine_n{ratio}")
-    fine = fine * 1e6
-    if np.any(np.diff(fine) <= 0):
-        raise SimulationError(f"N {ratio}: tuning curve does not rise about Vd = {vd:+.3f} V")
-    local = Band(points, fine)
-    vd = local.vd_for(target)
-    kv = local.gain(vd)
-    log(f"N {ratio}: lock at Vd {vd:+.4f} V, Kv {kv / 1e6:.1f} MHz/V")
-    return band, vd, kv
+
+def bias_steps(start, period):
+    """Current steps into VBF, VBS and VBP one after another, with their windows."""
+    steps, windows = [], []
+    for index, node in enumerate(BIAS_NODES):
+        on = start + index * BIAS_CYCLES * period
+        off = on + BIAS_CYCLES * period
+        windows.append((on + BIAS_SETTLE * period, off))
+        steps.append(f"Istep_{node} 0 {node} PWL(0 0 {on:.6e} 0 {on + 0.1e-9:.6e} "
+                     f"{BIAS_CURRENT:.3e} {off:.6e} {BIAS_CURRENT:.3e} {off + 0.1e-9:.6e} 0)")
+    return steps, windows
 
 
 # ------------------------------------------------------------------------------
 # ISF and bias sensitivity transient
 # ------------------------------------------------------------------------------
 def kick_plan():
-    """Slots of (node or None, phase in the cycle); None is a control slot."""
+    """Slots of (node or None, phase in the cycle); None is a control slot.
+
+    The phase rises from slot to slot, and a control slot takes the phase
+    halfway between its neighbours, so every stretch between slots holds at
+    least two settled edges with SLOT_CYCLES - SETTLE_CYCLES = 2.
+    """
     kicks = [("o0p", 2 * np.pi * k / KICKS) for k in range(KICKS)]
     kicks += [("o0n", 2 * np.pi * (k + 0.5) / KICKS) for k in range(KICKS)]
     order = [kicks[k // 2 + (k % 2) * KICKS] for k in range(2 * KICKS)]
+    half = np.pi / (2 * KICKS)
     plan = []
     for kick in order:
         if len(plan) % CONTROL_EVERY == 0:
-            plan.append((None, 0.0))
+            plan.append((None, (plan[-1][1] if plan else -2 * half) + half))
         plan.append(kick)
-    plan.append((None, 0.0))
+    plan.append((None, plan[-1][1] + half))
     return plan
+
+
+def kick_times(plan, start, period):
+    """Time of each slot of the plan, with the longer slot before each control slot."""
+    times, cycles = [], 0.0
+    for index, (_, phase) in enumerate(plan):
+        times.append(start + (cycles + phase / (2 * np.pi)) * period)
+        cycles += SLOT_CYCLES
+        if index + 1 < len(plan) and plan[index + 1][0] is None:
+            cycles += CONTROL_SETTLE
+    return np.array(times)
 
 
 def kick_pwl(times):
@@ -182,28 +277,21 @@ def kick_pwl(times):
     return "PWL(" + " ".join(f"{t:.6e} {i:.6e}" for t, i in points) + ")"
 
 
-def isf_run(corner, ratio, band, vd, with_filter):
+def isf_run(corner, ratio, band, vd):
+    """Kicks at the lock point, then Vd steps of FINE_VD and bias steps in the same run."""
     period = 1 / (ratio * F_REF)
-    start = osc.START_NS * 1e-9 + START_CYCLES * period
     plan = kick_plan()
-    times = np.array([start + (slot * SLOT_CYCLES + phase / (2 * np.pi)) * period
-                      for slot, (_, phase) in enumerate(plan)])
+    times = kick_times(plan, START_NS * 1e-9 + START_CYCLES * period, period)
     kicked = {node: [t for t, (n, _) in zip(times, plan) if n == node] for node in ("o0p", "o0n")}
+    base = (times[-1] + SETTLE_CYCLES * period,
+            times[-1] + (SETTLE_CYCLES + WINDOW_CYCLES) * period)
 
-    # bias steps after the last slot
-    bias_start = times[-1] + SLOT_CYCLES * period
-    windows = []
-    steps = []
-    for index, node in enumerate(BIAS_NODES):
-        on = bias_start + index * BIAS_CYCLES * period
-        off = on + BIAS_CYCLES * period
-        windows.append((on + BIAS_SETTLE * period, off))
-        steps.append(f"Istep_{node} 0 {node} PWL(0 0 {on:.6e} 0 {on + 0.1e-9:.6e} "
-                     f"{BIAS_CURRENT:.3e} {off:.6e} {BIAS_CURRENT:.3e} {off + 0.1e-9:.6e} 0)")
-    base = (times[-1] + SETTLE_CYCLES * period, bias_start)
-    stop = bias_start + len(BIAS_NODES) * BIAS_CYCLES * period
-
-    circuit = osc.circuit(corner, band, True, with_filter, np.array([vd])) + f"""
+    # Vd steps after the base window, then bias steps back at the lock point
+    levels = vd + FINE_VD * np.array([1.0, -1.0])
+    tuning, back = vd_steps(levels, base[1], period, FINE_SETTLE * period)
+    steps, windows = bias_steps(back, period)
+    control = [(time, value) for (time, _), value in zip(tuning, levels)] + [(back, vd)]
+    circuit = ring_circuit(corner, band, vd, control) + f"""
 * charge kicks of {KICK_CHARGE * 1e15:g} fC
 Ikick_p 0 o0p {kick_pwl(kicked['o0p'])}
 Ikick_n 0 o0n {kick_pwl(kicked['o0n'])}
@@ -215,10 +303,23 @@ Ikick_n 0 o0n {kick_pwl(kicked['o0n'])}
     probes = [f"v({node})" for node in RING_NODES + BIAS_NODES]
     name = f"isf_n{ratio}"
     run_control(corner, name, circuit,
-                [f"tran {step:.4e} {stop:.6e} 0 {step:.4e}",
+                ["save " + " ".join(probes),
+                 f"tran {step:.4e} {windows[-1][1]:.6e} 0 {step:.4e}",
                  f"wrdata {name}.dat " + " ".join(probes)])
     data = table(corner, f"{name}.dat", probes)
-    return data, plan, times, base, windows
+    return data, plan, times, base, [window for _, window in tuning], windows
+
+
+def oscillator_gain(data, base, tuning, vd, ratio):
+    """Kv (Hz/V) at the lock point from the base window and the two Vd steps."""
+    points = vd + FINE_VD * np.array([-1.0, 0.0, 1.0])
+    freqs = np.array([window_frequency(data, tuning[1]), window_frequency(data, base),
+                      window_frequency(data, tuning[0])])
+    if np.any(np.diff(freqs) <= 0):
+        raise SimulationError(f"N {ratio}: tuning curve does not rise about Vd = {vd:+.3f} V")
+    kv = Band(points, freqs).gain(vd)
+    log(f"N {ratio}: Kv {kv / 1e6:.1f} MHz/V at Vd {vd:+.4f} V")
+    return kv
 
 
 def isf(data, plan, times, period):
@@ -226,7 +327,8 @@ def isf(data, plan, times, period):
     t = data["time"]
     diff = data["v(o0p)"] - data["v(o0n)"]
     edges = measure.crossings(t, diff, 0.0, "rise")
-    edges = edges[(edges > times[0] - SLOT_CYCLES * period) & (edges < times[-1] + SLOT_CYCLES * period)]
+    edges = edges[(edges > times[0] - START_CYCLES * period)
+                  & (edges < times[-1] + (SETTLE_CYCLES + WINDOW_CYCLES) * period)]
     phases, steps = measure.kick_phase_steps(edges, times, SETTLE_CYCLES)
 
     # drift of the run from the control slots
@@ -246,8 +348,19 @@ def isf(data, plan, times, period):
         rms, dc = measure.isf_moments(x, g)
         log(f"{node}: dphi/dq rms {rms * 1e-15 * 1e3:.3f} mrad/fC, "
             f"dc {dc * 1e-15 * 1e3:+.3f} mrad/fC, peak {np.max(np.abs(g)) * 1e-15 * 1e3:.3f} mrad/fC")
-        sensitivity[node] = np.interp(grid, x, g, period=2 * np.pi)
+        sensitivity[node] = periodic_spline(x, g, grid)
     return edges, sensitivity, residue
+
+
+def periodic_spline(phase, values, grid):
+    """Periodic cubic spline through samples of one cycle, read at `grid`.
+
+    A line between ten samples a cycle cuts the corners of the ISF where it
+    turns at the crossings.
+    """
+    closed_phase = np.concatenate((phase, [phase[0] + 2 * np.pi]))
+    closed = np.concatenate((values, [values[0]]))
+    return CubicSpline(closed_phase, closed, bc_type="periodic")(grid)
 
 
 def bias_points(data, edges, start, period):
@@ -268,7 +381,7 @@ def bias_gain(data, base, windows, ratio):
 
     def state(window):
         inside = (t >= window[0]) & (t <= window[1])
-        f = measure.frequency(t[inside], diff[inside], 0.0, skip=1)
+        f = measure.frequency(t[inside], diff[inside], 0.0, skip=0)
         return f, np.array([np.mean(data[f"v({n})"][inside]) for n in BIAS_NODES])
 
     f0, v0 = state(base)
@@ -286,7 +399,7 @@ def bias_gain(data, base, windows, ratio):
 # ------------------------------------------------------------------------------
 # Ring noise at the cycle's bias points
 # ------------------------------------------------------------------------------
-def ring_noise(corner, ratio, band, vd, with_filter, voltages):
+def ring_noise(corner, ratio, band, vd, voltages):
     """Noise of every ring device into O0P and O0N at each bias point of the cycle.
 
     Every ring node is held at its voltage of that phase by a source, so .noise
@@ -296,7 +409,7 @@ def ring_noise(corner, ratio, band, vd, with_filter, voltages):
     carrier (2, points) and flicker at the offsets (2, points, offsets).
     """
     holds = "\n".join(f"Vhold_{node} {node} 0 {voltages[node][0]:.6f}" for node in RING_NODES)
-    circuit = osc.circuit(corner, band, True, with_filter, np.array([vd])) + f"""
+    circuit = ring_circuit(corner, band, vd) + f"""
 * ring nodes held at one phase of the cycle
 {holds}
 
@@ -479,9 +592,9 @@ Cw_icp  icp  0 10f
     return icp, freq, off, on
 
 
-def detection_noise(corner, ratio, band, vd, with_filter, gain):
+def detection_noise(corner, ratio, band, vd, gain):
     """Frequency noise (Hz^2/Hz) of the ring from the bias, detection and V-I converter."""
-    circuit = osc.circuit(corner, band, True, with_filter, np.array([vd])) + f"""
+    circuit = ring_circuit(corner, band, vd) + f"""
 * ring frequency as a voltage, 1 V per Hz
 Ef_1 nf_1 0 vbf 0 {gain[0]:.6e}
 Ef_2 nf_2 nf_1 vbs 0 {gain[1]:.6e}
@@ -564,23 +677,24 @@ def write_table(path, columns):
 # ------------------------------------------------------------------------------
 # One divide ratio
 # ------------------------------------------------------------------------------
-def estimate(corner, ratio, with_filter):
-    band, vd, kv = lock_point(corner, ratio, with_filter)
+def estimate(corner, ratio):
+    band, vd = lock_point(corner, ratio)
     period = 1 / (ratio * F_REF)
 
-    data, plan, times, base, windows = isf_run(corner, ratio, band, vd, with_filter)
+    data, plan, times, base, tuning, windows = isf_run(corner, ratio, band, vd)
     edges, sensitivity, _ = isf(data, plan, times, period)
+    kv = oscillator_gain(data, base, tuning, vd, ratio)
     carrier, gain = bias_gain(data, base, windows, ratio)
     if abs(carrier / (ratio * F_REF) - 1) > 0.01:
         raise SimulationError(f"N {ratio}: ring runs at {carrier / 1e6:.2f} MHz, "
                               f"not within 1 % of {ratio * F_REF / 1e6:.0f} MHz")
     voltages = bias_points(data, edges, times[0], period)
 
-    noise = ring_noise(corner, ratio, band, vd, with_filter, voltages)
+    noise = ring_noise(corner, ratio, band, vd, voltages)
     ring, ring_white = ring_phase_noise(sensitivity, noise)
     icp, *pump = pump_noise(corner, ratio, vd)
     log(f"N {ratio}: pump current {icp * 1e6:.2f} uA at code {ratio}")
-    detection = detection_noise(corner, ratio, band, vd, with_filter, gain)
+    detection = detection_noise(corner, ratio, band, vd, gain)
     lf = filter_noise(corner, ratio, vd)
 
     sources = close_loop(ratio, kv, icp, ring, pump, detection, lf)
@@ -606,7 +720,7 @@ def main(argv=None):
         if f".subckt {cell} " not in netlist:
             raise SimulationError(f"{cell} is not in {corner.netlist}")
 
-    results = {ratio: estimate(corner, ratio, True) for ratio in RATIOS}
+    results = {ratio: estimate(corner, ratio) for ratio in RATIOS}
 
     last = results[RATIOS[-1]]
     columns = {"ring_free": last["ring"]}

@@ -26,6 +26,7 @@ LOCK_WINDOW      = 100e-12
 HELD_CYCLES      = 40
 RUN_TIME         = 3.0e-6
 PRESET_TOLERANCE = 0.5e6
+START_TOLERANCE  = 1.0e6
 PRESET_STEPS     = 1
 REF_EDGE         = 0.5e-9
 CLEAR_AT         = 2.0e-9
@@ -46,14 +47,15 @@ PWL_PAIRS        = 8
 # ------------------------------------------------------------------------------
 # Simulator settings of the whole deck
 # ------------------------------------------------------------------------------
-# The maximum step holds 50 steps a ring cycle. Under it the trapezoidal error
-# test with the default trtol rejected a quarter of the time points, each after
-# a full Newton solve, so trtol is raised and the maximum step bounds the error.
+# The maximum step is 25 ps, 67 steps a cycle at 600 MHz. Under it the
+# trapezoidal error test with the default trtol rejected a quarter of the time
+# points, each after a full Newton solve, so trtol is raised and the maximum
+# step bounds the error. At 33 ps the whole deck at ff and -40 C took 13 Newton
+# iterations a time point and rejected 13 % of them; at 25 ps it takes 6.5 and
+# rejects none, less than half the work, while tt takes a fifth more.
 # Device bypass must stay off: with it the ring of the whole deck ran at
 # 262 MHz instead of 599 MHz.
-STEPS_PER_CYCLE  = 50
-RING_MAX_HZ      = 600e6
-TIME_STEP        = 1 / (STEPS_PER_CYCLE * RING_MAX_HZ)
+TIME_STEP        = 25e-12
 OPTIONS          = "klu trtol=20"
 RUN_TIMEOUT      = 3 * 3600
 
@@ -62,11 +64,12 @@ PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/
 # ------------------------------------------------------------------------------
 # Two-run form
 # ------------------------------------------------------------------------------
-# At these corners the whole transistor run would pass its CPU budget. The
-# settling run then has a behavioural oscillator and divider fitted to this
-# corner's band curve, and a short run of the whole deck, started in lock,
-# shows the count and the sign of the correction.
-TWO_RUN_CORNERS  = ("ff",)
+# At these corners the whole transistor run passes its CPU budget (3 us took
+# 42.8 CPU minutes at tt and 39.3 at ss on one core). The settling run then has
+# a behavioural oscillator and divider fitted to this corner's band curve, and
+# a short run of the whole deck, started in lock, shows the count and the sign
+# of the correction and gives the power.
+TWO_RUN_CORNERS  = ("tt", "ss", "ff")
 SHORT_CYCLES     = 10
 SHORT_OFFSET     = 200e-12
 SETTLING_STEP    = 50e-12
@@ -252,8 +255,13 @@ def settled_start(corner, band, vd_preset, gain):
     stop = early[-1] + 1.3 * T_REF
     data = run_loop(corner, band, vd_preset, early, stop, "loop_run_in",
                     ["v(fb)"] + vd_probes(), clear=clear)
+    return run_in_state(data, corner.vdd, early, vd_preset, gain, clear, first_edge)
+
+
+def run_in_state(data, vdd, early, vd_preset, gain, clear, first_edge):
+    """Settled feedback edge and free-running frequency from a record's run-in."""
     t = data["time"]
-    fb_edges = measure.crossings(t, data["v(fb)"], corner.vdd / 2)
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2)
     fb_edges = fb_edges[fb_edges > early[0] - T_REF / 4][:RUN_IN_CYCLES + 1]
     if fb_edges.size < RUN_IN_CYCLES + 1:
         raise SimulationError(f"{fb_edges.size} feedback edges in the run-in, "
@@ -602,28 +610,65 @@ def correction_sign(errors, drift=0.0):
     return int(-np.sign(change) * np.sign(errors[0]))
 
 
-def short_run(corner, band, vd_preset, gain, start):
-    """Ten reference cycles of the whole deck after the run-in, from a small step.
+def moved_start(start, free, target):
+    """Run-in edges of a start at a preset moved to the target, predicted from `start`.
 
-    The drift is that of the ring at the Vd of the step edge, which the run-in
-    has moved a few mV from the preset.
+    The feedback edges of the run-in, counted from time 0, scale with the
+    ring's period (within 40 ps at tt and ff for a 0.5 % move).
+    """
+    scale = free / target
+    first_edge = start["first"] * scale
+    early = run_in_edges(first_edge, earliest_reference(start["clear"]))
+    return {"clear": start["clear"], "first": first_edge, "early": early,
+            "settled": start["settled"] * scale}
+
+
+def detector_as_started(data, vdd, clear):
+    """Check that the detector holds the state that the clearing choice assumed."""
+    t = data["time"]
+    before = t < CLEAR_AT
+    if np.count_nonzero(before) < 2:
+        raise SimulationError("the short run holds no samples before the clearing pulse")
+    up = data["v(up)"][before][-1] > vdd / 2
+    down = data["v(dn)"][before][-1] > vdd / 2
+    if up or down != clear:
+        raise SimulationError(f"the detector starts with UP {int(up)} and DN {int(down)} in the "
+                              f"short run, where the run-in found DN {int(clear)}")
+
+
+def short_run(corner, band, vd_preset, gain, start, target):
+    """Ten reference cycles of the whole deck after its own run-in, from a small step.
+
+    `start` holds run-in edges predicted for this preset. The run-in part of the
+    record gives the deck's own settled edge and free-running frequency, and the
+    drift is that of the ring at the Vd of the step edge.
     """
     stop = start["settled"] - SHORT_OFFSET + (SHORT_CYCLES + 0.5) * T_REF
     edges, step_edge = stepped_edges(start["early"], start["settled"], SHORT_OFFSET, stop)
     data = run_loop(corner, band, vd_preset, edges, stop, "loop_short",
-                    ["v(ref)", "v(fb)", "v(ph0)", "i(vdd)"] + vd_probes(), clear=start["clear"])
-    t = data["time"]
+                    ["v(ref)", "v(fb)", "v(ph0)", "v(up)", "v(dn)", "i(vdd)"] + vd_probes(),
+                    clear=start["clear"])
     level = corner.vdd / 2
+    detector_as_started(data, corner.vdd, start["clear"])
+    own = run_in_state(data, corner.vdd, start["early"], vd_preset, gain, start["clear"],
+                       start["first"])
+    if abs(own["free"] - target) > START_TOLERANCE:
+        raise SimulationError(f"the short run's ring runs at {own['free'] / 1e6:.2f} MHz at the "
+                              f"moved preset, not within {START_TOLERANCE / 1e6:g} MHz of "
+                              f"{target / 1e6:.0f} MHz")
+
+    t = data["time"]
     times, errors, vd_step, _ = judged_record(data, level, step_edge)
     if times.size < SHORT_CYCLES:
         raise SimulationError(f"only {times.size} reference cycles in the short run")
     fb_edges = measure.crossings(t, data["v(fb)"], level)
     ring_edges = measure.crossings(t, data["v(ph0)"], level)
     counted = fb_edges[(fb_edges > ring_edges[0]) & (fb_edges < ring_edges[-1])]
-    drift = DIVIDE / (start["free"] + gain * (vd_step - vd_preset)) - T_REF
+    drift = DIVIDE / (own["free"] + gain * (vd_step - vd_preset)) - T_REF
     power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[0], times[-1])
     return {"count_ok": count_ok(counted, ring_edges),
             "sign": correction_sign(errors, drift),
+            "free": own["free"], "settled_ns": own["settled"] * 1e9,
             "first_ps": errors[0] * 1e12, "second_ps": errors[1] * 1e12,
             "last_ps": errors[-1] * 1e12, "drift_ps": drift * 1e12,
             "power_mw": power * 1e3}
@@ -640,31 +685,41 @@ def main():
 
     band, (points, frequencies) = choose_band(corner, target)
     vd_preset, gain = preset_from_curve(points, frequencies, target)
-    log(f"band {band}, preset Vd {vd_preset:+.4f} V, Kv {gain / 1e6:.1f} MHz/V")
+    log(f"band {band}, preset Vd {vd_preset:+.4f} V, Kv {gain / 1e6:.1f} MHz/V, "
+        f"{cpu_seconds() - started:.0f} s of CPU so far")
 
     # The whole deck loads the ring a little more than the bench does, so the
-    # preset is corrected from its own settled frequency.
+    # preset is corrected from its own settled frequency. The two-run form
+    # takes the correction without a second run-in, since its short run
+    # measures its own start.
     start = settled_start(corner, band, vd_preset, gain)
+    vd_free, free = vd_preset, start["free"]
     for _ in range(PRESET_STEPS):
-        if abs(start["free"] - target) <= PRESET_TOLERANCE:
+        if abs(free - target) <= PRESET_TOLERANCE:
             break
-        vd_preset += (target - start["free"]) / gain
+        vd_preset += (target - free) / gain
+        if two_runs:
+            start = moved_start(start, free, target)
+            break
         start = settled_start(corner, band, vd_preset, gain)
-    free = start["free"]
+        vd_free, free = vd_preset, start["free"]
+    log(f"run-in done, {cpu_seconds() - started:.0f} s of CPU so far")
 
     # model parameters first, so that a failed block run stops the bench early
-    parameters, fitted = model_parameters(corner, band, points, frequencies, vd_preset, free,
+    parameters, fitted = model_parameters(corner, band, points, frequencies, vd_free, free,
                                            vd_preset)
+    log(f"block fit done, {cpu_seconds() - started:.0f} s of CPU so far")
 
     # settling run, on transistors or in the two-run form
     before = cpu_seconds()
     if two_runs:
-        coefficients = fitted_curve(points, frequencies, vd_preset, free)
+        coefficients = fitted_curve(points, frequencies, vd_free, free)
         times, errors, vd_start, vc_start = settling_run(corner, coefficients, vd_preset)
         settling_cpu = cpu_seconds() - before
         log(f"settling run {settling_cpu:.0f} s")
         before = cpu_seconds()
-        short = short_run(corner, band, vd_preset, gain, start)
+        short = short_run(corner, band, vd_preset, gain, start, target)
+        free = short["free"]
         transistor_cpu = cpu_seconds() - before
     else:
         stop = start["settled"] - STEP + RUN_TIME
@@ -719,7 +774,7 @@ def main():
         print(f"transistor_second_error_ps = {short['second_ps']:.1f}")
         print(f"transistor_last_error_ps = {short['last_ps']:.1f}")
         print(f"transistor_drift_ps = {short['drift_ps']:.2f}")
-        print(f"transistor_power_mw = {short['power_mw']:.3f}")
+        print(f"power_mw = {short['power_mw']:.3f}")
     else:
         power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[-HELD_CYCLES],
                                       times[-1])

@@ -31,6 +31,10 @@ SETTLE_NS = 7.0
 EDGE_NS = 0.5
 KICK = "PULSE(0 100u 1n 50p 50p 0.2n 1)"
 
+# The looser truncation test of benches/osc.spice takes a third less CPU time
+# and moves each frequency by under 0.1 % at tt.
+TRUNCATION = "trtol=20"
+
 
 def log(text):
     print(text, file=sys.stderr)
@@ -40,14 +44,18 @@ def step_start_ns(index):
     return 0.0 if index == 0 else START_NS + (index - 1) * STEP_NS
 
 
-def control_pwl(common_mode, sign, points=VD_POINTS):
-    """PWL of the common mode + sign * Vd / 2 over the Vd steps."""
-    levels = [common_mode + sign * vd / 2 for vd in points]
+def step_pwl(levels):
+    """PWL holding one level a step on the Vd step schedule."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         start = step_start_ns(index)
         points += [(start - EDGE_NS, levels[index - 1]), (start, levels[index])]
     return "PWL(" + " ".join(f"{t:.2f}n {v:.4f}" for t, v in points) + ")"
+
+
+def control_pwl(common_mode, sign, points=VD_POINTS):
+    """PWL of the common mode + sign * Vd / 2 over the Vd steps."""
+    return step_pwl([common_mode + sign * vd / 2 for vd in points])
 
 
 def window(index):
@@ -67,9 +75,28 @@ def stop_ns(points=VD_POINTS):
 # ------------------------------------------------------------------------------
 # Circuit
 # ------------------------------------------------------------------------------
+def band_codes(band):
+    """Band codes of one run, from one code or a sequence of codes."""
+    codes = [int(code) for code in np.atleast_1d(band)]
+    if not codes or any(not 0 <= code < BANDS for code in codes):
+        raise ValueError(f"band codes {codes} are not codes 0 to {BANDS - 1}")
+    return codes
+
+
 def circuit(corner, band, detection, with_filter, points=VD_POINTS):
+    """Oscillator bench circuit in one band, or in a sequence of bands one after another.
+
+    A sequence steps every band over all points on one schedule, band after band.
+    """
     vdd = corner.vdd
-    bits = [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
+    if np.ndim(band) == 0:
+        bits = [vdd if band & 1 else 0.0, vdd if band & 2 else 0.0]
+    else:
+        codes = band_codes(band)
+        points = np.tile(points, len(codes))
+        bits = [step_pwl([vdd if code >> bit & 1 else 0.0
+                          for code in codes for _ in range(len(points) // len(codes))])
+                for bit in range(2)]
     filter_line = "Xlf vctp vctn 0 sulmo_lf" if with_filter else "* no sulmo_lf in the netlist"
     return f"""
 * supplies, one per block so that each power can be read
@@ -134,23 +161,35 @@ Ikick 0 o0p {KICK}
 
 
 def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None):
-    name = name or f"osc_band{band}" + ("" if detection else "_off")
+    """Frequencies (MHz) at the points and powers (mW) at the middle point.
+
+    A sequence of bands runs in one transient and gives one row of frequencies
+    and one set of powers a band, so the start is paid once.
+    """
+    codes = band_codes(band)
+    name = name or f"osc_band{codes[0]}" + ("" if detection else "_off")
+    schedule = np.tile(points, len(codes))
     step = 1.0 / (50 * 900e6)
-    analysis = f"tran {step * 1e12:.0f}p {stop_ns(points):.1f}n 0 {step * 1e12:.0f}p"
+    analysis = f"tran {step * 1e12:.0f}p {stop_ns(schedule):.1f}n 0 {step * 1e12:.0f}p"
     data = run(corner, name, circuit(corner, band, detection, with_filter, points), analysis,
-               ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"])
+               ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"], options=TRUNCATION)
     t, out = data["time"], data["v(out0)"]
     level = corner.vdd / 2
-    freqs = []
-    for index in range(len(points)):
-        start, stop = window(index)
-        inside = (t >= start) & (t <= stop)
-        freqs.append(measure.frequency(t[inside], out[inside], level, skip=1) / 1e6)
-    freqs = np.array(freqs)
-    start, stop = window(len(points) // 2)
-    power = {key: measure.average_power(t, data[f"i({key})"], corner.vdd, start, stop) * 1e3
-             for key in ("vring", "vbias", "vbuf")}
-    return freqs, power
+    freqs, powers = [], []
+    for offset in range(0, len(schedule), len(points)):
+        row = []
+        for index in range(offset, offset + len(points)):
+            start, stop = window(index)
+            inside = (t >= start) & (t <= stop)
+            row.append(measure.frequency(t[inside], out[inside], level, skip=1) / 1e6)
+        freqs.append(row)
+        start, stop = window(offset + len(points) // 2)
+        powers.append({key: measure.average_power(t, data[f"i({key})"], corner.vdd,
+                                                  start, stop) * 1e3
+                       for key in ("vring", "vbias", "vbuf")})
+    if np.ndim(band) == 0:
+        return np.array(freqs[0]), powers[0]
+    return np.array(freqs), powers
 
 
 # ------------------------------------------------------------------------------

@@ -12,9 +12,11 @@ from sulmo.ngspice import SimulationError, read_wrdata
 
 BANDS = ("band3", "band0")
 COPIES = {"all": "pa", "ph0": "pb"}
-# A noiseless run repeats every cycle, and 10, 12 and 20 judged cycles gave
-# the same worst spacing to 0.001 deg over the corners and ten samples.
-CYCLES = 10
+# A noiseless run repeats every cycle, and the worst spacing falls in the
+# first judged cycles, where the amplitude still settles: 2 judged cycles in
+# place of 10 moved the worst spacing by at most 0.05 deg over the corners and
+# ten samples (each band and copy by at most 0.09 deg).
+CYCLES = 2
 
 # The ring's amplitude, and with it the frequency, settles within about six
 # cycles of the kick, so those cycles are not judged.

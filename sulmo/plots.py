@@ -46,19 +46,29 @@ def lock(run, out):
     folder = run / "loop" / "tt"
     errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
     model = np.loadtxt(folder / "model_phase_error.txt", ndmin=2)
-    probes = ["v(ref)", "v(fb)", "i(vdd)"] + loop.vd_probes()
-    data = read_wrdata(folder / "loop.dat", len(probes), probes)
+
+    # the two-run form records the settling run, whose nets sit at the top level
+    if (folder / "loop_settling.dat").is_file():
+        probes = ["v(ref)", "v(fb)"] + loop.vd_probes("")
+        data = read_wrdata(folder / "loop_settling.dat", len(probes), probes)
+        record = "settling run (behavioural oscillator and divider)"
+        vctp, vctn = data[probes[2]], data[probes[3]]
+    else:
+        probes = ["v(ref)", "v(fb)", "i(vdd)"] + loop.vd_probes()
+        data = read_wrdata(folder / "loop.dat", len(probes), probes)
+        record = "transistors"
+        vctp, vctn = data[probes[3]], data[probes[4]]
+
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", label="transistors")
+    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", label=record)
     top.plot(model[:, 0] * 1e6, model[:, 1] * 1e12, "-", label="edge model")
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("FB - REF (ps)")
-    top.set_title("Lock from a 1 ns step, N = 15, tt, schematic transistors and fitted model, "
-                  "loop bench", fontsize=8)
+    top.set_title(f"Lock from a 1 ns step, N = 15, tt, schematic {record.split(' (')[0]} "
+                  "and fitted model, loop bench", fontsize=8)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
     step = max(1, len(data["time"]) // 4000)
-    vctp, vctn = data[probes[3]], data[probes[4]]
     bottom.plot(data["time"][::step] * 1e6, (vctp - vctn)[::step], label="Vd")
     bottom.plot(data["time"][::step] * 1e6, ((vctp + vctn) / 2 - 0.9)[::step],
                 label="common mode - 0.9 V")

@@ -22,7 +22,7 @@ OUTER_SPAN     = 45e-12
 RESOLUTION     = 2e-12
 LOCK_CYCLES    = 2
 LOCK_TOLERANCE = 2e-12
-RING_SETTLE    = 8e-9
+RING_SETTLE    = 7.2e-9
 RING_VD        = (-0.1, 0.1)
 
 

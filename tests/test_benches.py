@@ -212,6 +212,33 @@ def test_run_in_refuses_a_start_without_room():
         loop.stepped_edges(early, 61.6e-9, 1e-9, 50e-9)
 
 
+def test_moved_start_scales_the_run_in_with_the_period():
+    measured = {"clear": True, "first": 11.651e-9, "settled": 62.124e-9,
+                "early": loop.run_in_edges(11.651e-9, loop.CLEAR_END)}
+    moved = loop.moved_start(measured, 597.0e6, 600.0e6)
+    assert moved["clear"] is True
+    assert moved["first"] == pytest.approx(11.651e-9 * 0.995)
+    assert moved["settled"] == pytest.approx(62.124e-9 * 0.995)
+    assert moved["early"] == pytest.approx(loop.run_in_edges(moved["first"], loop.CLEAR_END))
+    # a ring so slow that the moved first edge falls inside the clearing pulse
+    with pytest.raises(SimulationError):
+        loop.moved_start({**measured, "first": 5e-9}, 300e6, 600e6)
+
+
+def test_detector_state_must_match_the_clearing_choice():
+    t = np.linspace(0, 4e-9, 41)
+    low, high = np.zeros_like(t), np.full_like(t, 1.8)
+    loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": high}, 1.8, True)
+    loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low}, 1.8, False)
+    with pytest.raises(SimulationError):
+        loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low}, 1.8, True)
+    with pytest.raises(SimulationError):
+        loop.detector_as_started({"time": t, "v(up)": high, "v(dn)": low}, 1.8, False)
+    with pytest.raises(SimulationError):
+        loop.detector_as_started({"time": t[t > 3e-9], "v(up)": low[t > 3e-9],
+                                  "v(dn)": low[t > 3e-9]}, 1.8, False)
+
+
 def test_model_starts_from_the_given_error_and_state():
     parameters = LoopParameters.nominal()
     times, errors = loop.model_errors(parameters, 3, 0.16, 0.16, 950e-12, 10 * loop.T_REF)
@@ -335,6 +362,36 @@ def test_figures_refuse_garbled_bands():
         osc.figures(bands)
     with pytest.raises(ValueError):
         osc.hold_figures(bands, bands, bands)
+
+
+def pwl_level(circuit, source, time):
+    """Level of a PWL source line of `circuit` at `time` in seconds."""
+    line = next(line for line in circuit.splitlines() if line.startswith(source + " "))
+    values = line[line.index("PWL(") + 4:line.rindex(")")].replace("n", "").split()
+    times, levels = np.array(values[0::2], float) * 1e-9, np.array(values[1::2], float)
+    return float(np.interp(time, times, levels))
+
+
+def test_band_sequence_steps_the_code_and_vd_on_one_schedule():
+    class Supply:
+        vdd = 1.8
+
+    points = np.array([-0.5, 0.0, 0.5])
+    circuit = osc.circuit(Supply, [0, 1, 2, 3], True, True, points)
+    for slot in range(4 * len(points)):
+        band, vd = divmod(slot, len(points))
+        start, stop = osc.window(slot)
+        middle = (start + stop) / 2
+        assert pwl_level(circuit, "Vb0", middle) == pytest.approx(1.8 * (band & 1))
+        assert pwl_level(circuit, "Vb1", middle) == pytest.approx(1.8 * (band >> 1))
+        assert pwl_level(circuit, "Vctp", middle) - pwl_level(circuit, "Vctn", middle) \
+            == pytest.approx(points[vd])
+
+    # one band keeps its fixed code lines
+    single = osc.circuit(Supply, 2, True, True, points)
+    assert "Vb0   b0   0 0.0" in single and "Vb1   b1   0 1.8" in single
+    with pytest.raises(ValueError):
+        osc.circuit(Supply, [0, 4], True, True, points)
 
 
 def test_window_frequency_reads_a_slow_window_and_refuses_an_empty_one():

@@ -2,6 +2,7 @@
 # test_jitter.py               Jitter integration and ISF arithmetic
 # ==============================================================================
 import math
+import types
 
 import numpy as np
 import pytest
@@ -86,6 +87,48 @@ def test_garbled_edges_raise():
         measure.kick_phase_steps(edges, [20.5 * PERIOD])
     with pytest.raises(MeasureError, match="not numeric"):
         measure.kick_phase_steps(["edge"] * 10, [20.5 * PERIOD])
+
+
+# ------------------------------------------------------------------------------
+# Kick plan and control schedule
+# ------------------------------------------------------------------------------
+def test_every_stretch_holds_two_settled_edges():
+    plan = jitter.kick_plan()
+    times = jitter.kick_times(plan, 50e-9, PERIOD)
+    gaps = np.diff(times) - jitter.SETTLE_CYCLES * PERIOD
+    assert np.all(gaps > 2 * PERIOD)
+    assert sum(node is None for node, _ in plan) >= 3
+    for node in ("o0p", "o0n"):
+        phases = [phase for n, phase in plan if n == node]
+        assert len(set(phases)) == jitter.KICKS
+
+
+def test_control_slot_follows_a_longer_slot():
+    plan = jitter.kick_plan()
+    times = jitter.kick_times(plan, 0.0, PERIOD)
+    for index in range(1, len(plan)):
+        if plan[index][0] is None:
+            settled = times[index] - times[index - 1] - jitter.SETTLE_CYCLES * PERIOD
+            assert settled > (2 + jitter.CONTROL_SETTLE) * PERIOD
+
+
+def test_periodic_spline_passes_its_samples():
+    phase = 2 * np.pi * (np.arange(10) + 0.3) / 10
+    values = np.sin(phase) + 0.5 * np.cos(2 * phase)
+    assert jitter.periodic_spline(phase, values, phase) == pytest.approx(values, abs=1e-12)
+    grid = 2 * np.pi * np.arange(12) / 12
+    expected = np.sin(grid) + 0.5 * np.cos(2 * grid)
+    assert jitter.periodic_spline(phase, values, grid) == pytest.approx(expected, abs=0.02)
+
+
+def test_ring_circuit_steps_the_control():
+    corner = types.SimpleNamespace(vdd=1.8)
+    circuit = jitter.ring_circuit(corner, 3, 0.1, [(100e-9, 0.14)])
+    sources = [line for line in circuit.splitlines() if line.startswith(("Vctp ", "Vctn "))]
+    assert len(sources) == 2
+    assert sources[0].startswith("Vctp vctp 0 PWL(")
+    assert "0.9500" in sources[0] and "9.950000e-08 0.9500 1.000000e-07 0.9700" in sources[0]
+    assert "1.000000e-07 0.8300" in sources[1]
 
 
 # ------------------------------------------------------------------------------

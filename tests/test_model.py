@@ -375,3 +375,69 @@ def test_settling_fails_on_a_run_too_short_or_without_enable():
         settle_from(t, clock, np.zeros_like(t), 0.9)
     with pytest.raises(Exception):
         settle_from(t, clock[:-5], enable, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Runs that stop once their check is met
+# ------------------------------------------------------------------------------
+RC_STEP = "V1 in 0 pwl(0 0 1n 1.8)\nX1 in out lowpass\n"
+RC_HALF = """
+if v(out)[last] > 0.9
+  let met = 1
+end
+"""
+
+
+def rc_run(limit):
+    from sulmo.model.fit import paused_transient, run_paused
+    from sulmo.ngspice import Corner
+
+    corner = Corner.from_env()
+    control = paused_transient(5e-9, 0.2e-6, 0.1e-6, limit, "", RC_HALF, "rc")
+    data = run_paused(corner, "rc", RC_STEP, control, ["v(out)"])
+    return data["time"], (corner.workdir / "rc.log").read_text()
+
+
+def test_paused_run_ends_at_the_check_that_is_met(signoff_env):
+    # the 1 us low-pass passes half its step at 0.69 us, checked every 0.1 us
+    t, text = rc_run(5e-6)
+    assert 0.69e-6 < t[-1] < 0.81e-6
+    assert "simulation interrupted" in text
+    assert "rc check: met 1" in text
+
+
+def test_paused_run_goes_on_to_the_limit_while_unmet(signoff_env):
+    t, text = rc_run(0.6e-6)
+    assert t[-1] == pytest.approx(0.6e-6, rel=1e-6)
+    assert "rc check: met 0" in text
+
+
+def chirp(frequency):
+    """EN step at 5 ns and a clock on OUT0 whose phase in cycles is `frequency`."""
+    return ("Ven en 0 PWL(0 0 5n 0 5.5n 1.8)\n"
+            f"Bout out0 0 V = 0.9 + 0.9 * sin(6.283185307 * ({frequency}))\n")
+
+
+def test_steady_run_stops_after_a_settling_clock(signoff_env):
+    from sulmo.model.fit import SETTLE_STOP, settle_from, steady_run
+    from sulmo.ngspice import Corner
+
+    # 600 MHz less 5 % decaying with 50 ns: within 1 % from 80.5 ns, EN at 5.25 ns
+    corner = Corner.from_env()
+    circuit = chirp("600e6 * time - 600e6 * 0.05 * 50e-9 * (1 - exp(-time / 50e-9))")
+    data = steady_run(corner, "chirp", circuit, 28e-12, 0.9)
+    t = data["time"]
+    assert t[-1] < SETTLE_STOP / 2
+    settle, final = settle_from(t, data["v(out0)"], data["v(en)"], 0.9)
+    assert final == pytest.approx(600e6, rel=1e-3)
+    assert settle == pytest.approx(80.5e-9 - 5.25e-9, abs=3e-9)
+
+
+def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
+    from sulmo.model.fit import steady_run
+    from sulmo.ngspice import Corner, SimulationError
+
+    # 500 MHz rising by 100 MHz a microsecond
+    corner = Corner.from_env()
+    with pytest.raises(SimulationError, match="not steady"):
+        steady_run(corner, "ramp", chirp("500e6 * time + 50e12 * time * time"), 28e-12, 0.9)

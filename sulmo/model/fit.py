@@ -2,13 +2,14 @@
 # fit.py                       Loop parameters from block benches
 # ==============================================================================
 import os
+import subprocess
 import sys
 
 import numpy as np
 
 from sulmo import measure, osc
 from sulmo.model.parameters import BANDS, Band, LoopParameters, ModelError
-from sulmo.ngspice import SimulationError, run
+from sulmo.ngspice import SimulationError, check_log, read_wrdata, run, write_deck
 
 CURVE_POINTS     = np.array([-0.5, -0.25, 0.0, 0.25, 0.5])
 PUMP_CODES       = (8, 15)
@@ -20,6 +21,9 @@ SETTLE_STOP      = 1.2e-6
 SETTLE_EN        = 5e-9
 SETTLE_TOLERANCE = 0.01
 SETTLE_DRIFT     = 0.002
+SETTLE_WINDOW    = 80e-9
+SETTLE_CHECK     = 20e-9
+SETTLE_STEADY    = 0.001
 DIVIDER_DECK     = "spice/top/sulmo_div.spice"
 
 
@@ -38,10 +42,13 @@ def standard_cells():
 # Oscillator
 # ------------------------------------------------------------------------------
 def band_curves(corner, points=CURVE_POINTS):
-    """One tuning curve a band on the oscillator bench's circuit, detection on."""
+    """Tuning curves of every band on the oscillator bench's circuit, detection on.
+
+    The bands follow one another in one run, so the start is paid once.
+    """
     bands = []
-    for band in range(BANDS):
-        freqs, _ = osc.simulate(corner, band, True, True, points, name=f"fit_band{band}")
+    curves, _ = osc.simulate(corner, range(BANDS), True, True, points, name="fit_bands")
+    for band, freqs in enumerate(curves):
         log(f"band {band}: " + ", ".join(f"{v:+.2f} V {f:.1f} MHz" for v, f in zip(points, freqs)))
         try:
             bands.append(Band(points, np.asarray(freqs) * 1e6))
@@ -60,13 +67,108 @@ def settle_time(corner):
     circuit = circuit.replace(
         enable, f"Ven   en   0 PWL(0 0 {SETTLE_EN:.3e} 0 {SETTLE_EN + 0.5e-9:.3e} {vdd})")
     circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
-    step = 1.0 / (40 * 900e6)
-    data = run(corner, "fit_settle", circuit,
-               f"tran {step * 1e12:.0f}p {SETTLE_STOP * 1e9:.1f}n 0 {step * 1e12:.0f}p",
-               ["v(out0)", "v(en)"])
+    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * 900e6), vdd / 2)
     settle, final = settle_from(data["time"], data["v(out0)"], data["v(en)"], vdd / 2)
-    log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN")
+    log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN, "
+        f"run stopped at {data['time'][-1] * 1e9:.0f} ns")
     return settle
+
+
+def steady_run(corner, name, circuit, step, level):
+    """OUT0 and EN of a run that ends once OUT0's frequency is steady.
+
+    A run that reaches SETTLE_STOP found no steady frequency, and fails.
+    """
+    data = run_paused(corner, name, circuit, settle_control(step, level), ["v(out0)", "v(en)"],
+                      options=osc.TRUNCATION)
+    if data["time"][-1] > SETTLE_STOP - SETTLE_CHECK / 2:
+        raise SimulationError(f"start-up: the ring frequency is not steady within "
+                              f"{SETTLE_STOP * 1e6:.1f} us")
+    return data
+
+
+def settle_control(step, level):
+    """Transient that stops once the ring frequency is steady, or at SETTLE_STOP.
+
+    Steady means that the rising edges of the last two windows give frequencies
+    within SETTLE_STEADY of each other at two checks in a row. One check alone
+    can pass where the frequency still swings through its final value.
+    """
+    window = SETTLE_WINDOW * 1e9
+    check = f"""
+* rising OUT0 edges in the last two windows, zero elsewhere
+let high = v(out0) gt {level:g}
+let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
+let late = edge * (edge gt (reached - {window:g}n))
+let early = edge * (edge gt (reached - {2 * window:g}n)) * (edge lt (reached - {window:g}n))
+let late_count = mean(late gt 0) * last
+let early_count = mean(early gt 0) * last
+let agrees = 0
+if late_count > 10
+  if early_count > 10
+    let late_f = (late_count - 1) / (vecmax(late) - vecmin(late + (late lt 1p)))
+    let early_f = (early_count - 1) / (vecmax(early) - vecmin(early + (early lt 1p)))
+    if abs(late_f / early_f - 1) < {SETTLE_STEADY:g}
+      let agrees = 1
+    end
+  end
+end
+if agrees > 0.5
+  let agreed = agreed + 1
+else
+  let agreed = 0
+end
+if agreed > 1.5
+  let met = 1
+end
+"""
+    return paused_transient(step, SETTLE_EN + 2 * SETTLE_WINDOW + SETTLE_CHECK, SETTLE_CHECK,
+                            SETTLE_STOP, "let agreed = 0", check, "settle")
+
+
+def paused_transient(step, first, every, limit, setup, check, label):
+    """Control lines of a transient that runs `check` at each pause and ends once it sets met.
+
+    The pauses come at `first` and then every `every` seconds, and the run ends at
+    `limit` or where it stalls. `check` sees the vectors up to time[last], which
+    is `reached`. The log gets a line with met and the time reached.
+    """
+    indented = "\n".join("  " + line if line else line for line in check.strip("\n").splitlines())
+    return f"""
+let limit = {limit * 1e9:.3f}n
+let check = {first * 1e9:.3f}n
+delete all
+stop when time > $&check
+tran {step * 1e12:.0f}p $&limit 0 {step * 1e12:.0f}p
+
+{setup}
+let met = 0
+let done = 0
+let previous = 0
+while done < 0.5
+  let last = length(time) - 1
+  let reached = time[last]
+{indented}
+
+  * on to the next check, unless met or the run has ended or stalled
+  let done = 1
+  if met < 0.5
+    if reached < limit - {every * 0.5e9:.3f}n
+      if reached > previous
+        let done = 0
+      end
+    end
+  end
+  if done < 0.5
+    let previous = reached
+    delete all
+    let check = reached + {every * 1e9:.3f}n
+    stop when time > $&check
+    resume
+  end
+end
+echo "{label} check: met $&met at $&reached s"
+"""
 
 
 def settle_from(t, clock, enable, level):
@@ -83,16 +185,71 @@ def settle_from(t, clock, enable, level):
     # The tail is judged on whole-window means, since single periods carry about
     # 0.2 % of ripple from the time step.
     tail = len(frequency) // 8
-    final = float(np.mean(frequency[-2 * tail:]))
-    drift = abs(np.mean(frequency[-tail:]) - np.mean(frequency[-2 * tail:-tail])) / final
+    drift = (abs(np.mean(frequency[-tail:]) - np.mean(frequency[-2 * tail:-tail]))
+             / np.mean(frequency[-2 * tail:]))
     if drift > SETTLE_DRIFT:
         raise SimulationError(f"start-up: the ring still drifts by {100 * drift:.2f} % at the end "
                               "of the run")
+
+    # The run's stop test again, on interpolated edges. The deck reads its edges
+    # on time points, so twice its tolerance is allowed here.
+    late = window_frequency(edges, t[-1] - SETTLE_WINDOW, t[-1])
+    early = window_frequency(edges, t[-1] - 2 * SETTLE_WINDOW, t[-1] - SETTLE_WINDOW)
+    if abs(late / early - 1) > 2 * SETTLE_STEADY:
+        raise SimulationError(f"start-up: the last two {SETTLE_WINDOW * 1e9:.0f} ns windows differ "
+                              f"by {100 * abs(late / early - 1):.2f} %, so the run stopped early")
+
+    # The run ends soon after the ring settles, so the final frequency is taken
+    # from the last window alone. A mean over a longer tail still holds some of
+    # a slow approach, about 0.1 % at ss.
+    final = float(late)
     outside = np.nonzero(np.abs(frequency / final - 1) > SETTLE_TOLERANCE)[0]
     if outside.size and outside[-1] >= len(frequency) - 2 * tail:
         raise SimulationError("start-up: the ring leaves the 1 % window near the end of the run")
     settle = (edges[outside[-1] + 1] if outside.size else edges[0]) - enable[0]
     return float(settle), final
+
+
+def run_paused(corner, name, circuit, control, probes, includes=(), options="", timeout=3600):
+    """Run a transient that pauses for checks, and return its saved vectors.
+
+    Every pause prints "simulation interrupted", which the log check takes as
+    fatal. One such line a met stop condition is dropped before the check, and
+    any other is kept.
+    """
+    deck = write_deck(corner, name, circuit, control, probes, includes, options)
+    data = corner.workdir / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace", timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from exc
+    except OSError as exc:
+        raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
+    (corner.workdir / f"{name}.log").write_text(result.stdout)
+
+    lines = result.stdout.splitlines()
+    pauses = sum("condition met: stop" in line.lower() for line in lines)
+    kept = []
+    for line in lines:
+        if pauses and line.strip().lower() in ("simulation interrupted",
+                                               "tran simulation interrupted"):
+            pauses -= 1
+            continue
+        kept.append(line)
+    check_log(name, result.returncode, "\n".join(kept))
+    return read_wrdata(data, len(probes), probes)
+
+
+def window_frequency(edges, start, stop):
+    """Mean frequency of the rising edges inside start to stop."""
+    inside = edges[(edges > start) & (edges <= stop)]
+    if inside.size < 10:
+        raise SimulationError(f"start-up: {inside.size} ring edges from {start * 1e9:.0f} to "
+                              f"{stop * 1e9:.0f} ns")
+    return (inside.size - 1) / (inside[-1] - inside[0])
 
 
 # ------------------------------------------------------------------------------
@@ -121,9 +278,19 @@ Cw_ck ck   0 10f
 Cw_fb fb   0 10f
 """
     step = 20e-12
-    data = run(corner, "fit_divider", circuit,
-               f"tran {step * 1e12:.0f}p {stop * 1e9:.2f}n 0 {step * 1e12:.0f}p",
-               ["v(ck)", "v(fb)"], includes=[DIVIDER_DECK])
+
+    # The run ends at the FB edge that completes the count, if it comes before the stop.
+    check = f"""
+let high = v(fb) gt {vdd / 2:g}
+let rises = mean((high[1,last] - high[0,last - 1]) gt 0.5) * last
+if rises > {DIVIDER_PERIODS - 0.5}
+  let met = 1
+end
+"""
+    control = paused_transient(step, (DIVIDER_PERIODS - 1) * ratio * period, period, stop, "",
+                               check, "divider")
+    data = run_paused(corner, "fit_divider", circuit, control, ["v(ck)", "v(fb)"],
+                      includes=[DIVIDER_DECK])
     t = data["time"]
     clock = np.sort(np.concatenate([measure.crossings(t, data["v(ck)"], vdd / 2, "rise"),
                                     measure.crossings(t, data["v(ck)"], vdd / 2, "fall")]))
