@@ -401,6 +401,20 @@ block, in the order they were met.
 - Clearing the detector by initial conditions on its outputs alone left its
   internal nodes inconsistent, and DN set 0.18 ns into the run at tt. The
   bench checks DN at 2 ns and clears it with one early REF pulse.
+- On a machine whose cores ran the decks at half the speed, the whole
+  transistor run of 3 us took 42.8 CPU minutes at tt and 39.3 at ss, over the
+  30-minute bound, and the two-run form at ff still took 37 minutes. Each
+  run-in of the whole deck at ff cost about 10 minutes: at a 33 ps maximum
+  step the deck at ff and -40 C took 13 Newton iterations a time point and
+  rejected 13 % of them. The step is now 25 ps (6.5 iterations, no
+  rejections), every corner uses the two-run form, and the preset correction
+  moves the run-in edges by the ring's period instead of running the run-in
+  again, since the short run measures its own start.
+- The first form of that shortcut kept the detector's clearing choice from
+  the run-in at the curve's preset. At ff the DC point at -0.134 V left DN
+  set and the one at the moved preset, 20 mV away, did not, so the short
+  run's check of the detector stopped the bench (clean-clone CI run of
+  a8ad066). The detector's start is now found again at the moved preset.
 
 9. Jitter
 ---------

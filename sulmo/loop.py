@@ -610,16 +610,17 @@ def correction_sign(errors, drift=0.0):
     return int(-np.sign(change) * np.sign(errors[0]))
 
 
-def moved_start(start, free, target):
+def moved_start(start, free, target, clear):
     """Run-in edges of a start at a preset moved to the target, predicted from `start`.
 
     The feedback edges of the run-in, counted from time 0, scale with the
-    ring's period (within 40 ps at tt and ff for a 0.5 % move).
+    ring's period (within 40 ps at tt and ff for a 0.5 % move). `clear` is the
+    detector's start at the moved preset, which a move of 20 mV can change.
     """
     scale = free / target
     first_edge = start["first"] * scale
-    early = run_in_edges(first_edge, earliest_reference(start["clear"]))
-    return {"clear": start["clear"], "first": first_edge, "early": early,
+    early = run_in_edges(first_edge, earliest_reference(clear))
+    return {"clear": clear, "first": first_edge, "early": early,
             "settled": start["settled"] * scale}
 
 
@@ -699,7 +700,8 @@ def main():
             break
         vd_preset += (target - free) / gain
         if two_runs:
-            start = moved_start(start, free, target)
+            clear = detector_clear_needed(corner, band, vd_preset)
+            start = moved_start(start, free, target, clear)
             break
         start = settled_start(corner, band, vd_preset, gain)
         vd_free, free = vd_preset, start["free"]

@@ -215,14 +215,18 @@ def test_run_in_refuses_a_start_without_room():
 def test_moved_start_scales_the_run_in_with_the_period():
     measured = {"clear": True, "first": 11.651e-9, "settled": 62.124e-9,
                 "early": loop.run_in_edges(11.651e-9, loop.CLEAR_END)}
-    moved = loop.moved_start(measured, 597.0e6, 600.0e6)
+    moved = loop.moved_start(measured, 597.0e6, 600.0e6, True)
     assert moved["clear"] is True
     assert moved["first"] == pytest.approx(11.651e-9 * 0.995)
     assert moved["settled"] == pytest.approx(62.124e-9 * 0.995)
     assert moved["early"] == pytest.approx(loop.run_in_edges(moved["first"], loop.CLEAR_END))
     # a ring so slow that the moved first edge falls inside the clearing pulse
     with pytest.raises(SimulationError):
-        loop.moved_start({**measured, "first": 5e-9}, 300e6, 600e6)
+        loop.moved_start({**measured, "first": 5e-9}, 300e6, 600e6, True)
+    # the detector at the moved preset needs no clearing pulse
+    unclear = loop.moved_start(measured, 597.0e6, 600.0e6, False)
+    assert unclear["clear"] is False
+    assert unclear["early"] == pytest.approx(loop.run_in_edges(unclear["first"]))
 
 
 def test_detector_state_must_match_the_clearing_choice():
