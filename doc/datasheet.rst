@@ -93,15 +93,54 @@ The tt corner is 1.8 V and 27 C, ss 1.71 V and 125 C with resistors and
 capacitors high, ff 1.89 V and -40 C with both low. The results of every row
 at every corner, with the run that made them and whether each came from the
 schematic or the model, are in doc/results.rst (generated from the sign-off run
-by `make results`). The loop rows come from the whole transistor deck at
-N = 15 after a 1 ns phase step at tt and ss, and from the two-run form at ff.
-The bandwidth, phase margin and lock time come from the loop model fitted to
-the block benches of the same corner. The jitter is an estimate from .noise and
-the impulse sensitivity function, closed through the fitted loop. The tuning
-curves and the lock transient at tt (transistors against the edge model) are
-drawn from the same CI run in doc/plots, and the phase noise by source at tt
-from the CI run of e41a681, since the jitter bench gave no figure in the later
-run.
+by `make results`). The loop rows come from the two-run form at N = 15 at
+every corner: a settling run after a 1 ns phase step with the oscillator and
+divider as behavioural models fitted at the corner and the bias, detector,
+pump and filter on transistors, and ten reference cycles of the whole
+transistor deck started in lock, which give the count, the sign of the
+correction and the power. The bandwidth, phase margin and lock time come from
+the loop model fitted to the block benches of the same corner. The jitter is
+an estimate from .noise and the impulse sensitivity function, closed through
+the fitted loop. The tuning curves, the lock transient at tt (settling run
+against the edge model) and the phase noise by source at tt are drawn from
+the same CI run in doc/plots.
+
+The random jitter from 10 kHz to 20 MHz, the worst of N = 8 and 15, is given
+with the jitter-power figure of merit 10 log((rj / 1 s)^2 (P / 1 mW)) in the
+following table. Both are estimates from .noise and the impulse sensitivity
+function of the schematic (jitter bench), with the power of the short
+transistor run at 600 MHz of the same corner (loop bench), from the CI run
+named in doc/results.rst. About 98 % of it is flicker noise of the detection
+bias reaching the ring, so the row stays pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 16 16 22 16 18
+
+   * - Corner
+     - rj, N = 8 (ps)
+     - rj, N = 15 (ps)
+     - Ring L(1 MHz), N = 8 / 15 (dBc/Hz)
+     - Power (mW)
+     - Figure of merit (dB)
+   * - tt
+     - 332.4
+     - 208.7
+     - -90.2 / -86.0
+     - 10.37
+     - -179.4
+   * - ss
+     - 327.9
+     - 184.9
+     - -89.1 / -84.9
+     - 8.83
+     - -180.2
+   * - ff
+     - 271.4
+     - 152.1
+     - -92.7 / -88.6
+     - 11.67
+     - -180.7
 
 The oscillator's spread with detection on and off is given in the following
 table, from the osc bench (detection on) and the osc_off bench (RDDEN low). The

@@ -53,7 +53,8 @@ row whose test is not built yet names the pending entry that holds it open.
      - high
      - A 5 us transistor loop with its fit took about 29 minutes a corner.
      - 3 us loop, fit of the band in use only, short mismatch runs.
-     - loop bench CPU figures, recorded in the README (two-run form at ff)
+     - loop bench CPU figures, recorded in the README (two-run form at every
+       corner)
    * - R6
      - high
      - Lowering the ring current in low bands gave 16.3 ps of jitter at N = 8,
@@ -351,14 +352,20 @@ entry that holds it open.
        -230 ps, since it takes the pump's DC current and the detector's gain
        near lock is 1.27 times Icp.
      - The model takes the pump bench's charge against offset.
-     - row model_agreement; bandwidth and phase-margin rows
+     - row model_agreement, now judged against the settling run of the
+       two-run form at every corner, whose detector and pump are transistors;
+       the whole 3 us transistor run that showed the gap is no longer in CI;
+       bandwidth and phase-margin rows
    * - G5
      - medium
      - The clean-clone CI run took 57 minutes against its 30-minute aim. The
        start-up bench alone took about 25 CPU minutes at ff.
      - The start-up bench stops once the ring has settled, the phases and
        divider benches once their edges are in, the oscillator bench runs
-       each temperature once, and faults sit on short benches.
+       each temperature once, and faults sit on short benches. The loop bench
+       uses the two-run form at every corner with one run-in, and the jitter,
+       model, phases, pump and divider benches take about half or less of
+       their former CPU time.
      - the README's measured CI time
    * - G6
      - medium

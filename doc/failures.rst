@@ -118,6 +118,28 @@ block, in the order they were met.
   circuit happens to avoid, so a faster ramp may reach it too (not
   simulated). The reference of the static path must start from zero into
   its one intended state.
+- A third form works on the benches run so far and is not in the cells yet.
+  With EN low the bias cell lifts IRDD to VDD, which stops every mirror of
+  the detection bias and the ring tails, and a clamp holds GN at ground until
+  NREF carries current. The amplifier on GN becomes a low-threshold pfet pair
+  on a 4 uA tail, which still pulls GN down with XR and VBP near ground, so a
+  start with GN forced to 1.5 V returns to the intended point at tt, at ss
+  and -40 C and at ff, 125 C and 1.71 V, where the nfet pair stays latched.
+  Two start-up devices, off at the operating point, charge GN and the G2
+  opamp's Miller capacitor while the loop is empty (the pfet pair alone left
+  the opamp 4.5 us to settle at ss). Plain pfet_01v8 at L = 1 um has a
+  threshold of about 1.0 V and left the amplifier dead, a weak pull-up
+  detector drew 64 uA with EN low, and a clamp on VBP drew 385 uA through
+  the replica diodes. Bias, detection bias and ring then draw 0.7 nA to
+  1.3 uA with EN low at the corners and crossings (2.1 mA at tt now), the
+  operating point from EN lies within 4 mV of the present one at each of
+  them, the osc and rdd figures move by at most 0.2 % and 0.5 degrees, and
+  the start-up bench's ring stays stopped through the ramp (start-up, osc and
+  rdd benches at tt, ss and ff, start-up at two crossings and osc at three,
+  run outside CI). The detection bias then starts from zero at EN, so
+  settling at tt goes from 0.97 to 1.27 us, and the model's settle run,
+  whose 1.2 us limit was set with the bias already running, must be set
+  again before the loop, model and jitter benches are run on it.
 - The four phase buffers draw about 1.3 mA with EN low, through their
   self-biased input inverters (same sweep with the buffers removed: 4 nA).
   The buffer has no enable yet.
