@@ -123,8 +123,13 @@ def run(corner, name, circuit, analysis, probes, includes=(), options="", timeou
     return read_wrdata(data, len(probes), probes)
 
 
-def run_deck(corner, name, deck, timeout=3600):
-    """Run a written deck in batch mode, keep its log as NAME.log, and check it."""
+def run_deck(corner, name, deck, timeout=3600, paused=False):
+    """Run a written deck in batch mode, keep its log as NAME.log, and check it.
+
+    A `paused` deck stops its transient for checks and resumes it. Each pause
+    prints "simulation interrupted", which the check takes as fatal, so one
+    such line a met stop condition is dropped before the check.
+    """
     try:
         result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=corner.workdir,
                                 stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
@@ -135,8 +140,22 @@ def run_deck(corner, name, deck, timeout=3600):
         raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
     (corner.workdir / f"{name}.log").write_text(result.stdout)
 
-    check_log(name, result.returncode, result.stdout)
+    check_log(name, result.returncode, without_pauses(result.stdout) if paused else result.stdout)
     return result.stdout
+
+
+def without_pauses(text):
+    """The log less one "simulation interrupted" line for each met stop condition."""
+    lines = text.splitlines()
+    pauses = sum("condition met: stop" in line.lower() for line in lines)
+    kept = []
+    for line in lines:
+        if pauses and line.strip().lower() in ("simulation interrupted",
+                                               "tran simulation interrupted"):
+            pauses -= 1
+            continue
+        kept.append(line)
+    return "\n".join(kept)
 
 
 def check_log(name, returncode, text):

@@ -2,14 +2,13 @@
 # fit.py                       Loop parameters from block benches
 # ==============================================================================
 import os
-import subprocess
 import sys
 
 import numpy as np
 
 from sulmo import measure, osc
 from sulmo.model.parameters import BANDS, Band, LoopParameters, ModelError
-from sulmo.ngspice import SimulationError, check_log, read_wrdata, run, write_deck
+from sulmo.ngspice import SimulationError, read_wrdata, run, run_deck, write_deck
 
 CURVE_POINTS     = np.array([-0.5, -0.25, 0.0, 0.25, 0.5])
 PUMP_CODES       = (8, 15)
@@ -211,35 +210,11 @@ def settle_from(t, clock, enable, level):
 
 
 def run_paused(corner, name, circuit, control, probes, includes=(), options="", timeout=3600):
-    """Run a transient that pauses for checks, and return its saved vectors.
-
-    Every pause prints "simulation interrupted", which the log check takes as
-    fatal. One such line a met stop condition is dropped before the check, and
-    any other is kept.
-    """
+    """Run a transient that pauses for checks, and return its saved vectors."""
     deck = write_deck(corner, name, circuit, control, probes, includes, options)
     data = corner.workdir / f"{name}.dat"
     data.unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.workdir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace", timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from exc
-    except OSError as exc:
-        raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
-    (corner.workdir / f"{name}.log").write_text(result.stdout)
-
-    lines = result.stdout.splitlines()
-    pauses = sum("condition met: stop" in line.lower() for line in lines)
-    kept = []
-    for line in lines:
-        if pauses and line.strip().lower() in ("simulation interrupted",
-                                               "tran simulation interrupted"):
-            pauses -= 1
-            continue
-        kept.append(line)
-    check_log(name, result.returncode, "\n".join(kept))
+    run_deck(corner, name, deck, timeout, paused=True)
     return read_wrdata(data, len(probes), probes)
 
 
