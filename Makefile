@@ -16,10 +16,20 @@ loop: setup
 osc divider: setup
 	signoff sim signoff/sulmo.toml $@ --corner tt
 
-# Unit tests, logic checks, then every configuration whole; SIGNOFF FAIL fails the target
+# Unit tests, logic checks, then every configuration whole; SIGNOFF FAIL fails the target.
+# The configurations run side by side, each logged whole, so that the short one
+# fills cores that the long one leaves idle at its end.
 test: setup lint synth reset-test
 	$(PYTHON) -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # Datasheet plots from the last whole sign-off run (generated, committed)

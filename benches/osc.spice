@@ -13,27 +13,29 @@ Vbuf   vddb   0      {vdd}
 Ven    en     0      {vdd}
 Vrdd   rdden  0      {vdd}
 
-* Band code and Vd steps share one schedule with sulmo/osc.py: 80 ns of start,
-* then 20 ns a point, nine points a band and one idle slot at each band change.
+* Band code and Vd steps share one schedule with sulmo/osc.py: 26 ns of start,
+* then one slot a point (11.5, 10.5, 9.5 and 9 ns in bands 0 to 3), nine points
+* a band and a 10 ns idle slot at each band change.
 Vcode0 code0  0      PWL(
-+ 0n 0 279.5n 0 280n 1 479.5n 1 480n 0 679.5n 0 680n 1)
++ 0n 0 129n 0 129.5n 1 233.5n 1 234n 0 329n 0 329.5n 1)
 Vcode1 code1  0      PWL(
-+ 0n 0 479.5n 0 480n 1)
++ 0n 0 233.5n 0 234n 1)
 Eb0    b0     0      code0  0  {vdd}
 Eb1    b1     0      code1  0  {vdd}
 
 * Vd about the pump's common mode, VDD/2
 Vhalf  vdhalf 0      PWL(
-+ 0n -0.25 119.5n -0.25 120n -0.1875 139.5n -0.1875 140n -0.125 159.5n -0.125 160n -0.0625
-+ 179.5n -0.0625 180n 0 199.5n 0 200n 0.0625 219.5n 0.0625 220n 0.125 239.5n 0.125 240n
-+ 0.1875 259.5n 0.1875 260n 0.25 279.5n 0.25 280n -0.25 319.5n -0.25 320n -0.1875 339.5n
-+ -0.1875 340n -0.125 359.5n -0.125 360n -0.0625 379.5n -0.0625 380n 0 399.5n 0 400n
-+ 0.0625 419.5n 0.0625 420n 0.125 439.5n 0.125 440n 0.1875 459.5n 0.1875 460n 0.25 479.5n
-+ 0.25 480n -0.25 519.5n -0.25 520n -0.1875 539.5n -0.1875 540n -0.125 559.5n -0.125 560n
-+ -0.0625 579.5n -0.0625 580n 0 599.5n 0 600n 0.0625 619.5n 0.0625 620n 0.125 639.5n 0.125
-+ 640n 0.1875 659.5n 0.1875 660n 0.25 679.5n 0.25 680n -0.25 719.5n -0.25 720n -0.1875
-+ 739.5n -0.1875 740n -0.125 759.5n -0.125 760n -0.0625 779.5n -0.0625 780n 0 799.5n 0
-+ 800n 0.0625 819.5n 0.0625 820n 0.125 839.5n 0.125 840n 0.1875 859.5n 0.1875 860n 0.25)
++ 0n -0.25 37n -0.25 37.5n -0.1875 48.5n -0.1875 49n -0.125 60n -0.125 60.5n -0.0625
++ 71.5n -0.0625 72n 0 83n 0 83.5n 0.0625 94.5n 0.0625 95n 0.125 106n 0.125 106.5n 0.1875
++ 117.5n 0.1875 118n 0.25 129n 0.25 129.5n -0.25 149.5n -0.25 150n -0.1875 160n -0.1875
++ 160.5n -0.125 170.5n -0.125 171n -0.0625 181n -0.0625 181.5n 0 191.5n 0 192n 0.0625
++ 202n 0.0625 202.5n 0.125 212.5n 0.125 213n 0.1875 223n 0.1875 223.5n 0.25 233.5n 0.25
++ 234n -0.25 253n -0.25 253.5n -0.1875 262.5n -0.1875 263n -0.125 272n -0.125 272.5n
++ -0.0625 281.5n -0.0625 282n 0 291n 0 291.5n 0.0625 300.5n 0.0625 301n 0.125 310n 0.125
++ 310.5n 0.1875 319.5n 0.1875 320n 0.25 329n 0.25 329.5n -0.25 348n -0.25 348.5n -0.1875
++ 357n -0.1875 357.5n -0.125 366n -0.125 366.5n -0.0625 375n -0.0625 375.5n 0 384n 0
++ 384.5n 0.0625 393n 0.0625 393.5n 0.125 402n 0.125 402.5n 0.1875 411n 0.1875 411.5n
++ 0.25)
 Vcm    cm     0      {vdd/2}
 Ectp   vctp   cm     vdhalf 0  1
 Ectn   vctn   cm     vdhalf 0  -1
@@ -98,34 +100,35 @@ Rtemp  tcorner 0  1k
 * The corner's own temperature first, then -40 C and 125 C at the corner's
 * process and supply, set here for the temperature hold. A corner that already
 * sits at one of those ends gives that end's data from its own run.
+* 30 ps is 50 steps a cycle of band 3's top at tt (667 MHz).
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(out0) i(vring) i(vbias) i(vbuf) v(tcorner)
-tran 22p 880.0n 0 22p
-wrdata osc_corner.dat v(out0) i(vring) i(vbias) i(vbuf)
+save v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf) v(tcorner)
+tran 30p 420.5n 0 30p
+wrdata osc_corner.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
 let corner_temp = v(tcorner)[0]
 if corner_temp < -39.5
-  wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+  wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
   option temp=125
-  tran 22p 880.0n 0 22p
-  wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+  tran 30p 420.5n 0 30p
+  wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
 else
   if corner_temp > 124.5
-    wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
     option temp=-40
-    tran 22p 880.0n 0 22p
-    wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+    tran 30p 420.5n 0 30p
+    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
   else
     option temp=-40
-    tran 22p 880.0n 0 22p
-    wrdata osc_cold.dat v(out0) i(vring) i(vbias) i(vbuf)
+    tran 30p 420.5n 0 30p
+    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
     option temp=125
-    tran 22p 880.0n 0 22p
-    wrdata osc_hot.dat v(out0) i(vring) i(vbias) i(vbuf)
+    tran 30p 420.5n 0 30p
+    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
   end
 end
 .endc

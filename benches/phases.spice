@@ -15,10 +15,9 @@ Vdd    vdd    0      {vdd}
 Ven    en     0      {vdd}
 Vrdd   rdden  0      {vdd}
 
-* band code, 3 and then 0
-.param code=1
-Vb0    b0     0      {vdd*code}
-Vb1    b1     0      {vdd*code}
+* band 3, then 0 by alter
+Vb0    b0     0      {vdd}
+Vb1    b1     0      {vdd}
 Cw_b0  b0     0      10f
 Cw_b1  b1     0      10f
 
@@ -83,11 +82,16 @@ Ikb    0      kb     PULSE(0 100u 0.2n 50p 50p 0.2n 1)
 * ------------------------------------------------------------------------------
 * The step is 1/170 of a period in either band at tt. A coarser step moves
 * single edges by up to 0.15 deg, and a tighter trtol with a coarser step
-* takes more time points. Each run stops once every pin of both copies has
-* passed the rising edges that sulmo.phases reads (6 settling cycles and the
-* 3 edges of 2 judged cycles, one more for the last phases), checked every
-* 2 ns from 10 ns. The limits hold those edges down to 150 MHz in band 3 and
-* 80 MHz in band 0, well below the cold crossings with res and cap high.
+* takes more time points.
+*
+* Each run stops just past the rising edge of PH0 in both copies that closes
+* the cycles sulmo.phases reads (5 settling cycles and 2 judged cycles, so the
+* 8th edge). The first check comes at 10 ns in band 3 and where band 3 stopped
+* in band 0, since a stop before the paused run's time is refused. Each
+* further check is placed from the slower copy's last period, a tenth of a
+* period past the edge it waits for. The limits hold those edges down to
+* 150 MHz in band 3 and 80 MHz in band 0, well below the cold crossings with
+* res and cap high.
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,41 +100,49 @@ set numdgt=12
 option noinit
 save v(vdd) v(pa0) v(pa1) v(pa2) v(pa3) v(pa4) v(pa5) v(pa6) v(pa7) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) v(pb5) v(pb6) v(pb7)
 
-let needed = 10
+let needed = 8
+let reached = 0
 foreach band 3 0
-  let code = $band / 3
-  alterparam code = $&code
-  reset
-  if code > 0.5
+  if $band = 3
     let step = 10p
     let limit = 80n
   else
+    alter vb0 dc = 0
+    alter vb1 dc = 0
     let step = 17p
     let limit = 140n
   end
 
-  * first check after the ring has started
   let check = 10n
+  if reached > check
+    let check = reached + step
+  end
   delete all
   stop when time > $&check
   tran $&step $&limit 0 $&step
 
-  * fewest rising edges over the sixteen pins, until the run ends or stalls
+  * fewest PH0 rising edges of the two copies, until the run ends or stalls
   let fewest = 0
   let previous = 0
   while fewest < needed
     let last = length(time) - 1
     let level = v(vdd)[last] / 2
+    let reached = time[last]
     let fewest = 1e9
-    foreach pin pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7
+    foreach pin pa0 pb0
       let high = v($pin) gt level
-      let rises = high[1,last] - high[0,last - 1]
-      let count = mean(rises gt 0.5) * last
+      let rises = (high[1,last] - high[0,last - 1]) gt 0.5
+      let count = mean(rises) * last
       if count < fewest
         let fewest = count
+        let edges = time[1,last] * rises
+        let latest = vecmax(edges)
+        let period = 0
+        if count > 1.5
+          let period = latest - vecmax(edges * (edges lt latest))
+        end
       end
     end
-    let reached = time[last]
     if fewest < needed
       let ended = 1
       if reached < limit - step
@@ -142,8 +154,14 @@ foreach band 3 0
         let fewest = needed
       else
         let previous = reached
-        delete all
         let check = reached + 2n
+        if period > 0
+          let check = latest + (needed - fewest + 0.1) * period
+          if check < reached + 10 * step
+            let check = reached + 10 * step
+          end
+        end
+        delete all
         stop when time > $&check
         resume
       end

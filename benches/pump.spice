@@ -12,6 +12,9 @@ Sulmo-Clock detector and pump bench
 .param sweep=1 lock=0 xlock=0 pump=1 ring=0 vring=-0.1
 .param tref=10n
 
+* A mismatch sample runs the sweep alone, since its rows read only that.
+.csparam mismatch = {MC_MM_SWITCH}
+
 * ------------------------------------------------------------------------------
 * Supplies and static controls
 * ------------------------------------------------------------------------------
@@ -153,9 +156,16 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* offset sweep
+* Offset sweep. A mismatch sample, which prints no spur, runs it with a 2 ns
+* step limit in place of 0.5 ns: at tt that moved the static phase by 0.08 ps
+* and the gain by 1 %, and the zero it places the lock run at would have moved
+* the spur by 2 dB.
+let limit = 0.5n
+if mismatch > 0.5
+  let limit = 2n
+end
 save v(vctp) v(vctn) i(vamp) i(vamn) v(ref) v(fb)
-tran 0.1n 475n 0 0.5n
+tran 0.1n 475n 0 $&limit
 wrdata pump_sweep.dat v(ref) v(fb) i(vamp) i(vamn)
 
 * Zero net charge by a straight line through the offsets within 20 ps, which
@@ -188,32 +198,36 @@ end
 let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
 let zero = (sx * slope - sy) / (n * slope)
 
-* ripple in lock
-alterparam sweep = 0
-alterparam lock = 1
-alterparam xlock = $&zero
-reset
-save v(vctp) v(vctn) v(ref) v(fb) i(vamp) i(vamn)
-tran 0.1n 100n 0 0.5n
-wrdata pump_lock.dat v(ref) v(fb) v(vctp) v(vctn) i(vamp) i(vamn)
+* ripple in lock, then Kv, at the corners only
+if mismatch < 0.5
+  alterparam sweep = 0
+  alterparam lock = 1
+  alterparam xlock = $&zero
+  reset
+  save v(vctp) v(vctn) v(ref) v(fb) i(vamp) i(vamn)
+  tran 0.1n 100n 0 0.5n
+  wrdata pump_lock.dat v(ref) v(fb) v(vctp) v(vctn) i(vamp) i(vamn)
 
-* Oscillator at Vd = -0.1 and +0.1 V. Trapezoidal integration at the looser
-* tolerances of the oscillator bench (trtol=20) keeps these two runs short;
-* the kick at 0.2 ns starts the ring 0.8 ns earlier than at 1 ns.
-alterparam lock = 0
-alterparam pump = 0
-alterparam ring = 1
-alterparam vring = -0.1
-reset
-option reltol=1e-3 method=trap trtol=20
-save v(out0)
-tran 22p 15.2n 0 22p
-wrdata pump_ring_low.dat v(out0)
-alterparam vring = 0.1
-reset
-option reltol=1e-3 method=trap trtol=20
-save v(out0)
-tran 22p 15.2n 0 22p
-wrdata pump_ring_high.dat v(out0)
+  * Oscillator at Vd = -0.1 and +0.1 V. Trapezoidal integration at the looser
+  * tolerances of the oscillator bench (trtol=20) keeps these two runs short;
+  * the kick at 0.2 ns starts the ring 0.8 ns earlier than at 1 ns.
+  alterparam lock = 0
+  alterparam pump = 0
+  alterparam ring = 1
+  alterparam vring = -0.1
+  reset
+  option reltol=1e-3 method=trap trtol=20
+  save v(out0)
+  tran 22p 15.2n 0 22p
+  wrdata pump_ring_low.dat v(out0)
+
+  * Vd to +0.1 V by alter, which spares a second parse of the deck
+  let upper = @vrctp[dc] + 0.1
+  let lower = @vrctn[dc] - 0.1
+  alter vrctp dc = $&upper
+  alter vrctn dc = $&lower
+  tran 22p 15.2n 0 22p
+  wrdata pump_ring_high.dat v(out0)
+end
 .endc
 .end

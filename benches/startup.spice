@@ -32,19 +32,22 @@ Cw_en  en     0      10f
 * transient keeps, so a 20 fC kick on O0P 1 ns after EN starts it.
 Ikick  0      kick   PULSE(0 100u 10.001u 50p 50p 0.2n 1)
 
-* Gear, because with trap the running ring at ff and -40 C took over ten
-* Newton iterations a step and a quarter of its steps were rejected.
-.options method=gear
+* Trap with a raised trtol, and the maximum step bounds the error once EN is
+* high. With gear the ring at ff and -40 C needed about 130 time points a
+* cycle, and gear with the same raised trtol moved settle_us at ff by 14 %.
+.options method=trap trtol=20 klu
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
-* Steps of up to 10 ns over the ramp, and the truncation error sets them once
-* the ring runs. The run stops once the ring frequency over its last 200 ns
-* and over the 200 ns that ended 400 ns earlier agree within 0.1 %, checked
-* every 100 ns from 1 us after EN. It runs at most to 3.7 us after EN, so a
-* settling time up to the 3.5 us BIAS length can still be told from the final
-* frequency.
+* Before EN the step limit is a fiftieth of the span after tstart (84 ns, by
+* nostepsizelimit), and from EN on it is 25 ps, about 64 points a cycle at
+* 626 MHz. Note that the span from 0 (274 ns steps on the ramp) left the bias
+* 50 ns late at tt. Nothing before 9.5 us is written. The run
+* stops once the ring frequency over its last 100 ns and over the 100 ns that
+* ended 200 ns earlier agree within 0.1 %, checked every 50 ns from 0.5 us
+* after EN. It runs at most to 3.7 us after EN, so a settling time up to the
+* 3.5 us BIAS length can still be told from the final frequency.
 .control
 set num_threads=1
 set wr_singlescale
@@ -53,22 +56,28 @@ set numdgt=12
 option noinit
 save v(ph0) v(en)
 let limit = 13.7u
-let check = 11u
+let check = 10u
 delete all
+set nostepsizelimit
 stop when time > $&check
-tran 10n $&limit
+tran 25p $&limit 9.5u
+unset nostepsizelimit
 
+let check = 10.5u
 let steady = 0
 let previous = 0
 while steady < 0.5
+  delete all
+  stop when time > $&check
+  resume
   let last = length(time) - 1
   let reached = time[last]
 
   * rising PH0 edges in the two windows, zero elsewhere
   let high = v(ph0) gt (v(en)[last] / 2)
   let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
-  let late = edge * (edge gt (reached - 200n))
-  let early = edge * (edge gt (reached - 600n)) * (edge lt (reached - 400n))
+  let late = edge * (edge gt (reached - 100n))
+  let early = edge * (edge gt (reached - 300n)) * (edge lt (reached - 200n))
   let late_count = mean(late gt 0) * last
   let early_count = mean(early gt 0) * last
   if late_count > 10
@@ -93,10 +102,7 @@ while steady < 0.5
       let steady = 1
     else
       let previous = reached
-      delete all
-      let check = reached + 100n
-      stop when time > $&check
-      resume
+      let check = reached + 50n
     end
   end
 end

@@ -13,7 +13,8 @@ from scipy.optimize import brentq
 from sulmo import characterise_pump, measure, osc
 from sulmo.model.edge import EdgeLoop
 from sulmo.model.parameters import BANDS, Band, LoopParameters
-from sulmo.ngspice import Corner, cpu_seconds, run, SimulationError
+from sulmo.ngspice import (Corner, cpu_seconds, read_wrdata, run, run_deck, SimulationError,
+                           write_deck)
 
 F_REF            = 40e6
 T_REF            = 1 / F_REF
@@ -44,20 +45,33 @@ RUN_IN_CYCLES      = 2
 RUN_IN_ADVANCE          = 100e-12
 PWL_PAIRS        = 8
 
+# Each run of the whole deck ends this long after the feedback edge it needs
+# last, and the start run stops at the first pause after two feedback edges a
+# period apart.
+RUN_TAIL         = 2.5e-9
+START_LIMIT      = 2.2 * T_REF
+START_PAUSE      = 2e-9
+
 # ------------------------------------------------------------------------------
 # Simulator settings of the whole deck
 # ------------------------------------------------------------------------------
-# The maximum step is 25 ps, 67 steps a cycle at 600 MHz. Under it the
-# trapezoidal error test with the default trtol rejected a quarter of the time
-# points, each after a full Newton solve, so trtol is raised and the maximum
-# step bounds the error. At 33 ps the whole deck at ff and -40 C took 13 Newton
-# iterations a time point and rejected 13 % of them; at 25 ps it takes 6.5 and
-# rejects none, less than half the work, while tt takes a fifth more.
+# The maximum step is 33 ps, 50 steps a cycle at 600 MHz, and 25 ps at ff.
+# Under it the trapezoidal error test with the default trtol rejected a quarter
+# of the time points, each after a full Newton solve, so trtol is raised and the
+# maximum step bounds the error. At 33 ps the whole deck at ff and -40 C took
+# 13 Newton iterations a time point and rejected 13 % of them; at 25 ps it
+# takes 6.5 and rejects none, less than half the work. At tt and ss the 25 ps
+# step takes a fifth more Newton iterations than 33 ps, and moves the power by
+# 0.1 %.
 # Device bypass must stay off: with it the ring of the whole deck ran at
 # 262 MHz instead of 599 MHz.
+TIME_STEPS       = {"tt": 1 / (50 * 600e6), "ss": 1 / (50 * 600e6)}
 TIME_STEP        = 25e-12
 OPTIONS          = "klu trtol=20"
 RUN_TIMEOUT      = 3 * 3600
+
+CLEAR_GATE       = "Vcleargate"
+CHECK_LEAD       = 1e-12
 
 PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/sulmo_pll.spice"]
 
@@ -116,17 +130,25 @@ def reference_pulses(rises, high, edge=REF_EDGE, width=T_REF / 2 - REF_EDGE):
 
 
 def loop_circuit(corner, band, vd_preset, ref_edges, pump_code=PUMP_CODE, clear=False):
-    """The analog top with its reference, load and static controls."""
+    """The analog top with its reference, load and static controls.
+
+    `clear` None leaves the clearing pulse to the deck, which turns it on at
+    CLEAR_AT through the source CLEAR_GATE where the detector needs it.
+    """
     vdd = corner.vdd
     if ref_edges is None:
         reference = "Vrefsrc refsrc refclr 0"
     else:
         reference = f"Vrefsrc refsrc refclr {reference_pulses(ref_edges, vdd)}"
-    if clear:
-        rise = CLEAR_AT + REF_EDGE
-        fall = rise + CLEAR_WIDTH
-        reference += (f"\nVrefclr refclr 0 pwl(0 0 {CLEAR_AT:.4e} 0 {rise:.4e} {vdd:g} "
-                      f"{fall:.4e} {vdd:g} {fall + REF_EDGE:.4e} 0)")
+    rise = CLEAR_AT + REF_EDGE
+    fall = rise + CLEAR_WIDTH
+    pulse = (f"pwl(0 0 {CLEAR_AT:.4e} 0 {rise:.4e} {vdd:g} {fall:.4e} {vdd:g} "
+             f"{fall + REF_EDGE:.4e} 0)")
+    if clear is None:
+        reference += (f"\nVclearpulse clearpulse 0 {pulse}\n{CLEAR_GATE} cleargate 0 0"
+                      f"\nBrefclr refclr 0 V = v(clearpulse) * v(cleargate)")
+    elif clear:
+        reference += f"\nVrefclr refclr 0 {pulse}"
     else:
         reference += "\nVrefclr refclr 0 0"
     pins = ("vdd 0 ref clkout ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 en rdden b0 b1 p0 p1 p2 p3 p4 pre "
@@ -164,10 +186,21 @@ def phase_loads():
 
 
 def run_loop(corner, band, vd_preset, ref_edges, stop, name, probes, pump_code=PUMP_CODE,
-             clear=False):
-    return run(corner, name, loop_circuit(corner, band, vd_preset, ref_edges, pump_code, clear),
-               f"tran {TIME_STEP:.4e} {stop:.4e} 0 {TIME_STEP:.4e}", probes,
-               includes=PARENTS, options=OPTIONS, timeout=RUN_TIMEOUT)
+             clear=False, control=None):
+    """Run the whole deck to `stop`, or under `control`, which pauses the transient."""
+    circuit = loop_circuit(corner, band, vd_preset, ref_edges, pump_code, clear)
+    step = time_step(corner)
+    analysis = control or f"tran {step:.4e} {stop:.4e} 0 {step:.4e}"
+    probes = list(probes)
+    deck = write_deck(corner, name, circuit, analysis, probes, PARENTS, OPTIONS)
+    data = corner.workdir / f"{name}.dat"
+    data.unlink(missing_ok=True)
+    run_deck(corner, name, deck, RUN_TIMEOUT, paused=control is not None)
+    return read_wrdata(data, len(probes), probes)
+
+
+def time_step(corner):
+    return TIME_STEPS.get(corner.name, TIME_STEP)
 
 
 def standard_cells():
@@ -249,10 +282,9 @@ def stepped_edges(early_edges, settled_edge, step, stop, period=T_REF):
 
 def settled_start(corner, band, vd_preset, gain):
     """Run-in of the whole deck at the loop's pump code: the settled edge and frequency."""
-    clear = detector_clear_needed(corner, band, vd_preset)
-    first_edge = first_feedback_edge(corner, band, vd_preset, clear)
+    first_edge, clear = first_feedback_edge(corner, band, vd_preset)
     early = run_in_edges(first_edge, earliest_reference(clear))
-    stop = early[-1] + 1.3 * T_REF
+    stop = early[-1] + T_REF + RUN_TAIL
     data = run_loop(corner, band, vd_preset, early, stop, "loop_run_in",
                     ["v(fb)"] + vd_probes(), clear=clear)
     return run_in_state(data, corner.vdd, early, vd_preset, gain, clear, first_edge)
@@ -280,32 +312,110 @@ def run_in_state(data, vdd, early, vd_preset, gain, clear, first_edge):
             "free": free}
 
 
-def detector_clear_needed(corner, band, vd_preset):
-    """True when DN is set just after the start, so that a REF pulse must clear it.
+def detector_control(vdd, stop, step=TIME_STEP):
+    """Transient lines that stop at CLEAR_AT and turn the clearing pulse on where DN is set.
 
     The flip-flops' internal nodes follow the operating point, not the cleared
     outputs, and one of them can set DN within the first ns. A REF pulse then
     clears it through the reset path. UP set that way could only be cleared by
-    an early FB edge, so it stops the bench.
+    an early FB edge, so the run stops there and the bench with it.
     """
-    start = run_loop(corner, band, vd_preset, None, CLEAR_AT, "loop_detector", ["v(up)", "v(dn)"])
-    up = start["v(up)"][-1] > corner.vdd / 2
-    down = start["v(dn)"][-1] > corner.vdd / 2
+    return f"""
+let level = {vdd / 2:g}
+let check = {CLEAR_AT - CHECK_LEAD:.6e}
+stop when time > $&check
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+let last = length(time) - 1
+let done = 0
+let cleared = 0
+if v(up)[last] > level
+  let done = 1
+end
+if v(dn)[last] > level
+  if done < 0.5
+    alter {CLEAR_GATE.lower()} dc = 1
+    let cleared = 1
+  end
+end
+"""
+
+
+def start_control(stop, step=TIME_STEP, pause=START_PAUSE, period=T_REF):
+    """Lines after the detector check that end the run once two FB edges lie a period apart.
+
+    Edges are taken on the time points and counted from the end of the
+    clearing pulse, where the deck has sent one.
+    """
+    return f"""
+let earliest = {CLEAR_END:.6e} * cleared
+let previous = 0
+let check = {0.75 * period:.6e}
+while done < 0.5
+  delete all
+  stop when time > $&check
+  resume
+  let last = length(time) - 1
+  let reached = time[last]
+  let high = v(fb) gt level
+  let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
+  let edge = edge * (edge gt earliest)
+  let latest = vecmax(edge)
+  let pair = edge * (edge gt (latest - {1.25 * period:.6e})) * (edge lt (latest - {0.75 * period:.6e}))
+  if vecmax(pair) > 0
+    let done = 1
+  end
+  if reached > {stop - step:.6e}
+    let done = 1
+  end
+  if reached <= previous
+    let done = 1
+  end
+  let previous = reached
+  let check = reached + {pause:.6e}
+end
+"""
+
+
+RESUME_CONTROL = """
+if done < 0.5
+  delete all
+  resume
+end
+"""
+
+
+def detector_as_started(data, vdd):
+    """DN at the deck's detector check, once the record shows it cleared exactly then."""
+    t = data["time"]
+    at = int(np.searchsorted(t, CLEAR_AT - CHECK_LEAD, side="right"))
+    if at < 1 or at >= t.size:
+        raise SimulationError("the run holds no sample at the detector check")
+    up = data["v(up)"][at] > vdd / 2
+    down = data["v(dn)"][at] > vdd / 2
     if up:
         raise SimulationError("the detector starts with UP set, which no REF pulse can clear")
+    cleared = bool(np.max(data["v(refclr)"]) > vdd / 2)
+    if cleared != down:
+        raise SimulationError(f"the run {'sent' if cleared else 'left out'} the clearing pulse "
+                              f"with DN {int(down)} at its check")
     return bool(down)
 
 
-def first_feedback_edge(corner, band, vd_preset, clear):
-    """First FB edge of the deck at the loop's own pump code, before any REF edge.
+def first_feedback_edge(corner, band, vd_preset):
+    """First FB edge of the deck at the loop's own pump code before any REF edge, and DN.
 
     The pump code changes the operating point and with it the ring's start, so
-    every start measurement runs at the loop's own code.
+    every start measurement runs at the loop's own code. The second value is
+    True where the run cleared DN.
     """
-    start = run_loop(corner, band, vd_preset, None, 2.2 * T_REF, "loop_start", ["v(fb)"],
-                     clear=clear)
+    step = time_step(corner)
+    control = (detector_control(corner.vdd, START_LIMIT, step)
+               + start_control(START_LIMIT, step))
+    start = run_loop(corner, band, vd_preset, None, START_LIMIT, "loop_start",
+                     ["v(fb)", "v(up)", "v(dn)", "v(refclr)"], clear=None, control=control)
+    clear = detector_as_started(start, corner.vdd)
     edges = measure.crossings(start["time"], start["v(fb)"], corner.vdd / 2)
-    return periodic_edge(edges[edges > earliest_reference(clear)])
+    return periodic_edge(edges[edges > earliest_reference(clear)]), clear
 
 
 def periodic_edge(edges, period=T_REF, tolerance=0.25):
@@ -610,49 +720,40 @@ def correction_sign(errors, drift=0.0):
     return int(-np.sign(change) * np.sign(errors[0]))
 
 
-def moved_start(start, free, target, clear):
+def moved_start(start, free, target):
     """Run-in edges of a start at a preset moved to the target, predicted from `start`.
 
     The feedback edges of the run-in, counted from time 0, scale with the
-    ring's period (within 40 ps at tt and ff for a 0.5 % move). `clear` is the
-    detector's start at the moved preset, which a move of 20 mV can change.
+    ring's period (within 40 ps at tt and ff for a 0.5 % move). The detector's
+    start at the moved preset, which a move of 20 mV can change, is left to
+    the short run's own check.
     """
     scale = free / target
     first_edge = start["first"] * scale
-    early = run_in_edges(first_edge, earliest_reference(clear))
-    return {"clear": clear, "first": first_edge, "early": early,
+    return {"first": first_edge, "early": run_in_edges(first_edge),
             "settled": start["settled"] * scale}
-
-
-def detector_as_started(data, vdd, clear):
-    """Check that the detector holds the state that the clearing choice assumed."""
-    t = data["time"]
-    before = t < CLEAR_AT
-    if np.count_nonzero(before) < 2:
-        raise SimulationError("the short run holds no samples before the clearing pulse")
-    up = data["v(up)"][before][-1] > vdd / 2
-    down = data["v(dn)"][before][-1] > vdd / 2
-    if up or down != clear:
-        raise SimulationError(f"the detector starts with UP {int(up)} and DN {int(down)} in the "
-                              f"short run, where the run-in found DN {int(clear)}")
 
 
 def short_run(corner, band, vd_preset, gain, start, target):
     """Ten reference cycles of the whole deck after its own run-in, from a small step.
 
-    `start` holds run-in edges predicted for this preset. The run-in part of the
-    record gives the deck's own settled edge and free-running frequency, and the
-    drift is that of the ring at the Vd of the step edge.
+    `start` holds run-in edges predicted for this preset. The run clears DN
+    as its own check at CLEAR_AT finds it. The run-in part of the record gives
+    the deck's own settled edge and free-running frequency, and the drift is
+    that of the ring at the Vd of the step edge.
     """
-    stop = start["settled"] - SHORT_OFFSET + (SHORT_CYCLES + 0.5) * T_REF
+    stop = start["settled"] - SHORT_OFFSET + SHORT_CYCLES * T_REF + RUN_TAIL
     edges, step_edge = stepped_edges(start["early"], start["settled"], SHORT_OFFSET, stop)
     data = run_loop(corner, band, vd_preset, edges, stop, "loop_short",
-                    ["v(ref)", "v(fb)", "v(ph0)", "v(up)", "v(dn)", "i(vdd)"] + vd_probes(),
-                    clear=start["clear"])
+                    ["v(ref)", "v(fb)", "v(ph0)", "v(up)", "v(dn)", "v(refclr)", "i(vdd)"]
+                    + vd_probes(), clear=None,
+                    control=detector_control(corner.vdd, stop, time_step(corner))
+                    + RESUME_CONTROL)
     level = corner.vdd / 2
-    detector_as_started(data, corner.vdd, start["clear"])
-    own = run_in_state(data, corner.vdd, start["early"], vd_preset, gain, start["clear"],
-                       start["first"])
+    clear = detector_as_started(data, corner.vdd)
+    if clear:
+        run_in_edges(start["first"], earliest_reference(clear))
+    own = run_in_state(data, corner.vdd, start["early"], vd_preset, gain, clear, start["first"])
     if abs(own["free"] - target) > START_TOLERANCE:
         raise SimulationError(f"the short run's ring runs at {own['free'] / 1e6:.2f} MHz at the "
                               f"moved preset, not within {START_TOLERANCE / 1e6:g} MHz of "
@@ -692,7 +793,7 @@ def main():
     # The whole deck loads the ring a little more than the bench does, so the
     # preset is corrected from its own settled frequency. The two-run form
     # takes the correction without a second run-in, since its short run
-    # measures its own start.
+    # measures its own start and checks its own detector.
     start = settled_start(corner, band, vd_preset, gain)
     vd_free, free = vd_preset, start["free"]
     for _ in range(PRESET_STEPS):
@@ -700,8 +801,7 @@ def main():
             break
         vd_preset += (target - free) / gain
         if two_runs:
-            clear = detector_clear_needed(corner, band, vd_preset)
-            start = moved_start(start, free, target, clear)
+            start = moved_start(start, free, target)
             break
         start = settled_start(corner, band, vd_preset, gain)
         vd_free, free = vd_preset, start["free"]

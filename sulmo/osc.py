@@ -6,6 +6,7 @@
 import argparse
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -29,47 +30,72 @@ START_NS = 80.0
 STEP_NS = 24.0
 SETTLE_NS = 7.0
 EDGE_NS = 0.5
+FIRST_NS = 40.0
 KICK = "PULSE(0 100u 1n 50p 50p 0.2n 1)"
 
 # The looser truncation test of benches/osc.spice takes a third less CPU time
 # and moves each frequency by under 0.1 % at tt.
 TRUNCATION = "trtol=20"
 
+# time step of 50 steps a cycle at this frequency
+TOP_HZ = 900e6
+
 
 def log(text):
     print(text, file=sys.stderr)
 
 
-def step_start_ns(index):
-    return 0.0 if index == 0 else START_NS + (index - 1) * STEP_NS
+@dataclass(frozen=True)
+class Schedule:
+    """Vd step timing: start, step length, settling before each window, first window."""
+    start_ns: float = START_NS
+    step_ns: float = STEP_NS
+    settle_ns: float = SETTLE_NS
+    first_ns: float = FIRST_NS
+
+    def step_start_ns(self, index):
+        return 0.0 if index == 0 else self.start_ns + (index - 1) * self.step_ns
+
+    def window(self, index):
+        if index == 0:
+            start, stop = self.start_ns - self.first_ns, self.start_ns - EDGE_NS
+        else:
+            start = self.step_start_ns(index) + self.settle_ns
+            stop = self.step_start_ns(index) + self.step_ns - EDGE_NS
+        return start * 1e-9, stop * 1e-9
+
+    def stop_ns(self, points):
+        return self.step_start_ns(len(points) - 1) + self.step_ns
 
 
-def step_pwl(levels):
+SCHEDULE = Schedule()
+
+
+def step_start_ns(index, schedule=SCHEDULE):
+    return schedule.step_start_ns(index)
+
+
+def step_pwl(levels, schedule=SCHEDULE):
     """PWL holding one level a step on the Vd step schedule."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
-        start = step_start_ns(index)
+        start = schedule.step_start_ns(index)
         points += [(start - EDGE_NS, levels[index - 1]), (start, levels[index])]
     return "PWL(" + " ".join(f"{t:.2f}n {v:.4f}" for t, v in points) + ")"
 
 
-def control_pwl(common_mode, sign, points=VD_POINTS):
+def control_pwl(common_mode, sign, points=VD_POINTS, schedule=SCHEDULE):
     """PWL of the common mode + sign * Vd / 2 over the Vd steps."""
-    return step_pwl([common_mode + sign * vd / 2 for vd in points])
+    return step_pwl([common_mode + sign * vd / 2 for vd in points], schedule)
 
 
-def window(index):
+def window(index, schedule=SCHEDULE):
     """Measurement window of Vd step `index`, in seconds."""
-    if index == 0:
-        start, stop = START_NS - 40.0, START_NS - EDGE_NS
-    else:
-        start = step_start_ns(index) + SETTLE_NS
-        stop = step_start_ns(index) + STEP_NS - EDGE_NS
-    return start * 1e-9, stop * 1e-9
+    return schedule.window(index)
 
 
-def stop_ns(points=VD_POINTS):
-    return step_start_ns(len(points) - 1) + STEP_NS
+def stop_ns(points=VD_POINTS, schedule=SCHEDULE):
+    return schedule.stop_ns(points)
 
 
 # ------------------------------------------------------------------------------
@@ -83,7 +109,7 @@ def band_codes(band):
     return codes
 
 
-def circuit(corner, band, detection, with_filter, points=VD_POINTS):
+def circuit(corner, band, detection, with_filter, points=VD_POINTS, schedule=SCHEDULE):
     """Oscillator bench circuit in one band, or in a sequence of bands one after another.
 
     A sequence steps every band over all points on one schedule, band after band.
@@ -95,7 +121,7 @@ def circuit(corner, band, detection, with_filter, points=VD_POINTS):
         codes = band_codes(band)
         points = np.tile(points, len(codes))
         bits = [step_pwl([vdd if code >> bit & 1 else 0.0
-                          for code in codes for _ in range(len(points) // len(codes))])
+                          for code in codes for _ in range(len(points) // len(codes))], schedule)
                 for bit in range(2)]
     filter_line = "Xlf vctp vctn 0 sulmo_lf" if with_filter else "* no sulmo_lf in the netlist"
     return f"""
@@ -113,8 +139,8 @@ Xbias vdda 0 en irdd icp sulmo_bias
 XPicp icp icp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * control about the pump's common mode, VDD/2
-Vctp vctp 0 {control_pwl(vdd / 2, +1, points)}
-Vctn vctn 0 {control_pwl(vdd / 2, -1, points)}
+Vctp vctp 0 {control_pwl(vdd / 2, +1, points, schedule)}
+Vctn vctn 0 {control_pwl(vdd / 2, -1, points, schedule)}
 {filter_line}
 
 * detection bias, ring and four buffers
@@ -160,30 +186,35 @@ Ikick 0 o0p {KICK}
 """
 
 
-def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None):
+def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None,
+             schedule=SCHEDULE, top_hz=TOP_HZ, options=TRUNCATION):
     """Frequencies (MHz) at the points and powers (mW) at the middle point.
 
     A sequence of bands runs in one transient and gives one row of frequencies
-    and one set of powers a band, so the start is paid once.
+    and one set of powers a band, so the start is paid once. The time step is
+    50 steps a cycle at top_hz, and a frequency above top_hz fails the run.
     """
     codes = band_codes(band)
     name = name or f"osc_band{codes[0]}" + ("" if detection else "_off")
-    schedule = np.tile(points, len(codes))
-    step = 1.0 / (50 * 900e6)
-    analysis = f"tran {step * 1e12:.0f}p {stop_ns(schedule):.1f}n 0 {step * 1e12:.0f}p"
-    data = run(corner, name, circuit(corner, band, detection, with_filter, points), analysis,
-               ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"], options=TRUNCATION)
+    sequence = np.tile(points, len(codes))
+    step = 1.0 / (50 * top_hz)
+    analysis = f"tran {step * 1e12:.0f}p {schedule.stop_ns(sequence):.1f}n 0 {step * 1e12:.0f}p"
+    data = run(corner, name, circuit(corner, band, detection, with_filter, points, schedule),
+               analysis, ["v(out0)", "i(vring)", "i(vbias)", "i(vbuf)"], options=options)
     t, out = data["time"], data["v(out0)"]
     level = corner.vdd / 2
     freqs, powers = [], []
-    for offset in range(0, len(schedule), len(points)):
+    for offset in range(0, len(sequence), len(points)):
         row = []
         for index in range(offset, offset + len(points)):
-            start, stop = window(index)
+            start, stop = schedule.window(index)
             inside = (t >= start) & (t <= stop)
             row.append(measure.frequency(t[inside], out[inside], level, skip=1) / 1e6)
+        if max(row) > top_hz / 1e6:
+            raise SimulationError(f"{name}: {max(row):.1f} MHz is above the {top_hz / 1e6:.0f} MHz "
+                                  "the time step was set for")
         freqs.append(row)
-        start, stop = window(offset + len(points) // 2)
+        start, stop = schedule.window(offset + len(points) // 2)
         powers.append({key: measure.average_power(t, data[f"i({key})"], corner.vdd,
                                                   start, stop) * 1e3
                        for key in ("vring", "vbias", "vbuf")})
@@ -195,48 +226,72 @@ def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None):
 # ------------------------------------------------------------------------------
 # Deck schedule
 # ------------------------------------------------------------------------------
-# benches/osc.spice steps the band code and Vd on this schedule: 80 ns of start,
-# then one slot a point, nine points a band and an idle slot at each band change.
-DECK_START_NS = 80.0
-DECK_SLOT_NS = 20.0
+# benches/osc.spice steps the band code and Vd on this schedule: a start at the
+# first point, then one slot a point and an idle slot at each band change, where
+# Vd returns from +0.5 to -0.5 V. The ring settles to within about 1 % of a
+# 0.125 V step in 5 ns and to a band change with that return in about 15 ns.
+# Each window holds a little over one period of the band's slowest corner (ss
+# at -40 C, 217 MHz in band 0), read on all four phase outputs.
+DECK_START_NS  = 26.0
 DECK_SETTLE_NS = 5.0
-DECK_RUNS = ("corner", "cold", "hot")
-DECK_PROBES = ("v(out0)", "i(vring)", "i(vbias)", "i(vbuf)")
+DECK_CHANGE_NS = 10.0
+DECK_WINDOW_NS = (6.0, 5.0, 4.0, 3.5)
+DECK_RUNS      = ("corner", "cold", "hot")
+DECK_PHASES    = ("v(out0)", "v(out1)", "v(out2)", "v(out3)")
+DECK_PROBES    = DECK_PHASES + ("i(vring)", "i(vbias)", "i(vbuf)")
+
+
+def slot_ns(band):
+    return DECK_SETTLE_NS + DECK_WINDOW_NS[band] + EDGE_NS
 
 
 def slot_start_ns(band, index):
-    return DECK_START_NS + (band * (len(VD_POINTS) + 1) + 1 + index) * DECK_SLOT_NS
+    start = DECK_START_NS + band * DECK_CHANGE_NS
+    start += sum(len(VD_POINTS) * slot_ns(lower) for lower in range(band))
+    return start + index * slot_ns(band)
+
+
+def deck_stop_ns():
+    return slot_start_ns(BANDS - 1, len(VD_POINTS))
 
 
 def deck_window(band, index):
     """Measurement window of one point of the deck, in seconds."""
-    start = slot_start_ns(band, index)
-    return (start + DECK_SETTLE_NS) * 1e-9, (start + DECK_SLOT_NS - EDGE_NS) * 1e-9
+    start = slot_start_ns(band, index) + DECK_SETTLE_NS
+    return start * 1e-9, (start + DECK_WINDOW_NS[band]) * 1e-9
 
 
-def window_frequency(t, v, level, start, stop):
+def window_frequency(t, waves, level, start, stop):
     """Frequency in MHz over the whole periods inside one window.
 
-    Two rising edges are enough, so a window of 14.5 ns still reads 150 MHz.
+    Every edge of every phase output counts, each against the next like edge
+    of its own output, so a window a little over one period reads it.
     """
     inside = (t >= start) & (t <= stop)
-    edges = measure.crossings(t[inside], v[inside], level, "rise")
-    if edges.size < 2:
-        raise measure.MeasureError(f"{edges.size} rising edges from {start * 1e9:.1f} to "
+    periods, span = 0, 0.0
+    for wave in np.atleast_2d(waves):
+        for edge in ("rise", "fall"):
+            edges = measure.crossings(t[inside], wave[inside], level, edge)
+            if edges.size >= 2:
+                periods += edges.size - 1
+                span += edges[-1] - edges[0]
+    if not periods:
+        raise measure.MeasureError(f"no whole period from {start * 1e9:.1f} to "
                                    f"{stop * 1e9:.1f} ns, so the ring runs below "
-                                   f"{SLOWEST_MHZ:.0f} MHz or not at all")
-    return (edges.size - 1) / (edges[-1] - edges[0]) / 1e6
+                                   f"about {1e-6 / (stop - start):.0f} MHz or not at all")
+    return periods / span / 1e6
 
 
 def read_deck_run(path, vdd):
     """Band curves (MHz, band x point) and powers (mW) of one run of the deck."""
     data = read_wrdata(path, len(DECK_PROBES), DECK_PROBES)
-    t, out = data["time"], data["v(out0)"]
-    end = slot_start_ns(BANDS - 1, len(VD_POINTS)) * 1e-9
+    t = data["time"]
+    phases = np.array([data[probe] for probe in DECK_PHASES])
+    end = deck_stop_ns() * 1e-9
     if t[-1] < end - 1e-12:
         raise SimulationError(f"{path} stops at {t[-1] * 1e9:.1f} ns, before the schedule's "
                               f"end at {end * 1e9:.1f} ns")
-    bands = np.array([[window_frequency(t, out, vdd / 2, *deck_window(band, index))
+    bands = np.array([[window_frequency(t, phases, vdd / 2, *deck_window(band, index))
                        for index in range(len(VD_POINTS))] for band in range(BANDS)])
     start, stop = deck_window(BANDS - 1, len(VD_POINTS) // 2)
     power = {key: measure.average_power(t, data[f"i({key})"], vdd, start, stop) * 1e3

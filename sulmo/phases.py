@@ -19,8 +19,9 @@ COPIES = {"all": "pa", "ph0": "pb"}
 CYCLES = 2
 
 # The ring's amplitude, and with it the frequency, settles within about six
-# cycles of the kick, so those cycles are not judged.
-SETTLE_CYCLES = 6
+# cycles of the kick. Five are left unjudged: the sixth moved the worst spacing
+# by at most 0.05 deg over the corners and by under 0.1 deg in ten samples.
+SETTLE_CYCLES = 5
 
 
 def log(text):
@@ -49,8 +50,18 @@ def band_figures(path, vdd):
         if edges.size <= SETTLE_CYCLES + CYCLES:
             raise measure.MeasureError(f"{path.name}: {copy} PH0 has {edges.size} rising edges, "
                                        f"{SETTLE_CYCLES + CYCLES + 1} needed")
-        start = edges[SETTLE_CYCLES]
-        result[copy] = measure.phase_spacing_deg(t, waves, level, start, CYCLES)
+        start, end = edges[SETTLE_CYCLES], edges[SETTLE_CYCLES + CYCLES]
+
+        # judged cycles from PH0 to PH0, whatever the deck ran past them
+        judged = []
+        for phase, wave in enumerate(waves):
+            found = measure.crossings(t, wave, level, "rise")
+            found = found[(found >= start) & (found <= end)]
+            if found.size != CYCLES + (phase == 0):
+                raise measure.MeasureError(f"{path.name}: {copy} PH{phase} has {found.size} "
+                                           f"rising edges in the {CYCLES} judged cycles")
+            judged.append(found)
+        result[copy] = measure.phase_spacing_error_deg(judged)
         result[f"f_{copy}_mhz"] = (edges.size - 1 - SETTLE_CYCLES) / (edges[-1] - start) / 1e6
     return result
 

@@ -49,6 +49,9 @@ class Run:
         if not self.workdir.is_dir():
             raise SimulationError(f"SIGNOFF_DIR {folder} is not a folder")
 
+        # The deck runs the sweep alone for a mismatch sample.
+        self.sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+
 
 def table(corner, name, probes):
     return read_wrdata(corner.workdir / f"{name}.dat", len(probes), probes)
@@ -115,14 +118,22 @@ def main():
         offsets, charges = sweep(corner)
         static, gain = measure.zero_charge_offset(offsets, charges, NEAR_SPAN)
         dead = measure.dead_zone(offsets, charges, static, OUTER_SPAN, resolution=RESOLUTION)
-        lock_offset, ripple, residual = lock(corner)
-        low = ring_frequency(corner, "pump_ring_low")
-        high = ring_frequency(corner, "pump_ring_high")
+        if not corner.sample:
+            lock_offset, ripple, residual = lock(corner)
+            low = ring_frequency(corner, "pump_ring_low")
+            high = ring_frequency(corner, "pump_ring_high")
     except measure.MeasureError as exc:
         raise SimulationError(str(exc)) from exc
 
     for offset, charge in zip(offsets, charges):
         log(f"offset {offset * 1e12:+8.2f} ps  net charge {charge * 1e15:+8.4f} fC")
+    figures = [f"static_phase_ps = {static * 1e12:.3f}",
+               f"dead_zone_ps = {dead * 1e12:.3f}",
+               f"gain_ua = {gain * 1e6:.3f}"]
+    if corner.sample:
+        print("\n".join(figures))
+        return
+
     if abs(lock_offset - static) > LOCK_TOLERANCE:
         raise SimulationError(f"the lock run sat at {lock_offset * 1e12:.2f} ps, "
                               f"not at zero net charge ({static * 1e12:.2f} ps)")
@@ -131,16 +142,14 @@ def main():
         raise SimulationError(f"the ring runs {low / 1e6:.2f} MHz at Vd = {RING_VD[0]} V and "
                               f"{high / 1e6:.2f} MHz at {RING_VD[1]} V, so Kv is not positive")
 
-    print(f"static_phase_ps = {static * 1e12:.3f}")
-    print(f"dead_zone_ps = {dead * 1e12:.3f}")
-    print(f"gain_ua = {gain * 1e6:.3f}")
-    print(f"lock_offset_ps = {lock_offset * 1e12:.3f}")
-    print(f"lock_charge_fc = {residual * 1e15:.4f}")
-    print(f"ripple_uv = {ripple * 1e6:.2f}")
-    print(f"ring_low_mhz = {low / 1e6:.3f}")
-    print(f"ring_high_mhz = {high / 1e6:.3f}")
-    print(f"kv_mhz_per_v = {kv / 1e6:.2f}")
-    print(f"spur_dbc = {measure.spur_dbc(kv, ripple, F_REF):.2f}")
+    figures += [f"lock_offset_ps = {lock_offset * 1e12:.3f}",
+                f"lock_charge_fc = {residual * 1e15:.4f}",
+                f"ripple_uv = {ripple * 1e6:.2f}",
+                f"ring_low_mhz = {low / 1e6:.3f}",
+                f"ring_high_mhz = {high / 1e6:.3f}",
+                f"kv_mhz_per_v = {kv / 1e6:.2f}",
+                f"spur_dbc = {measure.spur_dbc(kv, ripple, F_REF):.2f}"]
+    print("\n".join(figures))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ from sulmo import loop, measure, osc
 from sulmo.model.parameters import LoopParameters
 from sulmo.ngspice import SimulationError
 
+from conftest import ROOT
+
 
 # ------------------------------------------------------------------------------
 # Loop bench
@@ -215,32 +217,38 @@ def test_run_in_refuses_a_start_without_room():
 def test_moved_start_scales_the_run_in_with_the_period():
     measured = {"clear": True, "first": 11.651e-9, "settled": 62.124e-9,
                 "early": loop.run_in_edges(11.651e-9, loop.CLEAR_END)}
-    moved = loop.moved_start(measured, 597.0e6, 600.0e6, True)
-    assert moved["clear"] is True
+    moved = loop.moved_start(measured, 597.0e6, 600.0e6)
+    assert "clear" not in moved
     assert moved["first"] == pytest.approx(11.651e-9 * 0.995)
     assert moved["settled"] == pytest.approx(62.124e-9 * 0.995)
-    assert moved["early"] == pytest.approx(loop.run_in_edges(moved["first"], loop.CLEAR_END))
-    # a ring so slow that the moved first edge falls inside the clearing pulse
+    assert moved["early"] == pytest.approx(loop.run_in_edges(moved["first"]))
+    # a ring so fast that the moved first edge falls before time 0
     with pytest.raises(SimulationError):
-        loop.moved_start({**measured, "first": 5e-9}, 300e6, 600e6, True)
-    # the detector at the moved preset needs no clearing pulse
-    unclear = loop.moved_start(measured, 597.0e6, 600.0e6, False)
-    assert unclear["clear"] is False
-    assert unclear["early"] == pytest.approx(loop.run_in_edges(unclear["first"]))
+        loop.moved_start({**measured, "first": 0.3e-9}, 600e6, 600e6)
 
 
 def test_detector_state_must_match_the_clearing_choice():
-    t = np.linspace(0, 4e-9, 41)
+    t = np.linspace(0, 6e-9, 61)
     low, high = np.zeros_like(t), np.full_like(t, 1.8)
-    loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": high}, 1.8, True)
-    loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low}, 1.8, False)
+    pulse = np.where((t > loop.CLEAR_AT) & (t < loop.CLEAR_END), 1.8, 0.0)
+    assert loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": high, "v(refclr)": pulse},
+                                    1.8) is True
+    assert loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low, "v(refclr)": low},
+                                    1.8) is False
+    # DN set at the check but no pulse sent, and a pulse sent with DN clear
     with pytest.raises(SimulationError):
-        loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low}, 1.8, True)
+        loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": high, "v(refclr)": low}, 1.8)
     with pytest.raises(SimulationError):
-        loop.detector_as_started({"time": t, "v(up)": high, "v(dn)": low}, 1.8, False)
+        loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": low, "v(refclr)": pulse}, 1.8)
+    with pytest.raises(SimulationError):
+        loop.detector_as_started({"time": t, "v(up)": high, "v(dn)": low, "v(refclr)": low}, 1.8)
+    # the state is read at the deck's check, the first sample after it
+    late = np.where(t > loop.CLEAR_AT - 0.05e-9, 1.8, 0.0)
+    assert loop.detector_as_started({"time": t, "v(up)": low, "v(dn)": late, "v(refclr)": pulse},
+                                    1.8) is True
     with pytest.raises(SimulationError):
         loop.detector_as_started({"time": t[t > 3e-9], "v(up)": low[t > 3e-9],
-                                  "v(dn)": low[t > 3e-9]}, 1.8, False)
+                                  "v(dn)": low[t > 3e-9], "v(refclr)": low[t > 3e-9]}, 1.8)
 
 
 def test_model_starts_from_the_given_error_and_state():
@@ -407,20 +415,30 @@ def test_window_frequency_reads_a_slow_window_and_refuses_an_empty_one():
         osc.window_frequency(t, np.full_like(t, 0.9 - 0.1), 0.9, start, stop)
 
 
+def test_window_frequency_reads_four_phases_over_little_more_than_a_period():
+    t = np.arange(0, 20e-9, 5e-12)
+    phases = [0.9 + 0.5 * np.sin(2 * np.pi * (217e6 * t - stage / 8)) for stage in range(4)]
+    start = 3.1e-9
+    stop = start + 1.2 / 217e6
+    assert osc.window_frequency(t, phases, 0.9, start, stop) == pytest.approx(217.0, rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        osc.window_frequency(t, phases[:1], 0.9, start, start + 0.9 / 217e6)
+
+
 def write_deck_run(path, frequency_of):
-    """Square wave whose frequency steps on the deck's schedule."""
-    stop = osc.slot_start_ns(osc.BANDS - 1, len(osc.VD_POINTS)) * 1e-9
+    """Four phase outputs whose frequency steps on the deck's schedule."""
+    stop = osc.deck_stop_ns() * 1e-9
     t = np.arange(0, stop + 1e-9, 10e-12)
     f = np.full_like(t, 200e6)
     for band in range(osc.BANDS):
         for index in range(len(osc.VD_POINTS)):
             start = osc.slot_start_ns(band, index) * 1e-9
-            f[(t >= start) & (t < start + osc.DECK_SLOT_NS * 1e-9)] = frequency_of(band, index)
+            f[(t >= start) & (t < start + osc.slot_ns(band) * 1e-9)] = frequency_of(band, index)
     phase = 2 * np.pi * np.cumsum(f) * 10e-12
-    out = np.where(np.sin(phase) > 0, 1.8, 0.0)
+    phases = [np.where(np.sin(phase - np.pi * stage / 4) > 0, 1.8, 0.0) for stage in range(4)]
     current = np.full_like(t, -1e-3)
-    table = np.column_stack([t, out, current, current, current])
-    header = "time v(out0) i(vring) i(vbias) i(vbuf)"
+    table = np.column_stack([t, *phases, current, current, current])
+    header = " ".join(("time",) + osc.DECK_PROBES)
     np.savetxt(path, table, header=header, comments="", fmt="%.12e")
 
 
@@ -443,6 +461,37 @@ def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
         osc.read_deck_run(path, 1.8)
     with pytest.raises(SimulationError):
         osc.read_deck_run(tmp_path / "osc_cold.dat", 1.8)
+
+
+def deck_sources(deck):
+    """PWL sources of a deck, each as (times in s, levels), and its control lines."""
+    text = deck.read_text().replace("\n+", " ")
+    sources = {}
+    for line in text.splitlines():
+        if "PWL(" in line:
+            values = line[line.index("PWL(") + 4:line.rindex(")")].replace("n", "").split()
+            sources[line.split()[0]] = (np.array(values[0::2], float) * 1e-9,
+                                        np.array(values[1::2], float))
+    control = text[text.index(".control"):]
+    return sources, control
+
+
+@pytest.mark.parametrize("name", ["osc.spice", "osc_off.spice"])
+def test_deck_steps_on_the_schedule_of_the_post_script(name):
+    deck = ROOT / "benches" / name
+    sources, control = deck_sources(deck)
+    for band in range(osc.BANDS):
+        for index, vd in enumerate(osc.VD_POINTS):
+            for time in osc.deck_window(band, index):
+                assert np.interp(time, *sources["Vcode0"]) == pytest.approx(band & 1)
+                assert np.interp(time, *sources["Vcode1"]) == pytest.approx(band >> 1)
+                assert np.interp(time, *sources["Vhalf"]) == pytest.approx(vd / 2)
+    for line in control.splitlines():
+        words = line.split()
+        if words and words[0] == "tran":
+            assert float(words[2].rstrip("n")) == pytest.approx(osc.deck_stop_ns())
+        if words and words[0] == "wrdata":
+            assert tuple(words[2:]) == osc.DECK_PROBES
 
 
 def test_periodic_edge_skips_the_power_up_toggle():

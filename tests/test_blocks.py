@@ -95,6 +95,22 @@ def test_phases_reads_the_spacing_after_the_settling_cycles(tmp_path):
 
 def test_phases_needs_the_judged_cycles(tmp_path):
     path = tmp_path / "phases_band0.dat"
-    write_band(path, 345e6, phases.SETTLE_CYCLES + phases.CYCLES)
+    write_band(path, 345e6, phases.SETTLE_CYCLES + phases.CYCLES - 1)
     with pytest.raises(measure.MeasureError, match="rising edges"):
         phases.band_figures(path, VDD)
+
+
+def test_phases_ends_on_the_last_judged_ph0_edge(tmp_path):
+    # the deck stops just past that edge, and later cycles are never judged
+    path = tmp_path / "phases_band3.dat"
+    write_band(path, 590e6, phases.SETTLE_CYCLES + phases.CYCLES)
+    result = phases.band_figures(path, VDD)
+    assert result["all"] == pytest.approx(0.0, abs=0.02)
+
+    names = path.read_text().splitlines()[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    late = table[:, 0] > (phases.SETTLE_CYCLES + phases.CYCLES) / 590e6
+    table[late, names.index("v(pa3)")] = 0.0
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.12e}" for x in row)
+                                                     for row in table) + "\n")
+    assert phases.band_figures(path, VDD)["all"] == pytest.approx(0.0, abs=0.02)

@@ -45,6 +45,14 @@ def test_band_interpolates_and_extrapolates_with_end_slopes():
     assert np.all(np.diff(band.frequency(grid)) > 0)
 
 
+def test_band_reads_the_same_inside_the_span_and_across_its_ends():
+    band = Band([-0.5, -0.25, 0.0, 0.25, 0.5], [300e6, 322e6, 350e6, 377e6, 410e6])
+    inside = np.linspace(-0.5, 0.5, 7)
+    across = np.concatenate([inside, [-0.7, 0.8]])
+    assert np.array_equal(band.frequency(inside), band.frequency(across)[:inside.size])
+    assert [band.frequency(vd) for vd in inside] == list(band.frequency(inside))
+
+
 def test_nominal_bands_and_lock_points():
     p = LoopParameters.nominal()
     assert [band.frequency(0.0) for band in p.bands] == pytest.approx([340e6, 420e6, 500e6, 580e6])
@@ -441,3 +449,39 @@ def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
     corner = Corner.from_env()
     with pytest.raises(SimulationError, match="not steady"):
         steady_run(corner, "ramp", chirp("500e6 * time + 50e12 * time * time"), 28e-12, 0.9)
+
+
+# ------------------------------------------------------------------------------
+# Band fit schedule
+# ------------------------------------------------------------------------------
+def pwl_level(circuit, source, time):
+    line = next(line for line in circuit.splitlines() if line.startswith(source + " "))
+    values = line[line.index("PWL(") + 4:line.rindex(")")].replace("n", "").split()
+    times, levels = np.array(values[0::2], float) * 1e-9, np.array(values[1::2], float)
+    return float(np.interp(time, times, levels))
+
+
+def test_fit_schedule_holds_band_and_vd_over_each_window():
+    from sulmo import osc
+    from sulmo.model.fit import CURVE_POINTS, FIT_SCHEDULE
+
+    class Supply:
+        vdd = 1.8
+
+    schedule = FIT_SCHEDULE
+    circuit = osc.circuit(Supply, [0, 1, 2, 3], True, True, CURVE_POINTS, schedule)
+    slots = 4 * len(CURVE_POINTS)
+    assert schedule.stop_ns(np.tile(CURVE_POINTS, 4)) == pytest.approx(
+        schedule.start_ns + (slots - 1) * schedule.step_ns)
+    for slot in range(slots):
+        band, index = divmod(slot, len(CURVE_POINTS))
+        start, stop = schedule.window(slot)
+        assert stop - start > 11.9e-9
+        for time in (start, stop):
+            assert pwl_level(circuit, "Vb0", time) == pytest.approx(1.8 * (band & 1))
+            assert pwl_level(circuit, "Vb1", time) == pytest.approx(1.8 * (band >> 1))
+            assert pwl_level(circuit, "Vctp", time) - pwl_level(circuit, "Vctn", time) \
+                == pytest.approx(CURVE_POINTS[index])
+
+    # the oscillator bench keeps its own schedule
+    assert osc.window(1) == osc.SCHEDULE.window(1) == pytest.approx((87e-9, 103.5e-9))

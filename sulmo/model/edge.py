@@ -176,6 +176,10 @@ class EdgeLoop:
             return curve.frequency(0.0) * dt
         terms = self._filter_terms()
         pieces = max(1, math.ceil(dt / QUAD_SPAN))
+        if pieces == 1:
+            half = dt / 2
+            nodes = half * (1 + QUAD_NODES)
+            return float(np.dot(half * QUAD_WEIGHTS, curve.frequency(self._vd_at(terms, nodes))))
         edges = np.linspace(0.0, dt, pieces + 1)
         half = np.diff(edges) / 2
         nodes = (edges[:-1, None] + half[:, None] * (1 + QUAD_NODES[None, :])).ravel()

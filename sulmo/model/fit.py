@@ -25,6 +25,20 @@ SETTLE_CHECK     = 20e-9
 SETTLE_STEADY    = 0.001
 DIVIDER_DECK     = "spice/top/sulmo_div.spice"
 
+# The divider's delay reads about 15 ps long at this step, which moves the phase
+# margin by under 0.01 deg.
+DIVIDER_STEP     = 50e-12
+
+# Band fit: a shorter start and shorter windows than the oscillator bench, with
+# 50 steps a cycle of the fastest band rather than of 900 MHz. Together they
+# move Kv by under 0.5 % at tt and ss and by up to 1.6 % at ff.
+FIT_SCHEDULE     = osc.Schedule(start_ns=50.0, step_ns=19.5, settle_ns=7.0, first_ns=25.0)
+FIT_TOP_HZ       = 750e6
+SETTLE_TOP_HZ    = 700e6
+
+# KLU gives the same waveforms as the default solver here, at less CPU time.
+FIT_OPTIONS      = "klu " + osc.TRUNCATION
+
 
 def log(text):
     print(text, file=sys.stderr, flush=True)
@@ -46,7 +60,8 @@ def band_curves(corner, points=CURVE_POINTS):
     The bands follow one another in one run, so the start is paid once.
     """
     bands = []
-    curves, _ = osc.simulate(corner, range(BANDS), True, True, points, name="fit_bands")
+    curves, _ = osc.simulate(corner, range(BANDS), True, True, points, name="fit_bands",
+                             schedule=FIT_SCHEDULE, top_hz=FIT_TOP_HZ, options=FIT_OPTIONS)
     for band, freqs in enumerate(curves):
         log(f"band {band}: " + ", ".join(f"{v:+.2f} V {f:.1f} MHz" for v, f in zip(points, freqs)))
         try:
@@ -66,8 +81,11 @@ def settle_time(corner):
     circuit = circuit.replace(
         enable, f"Ven   en   0 PWL(0 0 {SETTLE_EN:.3e} 0 {SETTLE_EN + 0.5e-9:.3e} {vdd})")
     circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
-    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * 900e6), vdd / 2)
+    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * SETTLE_TOP_HZ), vdd / 2)
     settle, final = settle_from(data["time"], data["v(out0)"], data["v(en)"], vdd / 2)
+    if final > SETTLE_TOP_HZ:
+        raise SimulationError(f"start-up: {final / 1e6:.1f} MHz is above the "
+                              f"{SETTLE_TOP_HZ / 1e6:.0f} MHz the time step was set for")
     log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN, "
         f"run stopped at {data['time'][-1] * 1e9:.0f} ns")
     return settle
@@ -79,7 +97,7 @@ def steady_run(corner, name, circuit, step, level):
     A run that reaches SETTLE_STOP found no steady frequency, and fails.
     """
     data = run_paused(corner, name, circuit, settle_control(step, level), ["v(out0)", "v(en)"],
-                      options=osc.TRUNCATION)
+                      options=FIT_OPTIONS)
     if data["time"][-1] > SETTLE_STOP - SETTLE_CHECK / 2:
         raise SimulationError(f"start-up: the ring frequency is not steady within "
                               f"{SETTLE_STOP * 1e6:.1f} us")
@@ -252,7 +270,7 @@ Xpfd  vdd  0 ref fb 0 up upb dn dnb sulmo_pfd
 Cw_ck ck   0 10f
 Cw_fb fb   0 10f
 """
-    step = 20e-12
+    step = DIVIDER_STEP
 
     # The run ends at the FB edge that completes the count, if it comes before the stop.
     check = f"""
@@ -265,7 +283,7 @@ end
     control = paused_transient(step, (DIVIDER_PERIODS - 1) * ratio * period, period, stop, "",
                                check, "divider")
     data = run_paused(corner, "fit_divider", circuit, control, ["v(ck)", "v(fb)"],
-                      includes=[DIVIDER_DECK])
+                      includes=[DIVIDER_DECK], options="klu")
     t = data["time"]
     clock = np.sort(np.concatenate([measure.crossings(t, data["v(ck)"], vdd / 2, "rise"),
                                     measure.crossings(t, data["v(ck)"], vdd / 2, "fall")]))

@@ -80,6 +80,9 @@ class Band:
         """f(Vd) in Hz; end slopes outside the measured span, never below 1 % of f(Vd min)."""
         vd = np.asarray(vd, dtype=float)
         low, high = self.vd[0], self.vd[-1]
+        if vd.min() >= low and vd.max() <= high:
+            result = np.maximum(self._curve(vd), 0.01 * self.freq[0])
+            return float(result) if result.ndim == 0 else result
         inside = self._curve(np.clip(vd, low, high))
         below = self.freq[0] + self._low_slope * (vd - low)
         above = self.freq[-1] + self._high_slope * (vd - high)
