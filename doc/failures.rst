@@ -43,6 +43,36 @@ block, in the order they were met.
 - wrdata printed eight digits, so samples less than a femtosecond apart near
   an edge repeated their time and the edge measurement refused them. The
   runner now sets twelve digits.
+- The start-up bench ran gear with truncation-set steps, about 130 time
+  points a ring cycle after EN and 20 CPU minutes at tt. Gear with a raised
+  trtol moved settle_us at ff by 14 %. Trap with trtol 20 and a 25 ps
+  maximum step after EN keeps settle_us within 0.3 % at tt, ss and ff at
+  about 5.5 to 8 CPU minutes. A step limit of a fiftieth of the whole run on
+  the ramp (274 ns steps) left the bias 50 ns late at tt, so the run starts
+  at 9.5 us with the limit lifted and sets the 25 ps limit at EN. Note that at
+  ff and -40 C the gear run let the ring start from numerical noise during the
+  ramp, 0.3 us before EN, and now the kick after EN starts it.
+- KLU made the operating point of the oscillator bench's run at ss and
+  -40 C fail and hang in the transient's own operating point, so the osc
+  decks stay on the default solver. The divider, the model's fit transients
+  and the start-up run use KLU, which gave the same waveforms there.
+- Any .if in a deck breaks the order in which the kit's parameters are read
+  by ngspice 45 ("Undefined parameter [rrdl]"), even .if (1). The pump bench
+  therefore keeps its idle oscillator in the sweep and lock runs, where it
+  costs about four times the pump's own load time.
+- The pump's spur figure is ill-conditioned: a 2 ns sweep step moved the zero
+  crossing by 0.08 ps and spur_dbc by 2.15 dB, so only the mismatch samples
+  take the coarser sweep (they print no spur).
+- The osc bench's shorter windows read hold_vd_max at ss as 4.25 V against
+  4.66 V. The figure is extrapolated from the last two points of the cold
+  band 3, which differ by 2.7 MHz, so 0.1 % on one point moves it by 9 %; a
+  7 ns settle instead of 5 ns gave 5.09 V. Every other osc figure moved by
+  less than 0.5 % or 0.02 V, and the row stays pending on either value.
+- A faster form of the jitter bench (a 50-steps-a-cycle tune run, KLU for the
+  kick transient, no gmin stepping in the .noise decks) moved the lock point
+  by 3 to 12 mV, so the ring ran at 601.8 MHz for N = 15 at ff, and its .noise
+  deck at ss hung without gmin stepping. It was not kept, and the jitter
+  bench takes 10 to 13 CPU minutes a corner.
 
 2. Ring, detection bias and buffer
 ----------------------------------
@@ -51,7 +81,7 @@ block, in the order they were met.
   oscillated. A noiseless transient keeps that equilibrium. The osc bench now
   injects a 20 fC kick (100 uA for 0.2 ns) into O0P at 1 ns.
 - First ring sizing (loads 10 um, pairs 5 um) swung only 0.4 V with the tail
-  drains at 0.15 to 0.2 V. pfet_01v8 has |Vth| of 0.66 V at L = 0.15 um and
+  drains at 0.15 to 0.2 V. pfet_01v8 has a threshold magnitude of 0.66 V at L = 0.15 um and
   0.94 V at L = 0.3 um, so the load, pair and tail did not fit in 1.8 V. Loads
   went to L = 0.15 um and 24 um, pairs to 10 um, tails to 24 um at L = 0.3 um.
 - With half of the tail current in the feed-forward pair the ring ran at
@@ -437,6 +467,18 @@ block, in the order they were met.
   set and the one at the moved preset, 20 mV away, did not, so the short
   run's check of the detector stopped the bench (clean-clone CI run of
   a8ad066). The detector's start is now found again at the moved preset.
+- The detector check at the preset now pauses the start run at 2 ns and
+  turns the clearing pulse on through a gated source, so it costs no
+  operating point of its own. One whole-deck run for both the run-in and the
+  short run was tried from the unmoved preset, but there the whole deck runs
+  at 597.1 MHz (tt), 598.7 MHz (ss) and 598.1 MHz (ff), which fails the
+  short run's 1 MHz start check at every corner, so the two runs stay. A
+  100 ps step in the settling run moved step_error_pct at tt by 5.8 points,
+  and cutting the 3 us settling record at 2.5 us moved phase_error_ps at tt
+  from 6.87 to 0.37 ps, so the settling run keeps its 50 ps step and its
+  length. At ff a 33 ps step of the
+  whole deck again took more Newton iterations than 25 ps, so only tt and ss
+  run at 33 ps.
 
 9. Jitter
 ---------
@@ -561,6 +603,73 @@ with the jitter bench within 4 %.
        to 162 MHz/V, hold 1.49 V (4.58 V before). rdd margin 94.9 degrees
        at tt and 64.1 at ss.
      - no, tt temperature hold lost and Kv at ff lower
+   * - vi_headroom, kv_window
+     - V-I control pair as two repeated 40/0.5 um nfet_01v8_lvt a side
+       (Vgs at ss, -40 C falls from 0.57 V at L = 0.15 um to 0.48 V),
+       control sinks as four repeated 12/1 um units a side at 0.25 uA a
+       square on their own diode NCT (4 x 16/1 um, fed by a 16/1 um pfet
+       from IRDD), branch pfets XPFD to XPSO 80/0.5 um so that PF and PS
+       stay above the pair's sources, and XPSUB, XPFIX and XRDEG trimmed
+       at tt (8.7 um, 29.5 um, l = 97 um).
+     - Quick .dc deck at ss, -40 C, 1.71 V over Vd = +/-0.5 V: least
+       Vds - Vdsat of the sinks -40.9 to +34.8 mV, of the pair -12.3 to
+       +40.4 mV, XNDETT 163 mV. osc: tt 298.3 to 677.5 MHz, hold 0.258 V,
+       Kv 100.6 to 156.1 MHz/V; ss hold 1.649 V, Kv 125.9 to
+       164.5 MHz/V; ff Kv at N = 8 84.37 MHz/V, hold 0.594 V (0.588 V
+       before); ss, -40 C: overlap 37.1 to 8.99 %, Kv 66.4 to 91.3 MHz/V,
+       three lock points missing. rdd margin 95.1 deg at tt, 64.3 at ss
+     - no, Kv at ff still below 85 MHz/V and the overlap at ss, -40 C
+       lost
+   * - vi_headroom, kv_window
+     - As above, with XRDEG split into two nfet_01v8 1/2 um triode devices
+       (gates at VDD, one at each end) around a 0.35/73 um res_high_po, so
+       that the control gain rises at fast, cold or high-supply corners
+       and falls at slow or hot ones.
+     - Headroom as above (sinks +35.7 mV, pair +40.3 mV). osc: tt hold
+       0.281 V, Kv 97.8 to 155.3 MHz/V; ss hold 1.575 V, Kv 116.1 to
+       148.7 MHz/V; ff Kv 85.45 to 146.2 MHz/V, hold 0.643 V; ss, -40 C:
+       overlap 13.6 %, Kv 71.6 to 100.4 MHz/V, two lock points missing.
+       The triode devices' mobility falls when hot, so the control gain at
+       ff and 125 C drops by about 9 %; they also add control-path noise,
+       which was not measured
+     - no, temperature hold at ff worse and Kv at ss, -40 C below 85 MHz/V
+   * - band_centres
+     - Fixed ring MIMs (11.38 um) replaced by nfet_01v8 gate capacitors of
+       8.7/4 um, band capacitors kept as MIM, so that about 60 % of a
+       band-3 node no longer follows the MIM corner.
+     - osc at tt: centres 343.6, 418.0, 507.3 and 589.2 MHz, hold 0.475 V,
+       all rows kept. ss, 125 C, res and cap low: 469.1 to 716.8 MHz
+       (+38 to +24 %); ff, -40 C, res and cap high: 244.3 to 473.6 MHz,
+       overlap 5.9 %. Quick deck: ss up to +10.4 %, ff down to -8.1 %,
+       ss, -40 C 297.3 to 535.5 MHz. The detection corrects process and
+       the RC corner together, and with the MIM gone ss runs fast and ff
+       slow
+     - no, only tt within 3 %
+   * - band_centres
+     - As above, with the detection correction cut to about 0.8: XNDETT
+       32 um (40 before), fixed sinks of 3.04/1 um on PF and 1.8/1 um on
+       PS from NREF for its tt share, XNREP 72.9 um.
+     - osc at tt: centres 340.8, 414.4, 503.2 and 584.6 MHz, hold 0.4375 V,
+       all rows kept. Quick deck (within 0.2 % of the osc bench at tt,
+       the osc bench not run elsewhere): ss within 2.4 %, ff within
+       2.1 %, ff, 125 C, 1.71 V band 3 -3.2 %, ss, -40 C -18.6 to -13.2 %,
+       ss, 125 C, res and cap low +23.8 to +13.2 %, ff, -40 C, res and
+       cap high -21.2 to -12.0 %. The resistor corner still acts through
+       the ring current, the band MIMs keep the cap corner, and ss at
+       -40 C still runs 18 % below ss at 125 C
+     - no, the crossings still miss; the three corners met on the quick
+       deck only
+   * - band_centres
+     - On top of the above, a swing-referenced share free of the sheet
+       resistance: XRSW as res_generic_nd (2/682 um) less a second share
+       through res_iso_pw (2.65/79 um) held at VBP by a copy of the GN
+       amplifier, so that the +/-10 % and +/-27 % corners cancel to about
+       3 %.
+     - Quick deck at tt only: the operating point gave IRDD 23.9 uA
+       (20 aimed) and the swing share 19 uA (15 aimed), and the transient
+       stopped at 0.26 ns on too small a time step, probably on the well
+       resistor's voltage terms. No frequency was measured
+     - no, no figures
    * - phase_spacing
      - Phase buffers without the cross-coupled pair, input inverters 4/8 um
        at L = 0.6 um behind 12 um MIMs, ring fixed MIMs 10.9 um to make up
