@@ -71,8 +71,9 @@ block, in the order they were met.
 - A faster form of the jitter bench (a 50-steps-a-cycle tune run, KLU for the
   kick transient, no gmin stepping in the .noise decks) moved the lock point
   by 3 to 12 mV, so the ring ran at 601.8 MHz for N = 15 at ff, and its .noise
-  deck at ss hung without gmin stepping. It was not kept, and the jitter
-  bench takes 10 to 13 CPU minutes a corner.
+  deck at ss hung without gmin stepping. Of it only KLU for the kick transient
+  was kept, which leaves every jitter figure unchanged at tt, ss and ff and
+  takes the bench from about 9 to 6 CPU minutes a corner.
 
 2. Ring, detection bias and buffer
 ----------------------------------
