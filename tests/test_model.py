@@ -10,6 +10,7 @@ import pytest
 from sulmo.model import linear
 from sulmo.model.edge import EdgeLoop
 from sulmo.model.parameters import Band, LoopParameters, ModelError
+from test_benches import pwl_level
 
 
 def second_order():
@@ -454,13 +455,6 @@ def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
 # ------------------------------------------------------------------------------
 # Band fit schedule
 # ------------------------------------------------------------------------------
-def pwl_level(circuit, source, time):
-    line = next(line for line in circuit.splitlines() if line.startswith(source + " "))
-    values = line[line.index("PWL(") + 4:line.rindex(")")].replace("n", "").split()
-    times, levels = np.array(values[0::2], float) * 1e-9, np.array(values[1::2], float)
-    return float(np.interp(time, times, levels))
-
-
 def test_fit_schedule_holds_band_and_vd_over_each_window():
     from sulmo import osc
     from sulmo.model.fit import CURVE_POINTS, FIT_SCHEDULE
