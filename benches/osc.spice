@@ -46,12 +46,12 @@ Ectn   vctn   cm     vdhalf 0  -1
 Xbias  vdda 0 en irdd icp                                  sulmo_bias
 XPicp  icp icp vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xlf    vctp vctn 0                                         sulmo_lf
-Xrdd   vdda 0 irdd vctp vctn rdden vbf vbs vbp             sulmo_rdd
+Xrdd   vdda 0 en irdd vctp vctn rdden vbf vbs vbp             sulmo_rdd
 Xring  vddr 0 vbf vbs vbp b0 b1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
-Xd2s0  vddb 0 o0p o0n out0 outb0                           sulmo_d2s
-Xd2s1  vddb 0 o1p o1n out1 outb1                           sulmo_d2s
-Xd2s2  vddb 0 o2p o2n out2 outb2                           sulmo_d2s
-Xd2s3  vddb 0 o3p o3n out3 outb3                           sulmo_d2s
+Xd2s0  vddb 0 en o0p o0n out0 outb0                           sulmo_d2s
+Xd2s1  vddb 0 en o1p o1n out1 outb1                           sulmo_d2s
+Xd2s2  vddb 0 en o2p o2n out2 outb2                           sulmo_d2s
+Xd2s3  vddb 0 en o3p o3n out3 outb3                           sulmo_d2s
 
 * divider, DCC and phase loads, the same on every pin
 Cl0    out0   0  35f

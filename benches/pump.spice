@@ -105,12 +105,12 @@ Vrctn  rctn   0      {vdd/2 - vring/2}
 Xrbias vddr 0 vddr rirdd ricp sulmo_bias
 XPricp ricp ricp vddr vddr sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrlf   rctp rctn 0 sulmo_lf
-Xrdd   vddr 0 rirdd rctp rctn vddr vbf vbs vbp sulmo_rdd
+Xrdd   vddr 0 vddr rirdd rctp rctn vddr vbf vbs vbp sulmo_rdd
 Xring  vddr 0 vbf vbs vbp vddr vddr o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
-Xd2s0  vddr 0 o0p o0n out0 outb0 sulmo_d2s
-Xd2s1  vddr 0 o1p o1n out1 outb1 sulmo_d2s
-Xd2s2  vddr 0 o2p o2n out2 outb2 sulmo_d2s
-Xd2s3  vddr 0 o3p o3n out3 outb3 sulmo_d2s
+Xd2s0  vddr 0 vddr o0p o0n out0 outb0 sulmo_d2s
+Xd2s1  vddr 0 vddr o1p o1n out1 outb1 sulmo_d2s
+Xd2s2  vddr 0 vddr o2p o2n out2 outb2 sulmo_d2s
+Xd2s3  vddr 0 vddr o3p o3n out3 outb3 sulmo_d2s
 
 * buffer loads, divider and DCC inputs on stage 0 matched on every stage
 Cl0    out0   0 35f

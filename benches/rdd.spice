@@ -25,12 +25,12 @@ Ectn   vctn   cm     vdh  0  -0.5
 * ground by 1 uF, which opens the loop without moving the operating point.
 Xbias  vdd 0 en irdd icp                                   sulmo_bias
 XPicp  icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrdd   vdd 0 irdd vctp vctn rdden vbf vbs vbp              sulmo_rdd
+Xrdd   vdd 0 en irdd vctp vctn rdden vbf vbs vbp              sulmo_rdd
 Xring  vdd 0 vbf vbs vbp b0 b1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
 
 Xbiasd vdd 0 en irddd icpd                                 sulmo_bias
 XPicpd icpd icpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xrddd  vdd 0 irddd vctp vctn rdden vbfd vbsd vbpd          sulmo_rdd
+Xrddd  vdd 0 en irddd vctp vctn rdden vbfd vbsd vbpd          sulmo_rdd
 Xringd vdd 0 vbfd vbsd vbpd b0 b1 d0p d0n d1p d1n d2p d2n d3p d3n sulmo_ring
 Cdead  xrddd.ds 0 1u
 

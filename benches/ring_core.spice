@@ -13,7 +13,7 @@
 * ------------------------------------------------------------------------------
 Xbias  VDD VSS EN irdd icp                                       sulmo_bias
 Xlf    VCTP VCTN VSS                                             sulmo_lf
-Xrdd   VDD VSS irdd VCTP VCTN RDDEN vbf vbs vbp                  sulmo_rdd
+Xrdd   VDD VSS EN irdd VCTP VCTN RDDEN vbf vbs vbp                  sulmo_rdd
 Xring  VDD VSS vbf vbs vbp B0 B1 O0P o0n o1p o1n o2p o2n o3p o3n sulmo_ring
 
 * pump reference input on ICP
@@ -22,10 +22,10 @@ XPicp  icp icp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * ------------------------------------------------------------------------------
 * Phase buffers
 * ------------------------------------------------------------------------------
-Xd2s0  VDD VSS O0P o0n PH0 PH4                                   sulmo_d2s
-Xd2s1  VDD VSS o1p o1n PH1 PH5                                   sulmo_d2s
-Xd2s2  VDD VSS o2p o2n PH2 PH6                                   sulmo_d2s
-Xd2s3  VDD VSS o3p o3n PH3 PH7                                   sulmo_d2s
+Xd2s0  VDD VSS EN O0P o0n PH0 PH4                                   sulmo_d2s
+Xd2s1  VDD VSS EN o1p o1n PH1 PH5                                   sulmo_d2s
+Xd2s2  VDD VSS EN o2p o2n PH2 PH6                                   sulmo_d2s
+Xd2s3  VDD VSS EN o3p o3n PH3 PH7                                   sulmo_d2s
 
 * ------------------------------------------------------------------------------
 * Dummy divider and DCC inputs on PH1 to PH7

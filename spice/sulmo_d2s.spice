@@ -1,7 +1,7 @@
 * ==============================================================================
 * sulmo_d2s.spice             Ring output to CMOS phase clock
 * ==============================================================================
-.subckt sulmo_d2s VDD VSS INP INN OUT OUTB
+.subckt sulmo_d2s VDD VSS EN INP INN OUT OUTB
 
 * ------------------------------------------------------------------------------
 * AC-coupled self-biased inverters

@@ -8,7 +8,7 @@
 * offset of the phase generator, the pair, the caps and the comparator in
 * place, so the mean of two searches cancels it.
 
-.subckt sulmo_dcc_det VDD VSS CLK RST SWAP INTP INTN
+.subckt sulmo_dcc_det VDD VSS EN CLK RST SWAP INTP INTN
 
 * ------------------------------------------------------------------------------
 * Controls

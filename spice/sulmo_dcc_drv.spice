@@ -9,7 +9,7 @@
 * with the corner as a gate-delay step would. Edge shape and integrator
 * offset add about 1 %, so 50 % falls near code 60.
 
-.subckt sulmo_dcc_drv VDD VSS IN D0 D1 D2 D3 D4 D5 D6 OUT
+.subckt sulmo_dcc_drv VDD VSS EN IN D0 D1 D2 D3 D4 D5 D6 OUT
 
 * ------------------------------------------------------------------------------
 * Input and ramp

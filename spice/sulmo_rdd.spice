@@ -1,7 +1,7 @@
 * ==============================================================================
 * sulmo_rdd.spice             Regulated drain detection and V-I converter
 * ==============================================================================
-.subckt sulmo_rdd VDD VSS IRDD VCTP VCTN RDDEN VBF VBS VBP
+.subckt sulmo_rdd VDD VSS EN IRDD VCTP VCTN RDDEN VBF VBS VBP
 
 * ------------------------------------------------------------------------------
 * Reference mirrors, 1 uA per um of width

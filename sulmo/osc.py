@@ -144,12 +144,12 @@ Vctn vctn 0 {control_pwl(vdd / 2, -1, points, schedule)}
 {filter_line}
 
 * detection bias, ring and four buffers
-Xrdd  vdda 0 irdd vctp vctn rdden vbf vbs vbp sulmo_rdd
+Xrdd  vdda 0 en irdd vctp vctn rdden vbf vbs vbp sulmo_rdd
 Xring vddr 0 vbf vbs vbp b0 b1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
-Xd2s0 vddb 0 o0p o0n out0 outb0 sulmo_d2s
-Xd2s1 vddb 0 o1p o1n out1 outb1 sulmo_d2s
-Xd2s2 vddb 0 o2p o2n out2 outb2 sulmo_d2s
-Xd2s3 vddb 0 o3p o3n out3 outb3 sulmo_d2s
+Xd2s0 vddb 0 en o0p o0n out0 outb0 sulmo_d2s
+Xd2s1 vddb 0 en o1p o1n out1 outb1 sulmo_d2s
+Xd2s2 vddb 0 en o2p o2n out2 outb2 sulmo_d2s
+Xd2s3 vddb 0 en o3p o3n out3 outb3 sulmo_d2s
 
 * buffer loads, divider and DCC inputs on stage 0 matched on every stage
 Cl0 out0 0 35f

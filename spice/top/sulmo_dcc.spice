@@ -21,12 +21,12 @@
 * offsets push A and B apart by the same amount and drop out of the mean.
 * After calibration, RST stays high and STROBE low.
 
-.subckt sulmo_dcc VDD VSS IN D0 D1 D2 D3 D4 D5 D6 RST SWAP STROBE CLKOUT CMP
+.subckt sulmo_dcc VDD VSS EN IN D0 D1 D2 D3 D4 D5 D6 RST SWAP STROBE CLKOUT CMP
 
 * ------------------------------------------------------------------------------
 * Driver and output buffer
 * ------------------------------------------------------------------------------
-XDRV   VDD VSS IN D0 D1 D2 D3 D4 D5 D6 OUTD  sulmo_dcc_drv
+XDRV   VDD VSS EN IN D0 D1 D2 D3 D4 D5 D6 OUTD  sulmo_dcc_drv
 Cw1    OUTD   VSS    10f  $ net between blocks
 * FO3 into the clkbuf_16 input, 50 fF and the detector
 XMPO1  OB     OUTD   VDD    VDD  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -39,7 +39,7 @@ Cw3    CLKOUT VSS    10f  $ net between blocks
 * ------------------------------------------------------------------------------
 * Detector and comparator
 * ------------------------------------------------------------------------------
-XDET   VDD VSS CLKOUT RST SWAP INTP INTN  sulmo_dcc_det
+XDET   VDD VSS EN CLKOUT RST SWAP INTP INTN  sulmo_dcc_det
 XSA    VDD VSS STROBE INTP INTN CMP  sulmo_sa
 Cw4    INTP   VSS    10f  $ net between blocks
 Cw5    INTN   VSS    10f  $ net between blocks

@@ -17,19 +17,19 @@ Xlf    vctp vctn VSS                                     sulmo_lf
 * ------------------------------------------------------------------------------
 * Detection bias, ring, buffers
 * ------------------------------------------------------------------------------
-Xrdd   VDD VSS irdd vctp vctn RDDEN vbf vbs vbp          sulmo_rdd
+Xrdd   VDD VSS EN irdd vctp vctn RDDEN vbf vbs vbp          sulmo_rdd
 Xring  VDD VSS vbf vbs vbp B0 B1 o0p o0n o1p o1n o2p o2n o3p o3n sulmo_ring
 * stage k gives PH k from OUT and PH k+4 from OUTB, 45 degrees apart in order
-Xd2s0  VDD VSS o0p o0n PH0 PH4                           sulmo_d2s
-Xd2s1  VDD VSS o1p o1n PH1 PH5                           sulmo_d2s
-Xd2s2  VDD VSS o2p o2n PH2 PH6                           sulmo_d2s
-Xd2s3  VDD VSS o3p o3n PH3 PH7                           sulmo_d2s
+Xd2s0  VDD VSS EN o0p o0n PH0 PH4                           sulmo_d2s
+Xd2s1  VDD VSS EN o1p o1n PH1 PH5                           sulmo_d2s
+Xd2s2  VDD VSS EN o2p o2n PH2 PH6                           sulmo_d2s
+Xd2s3  VDD VSS EN o3p o3n PH3 PH7                           sulmo_d2s
 
 * ------------------------------------------------------------------------------
 * Divider and duty-cycle corrector
 * ------------------------------------------------------------------------------
 Xdiv   VDD VSS PH0 N0 N1 N2 FB                           sulmo_div
-Xdcc   VDD VSS PH0 D0 D1 D2 D3 D4 D5 D6 DRST DSWAP STROBE CLKOUT CMP sulmo_dcc
+Xdcc   VDD VSS EN PH0 D0 D1 D2 D3 D4 D5 D6 DRST DSWAP STROBE CLKOUT CMP sulmo_dcc
 
 * ------------------------------------------------------------------------------
 * Dummy divider and DCC inputs
