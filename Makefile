@@ -4,7 +4,8 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop osc divider test plots results pending clean lint synth reset-test crossings
+.PHONY: setup loop osc divider test plots results pending clean lint synth reset-test crossings \
+        startup-ramp
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -53,6 +54,10 @@ crossings: setup
 	    signoff sim signoff/crossings/blocks.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	    cat build/crossings/$$corner.txt; done; exit $$status
+
+# Start-up on a 1 us supply ramp with EN high, at the three corners, outside CI
+startup-ramp: setup
+	signoff sim signoff/sulmo.toml startup_ramp --corner tt,ss,ff --out build/startup_ramp
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 # ==============================================================================
 # startup.py                   Oscillator settling time after enable
 # ==============================================================================
-"""Time from EN to a ring frequency that stays within 1 % of its final value."""
+"""Time from EN to a ring frequency that stays within 1 % of its final value, for each start."""
 
 import os
 import sys
@@ -56,6 +56,23 @@ def settle_time(t, clock, enable, level):
     return settled - enabled[0], target
 
 
+def restart(t, clock, enable, level):
+    """(settle, final) of the start before EN's fall and of the start after it.
+
+    The first start ends where EN falls, so its final frequency is that of the
+    ring just before the power-down.
+    """
+    rises = measure.crossings(t, enable, level, "rise")
+    falls = measure.crossings(t, enable, level, "fall")
+    if rises.size != 2 or falls.size != 1 or not rises[0] < falls[0] < rises[1]:
+        raise measure.MeasureError(f"EN rises {rises.size} and falls {falls.size} times, "
+                                   f"once each and rising again expected")
+    first = t < falls[0]
+    second = t >= falls[0]
+    return (settle_time(t[first], clock[first], enable[first], level),
+            settle_time(t[second], clock[second], enable[second], level))
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -64,10 +81,20 @@ def main():
         raise SimulationError(f"the post script needs SIGNOFF_DIR and SIGNOFF_VDD: {exc}") from None
 
     data = read_wrdata(folder / "startup.dat", 2, ["v(ph0)", "v(en)"])
-    settle, final = settle_time(data["time"], data["v(ph0)"], data["v(en)"], vdd / 2)
-    log(f"final frequency {final / 1e6:.1f} MHz")
-    print(f"settle_us = {settle * 1e6:.4g}")
-    print(f"final_mhz = {final / 1e6:.4g}")
+    if "--ramp" in sys.argv[1:]:
+        settle, final = settle_time(data["time"], data["v(ph0)"], data["v(en)"], vdd / 2)
+        log(f"start with the supply ramp: final {final / 1e6:.1f} MHz, settled {settle * 1e6:.3f} us")
+        print(f"settle_us = {settle * 1e6:.4g}")
+        print(f"final_mhz = {final / 1e6:.4g}")
+        return
+
+    starts = restart(data["time"], data["v(ph0)"], data["v(en)"], vdd / 2)
+    for name, (settle, final) in zip(("first start", "re-enable"), starts):
+        log(f"{name}: final {final / 1e6:.1f} MHz, settled {settle * 1e6:.3f} us")
+    (settle_first, final_first), (settle_again, final_again) = starts
+    print(f"settle_us = {max(settle_first, settle_again) * 1e6:.4g}")
+    print(f"final_mhz = {min(final_first, final_again) / 1e6:.4g}")
+    print(f"restart_error_pct = {100 * (final_again / final_first - 1):.4g}")
 
 
 if __name__ == "__main__":

@@ -442,6 +442,22 @@ def test_steady_run_stops_after_a_settling_clock(signoff_env):
     assert settle == pytest.approx(80.5e-9 - 5.25e-9, abs=3e-9)
 
 
+@pytest.mark.parametrize("final_mhz", [323.0, 499.0, 701.0, float("nan")])
+def test_start_outside_the_intended_state_fails(final_mhz):
+    from sulmo.model.fit import judge_start
+    from sulmo.ngspice import SimulationError
+
+    with pytest.raises(SimulationError, match="outside 500 to 700 MHz"):
+        judge_start(final_mhz * 1e6)
+
+
+@pytest.mark.parametrize("final_mhz", [501.0, 626.0])
+def test_start_in_the_intended_state_passes(final_mhz):
+    from sulmo.model.fit import judge_start
+
+    judge_start(final_mhz * 1e6)
+
+
 def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
     from sulmo.model.fit import steady_run
     from sulmo.ngspice import Corner, SimulationError

@@ -67,6 +67,31 @@ def test_settle_fails_without_en_or_ring_or_final_value():
         startup.settle_time(t, np.full_like(t, np.nan), enable_wave(t, 100e-9), LEVEL)
 
 
+def restart_wave(t, rise, fall, again):
+    return np.where((t >= rise) & (t < fall) | (t >= again), VDD, 0.0)
+
+
+@pytest.mark.parametrize("first_mhz, again_mhz", [(600.0, 590.0), (590.0, 600.0)])
+def test_restart_gives_each_start_its_own_settle_and_final(first_mhz, again_mhz):
+    first = ring_edges(100e-9, 450.0, first_mhz, 300e-9, 1.0e-6)
+    again = ring_edges(1.3e-6, 700.0, again_mhz, 1.7e-6, 2.4e-6)
+    t, v = clock(np.concatenate([first, again]), 2.4e-6)
+    (settle_first, final_first), (settle_again, final_again) = startup.restart(
+        t, v, restart_wave(t, 100e-9, 1.0e-6, 1.3e-6), LEVEL)
+    assert final_first == pytest.approx(first_mhz * 1e6, rel=1e-3)
+    assert final_again == pytest.approx(again_mhz * 1e6, rel=1e-3)
+    assert settle_first == pytest.approx(201e-9 + (startup.AVERAGE - 1) / (first_mhz * 1e6), abs=0.2e-9)
+    assert settle_again == pytest.approx(401e-9 + (startup.AVERAGE - 1) / (again_mhz * 1e6), abs=0.2e-9)
+
+
+def test_restart_fails_without_a_second_start():
+    t, v = clock(ring_edges(100e-9, 450.0, 600.0, 400e-9, 1.2e-6), 1.2e-6)
+    with pytest.raises(MeasureError, match="EN rises 1 and falls 0 times"):
+        startup.restart(t, v, enable_wave(t, 100e-9), LEVEL)
+    with pytest.raises(MeasureError, match="EN rises 1 and falls 1 times"):
+        startup.restart(t, v, restart_wave(t, 100e-9, 1.0e-6, 5e-6), LEVEL)
+
+
 # ------------------------------------------------------------------------------
 # Divider count
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ DIVIDER_RATIO    = 15
 DIVIDER_IN_HZ    = 250e6
 DIVIDER_PERIODS  = 3
 SETTLE_BAND      = 3
-SETTLE_STOP      = 1.2e-6
+SETTLE_STOP      = 3.5e-6
 SETTLE_EN        = 5e-9
 SETTLE_TOLERANCE = 0.01
 SETTLE_DRIFT     = 0.002
@@ -35,6 +35,11 @@ DIVIDER_STEP     = 50e-12
 FIT_SCHEDULE     = osc.Schedule(start_ns=50.0, step_ns=19.5, settle_ns=7.0, first_ns=25.0)
 FIT_TOP_HZ       = 750e6
 SETTLE_TOP_HZ    = 700e6
+
+# Band 3 at Vd = 0 runs at 581 to 626 MHz over the corners, and a detection bias
+# latched in its high-current state at 320 to 327 MHz, so a start below this
+# floor is a failed start and no settling time.
+SETTLE_FLOOR_HZ  = 500e6
 
 # KLU gives the same waveforms as the default solver here, at less CPU time.
 FIT_OPTIONS      = "klu " + osc.TRUNCATION
@@ -83,12 +88,18 @@ def settle_time(corner):
     circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
     data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * SETTLE_TOP_HZ), vdd / 2)
     settle, final = settle_from(data["time"], data["v(out0)"], data["v(en)"], vdd / 2)
-    if final > SETTLE_TOP_HZ:
-        raise SimulationError(f"start-up: {final / 1e6:.1f} MHz is above the "
-                              f"{SETTLE_TOP_HZ / 1e6:.0f} MHz the time step was set for")
+    judge_start(final)
     log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN, "
         f"run stopped at {data['time'][-1] * 1e9:.0f} ns")
     return settle
+
+
+def judge_start(final):
+    """Fail a start whose final band-3 frequency lies outside the intended state."""
+    if not SETTLE_FLOOR_HZ <= final <= SETTLE_TOP_HZ:
+        raise SimulationError(f"start-up: final {final / 1e6:.1f} MHz in band 3 at Vd = 0 lies "
+                              f"outside {SETTLE_FLOOR_HZ / 1e6:.0f} to {SETTLE_TOP_HZ / 1e6:.0f} MHz, "
+                              f"the intended state and the range the time step was set for")
 
 
 def steady_run(corner, name, circuit, step, level):
