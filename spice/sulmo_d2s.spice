@@ -4,6 +4,12 @@
 .subckt sulmo_d2s VDD VSS EN INP INN OUT OUTB
 
 * ------------------------------------------------------------------------------
+* Enable complement
+* ------------------------------------------------------------------------------
+XNE     ENB    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPE     ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
 * AC-coupled self-biased inverters
 * ------------------------------------------------------------------------------
 * Each input inverter is biased by a feedback resistor, so the duty does not
@@ -11,12 +17,31 @@
 * this input load, so these devices stay as they are.
 XCP     INP    AP     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN     INN    AN     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-XNAP    BP     AP     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAP    BP     AP     VDD    VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNAN    BN     AN     VSS    VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPAN    BN     AN     VDD    VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAP    BP     AP     FP     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAP    BP     AP     HP     VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNAN    BN     AN     FN     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPAN    BN     AN     HN     VDD sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRFP    AP     BP     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
 XRFN    AN     BN     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
+
+* rail switches
+* Each switch is 32 times its inverter device, so its drop leaves the stage's
+* gain and the buffer delay as they were with EN high. At half this width the
+* delay grew by 5.5 ps at tt and the three-sigma spacing by about 0.5 deg.
+* The headers are hvt because with EN low they hold off the whole supply.
+* Standard pfets of half this width leaked 85 nA a buffer at ss, against 19.
+XFP     FP     EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XHP     HP     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+XFN     FN     EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=32   l=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XHN     HN     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=64 l=0.15 ad=18.56 as=18.56 pd=128.58 ps=128.58
+
+* input clamps
+* With EN low AP and AN are held at VSS, and BP and BN follow through the
+* feedback resistors. Both sides then rest low, so OUT and OUTB are high and
+* no output pfet is held off (one leaks 66 nA at ss). The same clamp on BP
+* added 5.6 ps to the delay, against 1.3 ps on AP.
+XZP     AP     ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XZN     AN     ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
 * Cross-coupled pair, keeps BP and BN complementary
@@ -25,9 +50,15 @@ XRFN    AN     BN     VSS    sky130_fd_pr__res_high_po w=0.35 l=60
 * on their outputs, and without it band 0 runs 6 % slower. Under mismatch it
 * doubles the buffers' share of the phase spacing spread.
 XNXP    BN     BP     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPXP    BN     BP     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPXP    BN     BP     XP     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XNXN    BP     BN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPXN    BP     BN     VDD    VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XPXN    BP     BN     XN     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* The headers cut the pair's pfets, which would hold one side high against
+* the clamps with EN low. Narrower headers weaken the pair, which shortens the
+* delay but departs from the pair the ring was trimmed with, so they are ten
+* times the pfet.
+XHXP    XP     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XHXN    XN     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Output chains, three inverters from BP to OUT and from BN to OUTB
@@ -62,8 +93,17 @@ CwBP    BP     VSS    1f
 CwBN    BN     VSS    1f
 CwCP    CP     VSS    1f
 CwCN    CN     VSS    1f
+CwXP    XP     VSS    1f
+CwXN    XN     VSS    1f
+* 10 um, along the rail switches
+CwFP    FP     VSS    2f
+CwFN    FN     VSS    2f
+CwHP    HP     VSS    2f
+CwHN    HN     VSS    2f
 * 10 um, across the output stage
 CwDP    DP     VSS    2f
 CwDN    DN     VSS    2f
+* 20 um, to the headers and clamps of both sides
+CwENB   ENB    VSS    4f
 
 .ends sulmo_d2s
