@@ -13,12 +13,15 @@
 * ------------------------------------------------------------------------------
 * Controls
 * ------------------------------------------------------------------------------
+XMPE   ENB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNE   ENB    EN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPR   RSTB   RST    VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNR   RSTB   RST    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMPW   SWB    SWAP   VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNW   SWB    SWAP   VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Cw1    RSTB   VSS    2f   $ 10 um
 Cw2    SWB    VSS    2f   $ 10 um
+Cw9    ENB    VSS    2f   $ 10 um
 
 * ------------------------------------------------------------------------------
 * Swap multiplexer
@@ -57,13 +60,19 @@ Cw6    G2     VSS    1f   $ 5 um
 * source node into whichever side is on, which reads as a duty offset that
 * depends on the phase of the RST edge. About 110 kOhm and 9.5 uA, which
 * gives 0.3 % of duty at least 6 mV at ss.
-XRB    VDD    VB     VSS  sky130_fd_pr__res_high_po w=0.35 l=118
+* EN low opens the resistor at VDD and grounds VB, so tail and mirror are off
+* while RST holds both caps at VDD. TS then floats a threshold below VDD with
+* no current. The switch's 1.6 kOhm is taken off the resistor's length.
+XMPB   RB     ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRB    RB     VB     VSS  sky130_fd_pr__res_high_po w=0.35 l=116.4
 XMND   VB     VB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB   VB     ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNTL  TS     VB     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNSN  INTN   G1     TS     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNSP  INTP   G2     TS     VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Cw7    VB     VSS    1f   $ 5 um
 Cw8    TS     VSS    1f   $ 4 um
+Cw10   RB     VSS    1f   $ 3 um
 
 * ------------------------------------------------------------------------------
 * Reset and integrating caps

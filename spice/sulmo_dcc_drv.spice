@@ -8,15 +8,28 @@
 * with every code step. The step is a resistor ratio and does not spread
 * with the corner as a gate-delay step would. Edge shape and integrator
 * offset add about 1 %, so 50 % falls near code 60.
+* With EN low the input, the ladder, the duty sum and the reference all sit
+* at VSS and VC is held at VDD, so OUT stays low and no branch carries a bias
+* current. The integrator pair then has both gates at VSS and turns off by
+* itself, since its tails are plain resistors.
 
 .subckt sulmo_dcc_drv VDD VSS EN IN D0 D1 D2 D3 D4 D5 D6 OUT
 
 * ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+XMPE   ENB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 0.2 pF of ladder and reference gates
+XMNE   ENB    EN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
 * Input and ramp
 * ------------------------------------------------------------------------------
-* input buffer
+* The input devices keep their sizes, since the phase dummies in sulmo_pll
+* copy this load on PH1 to PH7. The gating sits at the source and at INB.
 XMPI   INB    IN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ under 2 kOhm, small against RR
-XMNI   INB    IN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ under 1 kOhm, small against RR
+XMNI   INB    IN     INS    VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ under 1 kOhm, small against RR
+XMNIE  INS    EN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58      $ about 0.2 kOhm more in the falling ramp
+XMPIE  INB    EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds INB and RAMP at VDD
 
 * ramp near 0.5 ns, 0.6 of a half period at 600 MHz
 XRR    INB    RAMP   VSS  sky130_fd_pr__res_high_po w=0.35 l=12                                         $ 12.9 kOhm
@@ -47,20 +60,37 @@ XMN3   OUT    S2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0
 * Switch on-resistance is near 380 Ohm at tt (nfet 330, pfet 430), so the
 * series resistors carry half of it and the termination all of it as extra
 * length. Without that the mid-code step fell to 0.57 LSB.
-XMPB0  DB0    D0     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Each leg is a NOR of its bit and ENB, so EN low takes every leg to VSS. The
+* two 16 um pfets in series match the single 8 um pfet they replace within
+* 1 Ohm at tt, ss and ff, so the ladder's length corrections stand.
+XMPB0  DB0    D0     PU0    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL0  PU0    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB0  DB0    D0     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB1  DB1    D1     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL0  DB0    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB1  DB1    D1     PU1    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL1  PU1    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB1  DB1    D1     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB2  DB2    D2     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL1  DB1    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB2  DB2    D2     PU2    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL2  PU2    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB2  DB2    D2     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB3  DB3    D3     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL2  DB2    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB3  DB3    D3     PU3    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL3  PU3    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB3  DB3    D3     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB4  DB4    D4     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL3  DB3    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB4  DB4    D4     PU4    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL4  PU4    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB4  DB4    D4     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB5  DB5    D5     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL4  DB4    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB5  DB5    D5     PU5    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL5  PU5    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB5  DB5    D5     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMPB6  DB6    D6     VDD    VDD  sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNL5  DB5    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB6  DB6    D6     PU6    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMPL6  PU6    ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMNB6  DB6    D6     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMNL6  DB6    ENB    VSS    VSS  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * 2R legs
 XRL0A  DB0    LM0    VSS  sky130_fd_pr__res_high_po w=0.35 l=50
@@ -97,8 +127,11 @@ XCA1   SUM    VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                         
 XRA    SUM    AVG    VSS  sky130_fd_pr__res_high_po w=0.35 l=50
 XCA2   AVG    VSS    sky130_fd_pr__cap_mim_m3_1 w=2 l=2                                                 $ 9 fF, 0.5 ns
 
-* VDD/2 reference
-XRRH   VDD    REF    VSS  sky130_fd_pr__res_high_po w=0.35 l=50
+* VDD/2 reference, switched at the top so that REF falls to VSS with EN. The
+* switch's 0.2 kOhm is taken off RRH, and it tracks RU within 0.01 % of the
+* divider at tt, ss and ff.
+XMPRE  REFT   ENB    VDD    VDD  sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRRH   REFT   REF    VSS  sky130_fd_pr__res_high_po w=0.35 l=49.8
 XRRL   REF    VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=50
 XCR    REF    VSS    sky130_fd_pr__cap_mim_m3_1 w=5 l=5                                                 $ 53 fF
 
@@ -115,6 +148,7 @@ XRSB   SB     VSS    VSS  sky130_fd_pr__res_high_po w=0.35 l=22
 XRDG   SA     SB     VSS  sky130_fd_pr__res_high_po w=0.35 l=50
 XMM1   DIO    DIO    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ long for output resistance
 XMM2   VC     DIO    VDD    VDD  sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPVC  VC     EN     VDD    VDD  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VC and SLICE to VDD, OUT low
 
 * CV is sized at ss, where the slicer gain is highest. 0.2 pF rang there,
 * and the loop already takes 50 ns to settle within 0.1 % at ff.
@@ -156,5 +190,15 @@ Cw30   DB3    VSS    1f    $ 5 um
 Cw31   DB4    VSS    1f    $ 5 um
 Cw32   DB5    VSS    1f    $ 5 um
 Cw33   DB6    VSS    1f    $ 5 um
+Cw34   ENB    VSS    8f    $ 40 um, to every leg and the reference switch
+Cw35   INS    VSS    1f    $ 2 um
+Cw36   REFT   VSS    1f    $ 3 um
+Cw37   PU0    VSS    1f    $ 2 um
+Cw38   PU1    VSS    1f    $ 2 um
+Cw39   PU2    VSS    1f    $ 2 um
+Cw40   PU3    VSS    1f    $ 2 um
+Cw41   PU4    VSS    1f    $ 2 um
+Cw42   PU5    VSS    1f    $ 2 um
+Cw43   PU6    VSS    1f    $ 2 um
 
 .ends sulmo_dcc_drv
