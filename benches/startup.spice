@@ -65,7 +65,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(ph0) v(en)
+save v(kick) v(xosc.o0n) v(en)
 let off_time = 400n
 let span = 3.7u
 let enabled = 10u
@@ -89,8 +89,8 @@ while start < 2
     let last = length(time) - 1
     let reached = time[last]
 
-    * rising PH0 edges in the two windows, zero elsewhere
-    let high = v(ph0) gt (v(en)[last] / 2)
+    * rising ring edges in the two windows, zero elsewhere
+    let high = (v(kick) - v(xosc.o0n)) gt 50m
     let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
     let late = edge * (edge gt (reached - 100n))
     let early = edge * (edge gt (reached - 300n)) * (edge lt (reached - 200n))
@@ -155,6 +155,7 @@ while start < 2
   end
   let start = start + 1
 end
-wrdata startup.dat v(ph0) v(en)
+let ring = v(kick) - v(xosc.o0n)
+wrdata startup.dat ring v(en)
 .endc
 .end

@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(ph0) v(en)
+save v(kick) v(xosc.o0n) v(en)
 let limit = 4.7u
 let check = 1.5u
 let steady = 0
@@ -58,8 +58,8 @@ while steady < 0.5
   let last = length(time) - 1
   let reached = time[last]
 
-  * rising PH0 edges in the two windows, zero elsewhere
-  let high = v(ph0) gt (v(en)[last] / 2)
+  * rising ring edges in the two windows, zero elsewhere
+  let high = (v(kick) - v(xosc.o0n)) gt 50m
   let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
   let late = edge * (edge gt (reached - 100n))
   let early = edge * (edge gt (reached - 300n)) * (edge lt (reached - 200n))
@@ -91,6 +91,7 @@ while steady < 0.5
     end
   end
 end
-wrdata startup.dat v(ph0) v(en)
+let ring = v(kick) - v(xosc.o0n)
+wrdata startup.dat ring v(en)
 .endc
 .end

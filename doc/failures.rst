@@ -173,7 +173,7 @@ block, in the order they were met.
   again before the loop, model and jitter benches are run on it.
 - The four phase buffers draw about 1.3 mA with EN low, through their
   self-biased input inverters (same sweep with the buffers removed: 4 nA).
-  The buffer has no enable yet.
+  Fix: rail switches in each buffer (section 7), 0.9 nA a buffer at tt.
 
 3. Bias, detector, pump and filter
 ----------------------------------
@@ -315,6 +315,28 @@ block, in the order they were met.
   380 Ohm, series resistors lengthened by half of that and the termination by
   all of it. The mid-code step is then 0.31 %.
 
+- With EN low the DCC drew 116 to 144 uA. The detector's bias ran through
+  reset, and with its input stopped the duty-locked driver settled at mid
+  rail and oscillated at about 52 MHz. Fix: EN cuts the detector's bias
+  resistor at its top and grounds its mirror, and in the driver EN holds the
+  input at a rail, drives every ladder leg low through a NOR with its bit,
+  switches off the VDD/2 reference and holds VC at VDD. It now draws 3.5 nA
+  at tt and 0.14 uA at ss, and the duty with EN high moves by under 0.01 %
+  (scratch deck at tt, 600 MHz through a clkbuf_4).
+- The new switches of the driver leak 5.4 uA of the 7.8 uA that the DCC
+  draws with EN low at ff, 125 C and 1.71 V, mostly the 16 um leg-enable
+  pfets held off beside an on bit pfet. Not fixed, since the standby row
+  names the three sign-off corners and the edge-adjust rebuild removes the
+  ladder. hvt or narrower switches would cut it.
+- The standby bench's DC point did not converge at ff. The divider's latches
+  with a static clock allow several DC solutions, gmin and source stepping
+  failed, and the transient's own operating point had not finished after
+  10 minutes. Fix: its clock and modulus lines are seeded low by .nodeset with
+  300 iterations a step, and the DC current is read at the transient's first
+  point. The comparator's output latch also rests at its metastable point
+  after the DC solve (26 uA at tt for about 2 ns), so standby_ua averages the
+  supply current from 25 to 100 ns and the whole average is printed beside it.
+
 6. Oscillator at the crossings
 ------------------------------
 
@@ -402,6 +424,24 @@ block, in the order they were met.
   high). The runs are now 80 ns and 140 ns, enough down to 350 and 200 MHz.
 - The start-up run at ff with trap took about 12 Newton iterations a step and
   rejected a quarter of its steps, and ran past 20 minutes. It uses gear.
+
+- Rail switches on the input inverters alone left the cross-coupled pair
+  holding BP and BN complementary with EN low, so one 42 um output pfet was
+  held off and the buffer leaked 96 nA at ss. Fix: hvt headers on the pair's
+  pfets and clamps that hold AP and AN low, so every node rests at a rail.
+- Switches in series with the self-biased inverters cut their gain. At
+  4/8 um the buffer delay went from 376 to 411 to 431 ps at tt and at 8/16 um
+  to 393 to 397 ps. Fix: 32/64 um switches, 376.3 ps.
+- The same clamp on BP added 5.6 ps of delay, and 1.1 ps of PH0 to PH4 skew
+  when placed on one side only. It sits on AP and AN instead (1.3 ps), at the
+  cost of about 0.17 % of ring frequency in every band.
+- Standard-threshold pfet headers leaked 85 nA a buffer at ss. The headers
+  are hvt (19 nA).
+- Adding devices to a block changes the mismatch that every later device
+  draws. The old buffer with its new devices wired inertly went from 16.81 to
+  23.79 degrees at three sigma over the ten samples, and the new buffer gives
+  23.74 on the same draws. Circuit changes under mismatch are compared on a
+  netlist with the same instances.
 
 8. Detector, pump and loop model
 --------------------------------

@@ -62,6 +62,12 @@ XMSI  VDD   SU    VGN   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.5  ad=0.29  as=
 * ------------------------------------------------------------------------------
 XMDG  VGN   ENB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XMDS  SU    ENB   VSS   VSS   sky130_fd_pr__nfet_01v8 w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
+* XS lifted to its off level, so that the Miller capacitor is cleared within
+* the minimum off time and not on XRSET's 0.3 us time constant. L = 0.5 um keeps
+* its leakage off the reference current at 125 C.
+XMDX  XS    EN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=1    l=0.5  ad=0.29  as=0.29  pd=2.58  ps=2.58
+* IRDD lifted to VDD stops every mirror of the detection bias and the ring tails
+XMDR  IRDD  EN    VDD   VDD   sky130_fd_pr__pfet_01v8 w=2    l=0.15 ad=0.58  as=0.58  pd=4.58  ps=4.58
 
 * ------------------------------------------------------------------------------
 * Wire loads

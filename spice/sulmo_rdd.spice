@@ -118,11 +118,15 @@ XRSW    VDD    XR     VSS    sky130_fd_pr__res_high_po w=1 l=187
 * 15 uA at tt
 XNSW    XR     GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNSW2   IRDD   GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XNWA    WA     XR     WT     VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNWB    GN     VBP    WT     VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPWA    WA     WA     VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPWB    GN     WA     VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNWT    WT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The amplifier is a low-threshold pfet pair, so it still pulls GN down with
+* XR and VBP near ground and the high-current state cannot hold. Plain
+* pfet_01v8 at L = 1 um leaves too little headroom at ss. The pair sits in its
+* own well on WT.
+XPWT    WT     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPWA    WA     XR     WT     WT  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPWB    GN     VBP    WT     WT  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNWA    WA     WA     VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNWB    GN     WA     VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole, well below the replica and mirror poles
 XCGN    GN     VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 CwXR   XR   VSS 2f $ 10 um
@@ -130,7 +134,66 @@ CwGN   GN   VSS 2f $ 10 um
 CwWA   WA   VSS 1f $ 5 um
 CwWT   WT   VSS 1f $ 5 um
 
+* ------------------------------------------------------------------------------
+* Power-down
+* ------------------------------------------------------------------------------
+* EN must stay low for at least 200 ns after every fall. The storage nodes
+* below, the ring tails and the bias cell's XS and VGN are within 10 mV of
+* their off levels 50 ns after EN falls at the slowest corner (X and CZ at ss).
+XPENN   ENN    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNENN   ENN    EN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* storage nodes of the static path
+XNCNREF NREF   ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCX    X      ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCCZ   CZ     ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCG2   G2     ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* ring tails, which would otherwise run down on their diodes' leakage
+XNCVBF  VBF    ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCVBS  VBS    ENN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* GN held at ground with EN low and until NREF carries current
+XNCGN   GN     GNHOLD VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPHOLD  GNHOLD EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Weak pull-up, 0.5 to 1 uA, against a copy of the NREF diode, which sinks at
+* least three times as much on the bias cell's 5 uA alone. Nothing pulls
+* against it with EN low.
+XPHOLD1 GNHOLD VSS    HOLDMID VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPHOLD2 HOLDMID VSS   VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNHOLD  GNHOLD NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+
+* ------------------------------------------------------------------------------
+* Start-up
+* ------------------------------------------------------------------------------
+* Each feed runs from a copy of IRDD and senses its own node, so it is off at
+* the operating point and draws nothing with EN low.
+* GN charged while XNSW and XNSW2 are off
+XPGNS   GNSTART IRDD  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNGNS   GNSTART GN    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNGNSC  GNSTART ENN   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPGNF   GNFEED IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNGNF   GNFEED GNSTART GN    VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X held low while G2 charges, so the Miller capacitor takes its charge from
+* XPLOAD and not from the 0.5 uA tail
+XPCCS   CCSTART IRDD  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNCCS   CCSTART G2    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCCSC  CCSTART ENN   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XNCCF   X      CCSTART VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X pulled up while the input device on G1 is starved, so that an overshoot
+* of G2 is not slewed back on the tail alone
+XPCCB   CCBOOST IRDD  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNCCB   CCBOOST XA    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCCBC  CCBOOST ENN   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCCBF  CCFEED IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCCBF  CCFEED CCBOOST X     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * wire loads
+CwENN  ENN  VSS 2f $ 10 um
+CwGNH  GNHOLD VSS 1f $ 5 um
+CwHM   HOLDMID VSS 1f $ 5 um
+CwGNS  GNSTART VSS 1f $ 5 um
+CwGNF  GNFEED VSS 1f $ 5 um
+CwCCS  CCSTART VSS 1f $ 5 um
+CwCCB  CCBOOST VSS 1f $ 5 um
+CwCCF  CCFEED VSS 1f $ 5 um
 CwG1   G1   VSS 4f $ 20 um
 CwG2   G2   VSS 3f $ 15 um
 CwDS   DS   VSS 3f $ 15 um

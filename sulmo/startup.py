@@ -24,17 +24,23 @@ AVERAGE = 10
 FINAL_NS = 200.0
 STEADY = 0.002
 
+# The ring is read across O0P and O0N, since with the ring stopped the phase
+# buffers can toggle on their own (near 199 MHz at ss, -40 C, 1.71 V) and PH0
+# would read that as a start. Its edges are taken slightly above zero so that
+# a stopped ring gives none.
+RING_LEVEL = 0.05
+
 
 def log(text):
     print(text, file=sys.stderr)
 
 
-def settle_time(t, clock, enable, level):
+def settle_time(t, clock, enable, level, clock_level=RING_LEVEL):
     """Seconds from the rising EN crossing to the end of the last average outside the tolerance."""
     enabled = measure.crossings(t, enable, level, "rise")
     if enabled.size != 1:
         raise measure.MeasureError(f"EN rises {enabled.size} times, once expected")
-    edges = measure.crossings(t, clock, level, "rise")
+    edges = measure.crossings(t, clock, clock_level, "rise")
     edges = edges[edges > enabled[0]]
     if edges.size < 3 * AVERAGE:
         raise measure.MeasureError(f"the ring gives {edges.size} rising edges after EN")
@@ -56,7 +62,7 @@ def settle_time(t, clock, enable, level):
     return settled - enabled[0], target
 
 
-def restart(t, clock, enable, level):
+def restart(t, clock, enable, level, clock_level=RING_LEVEL):
     """(settle, final) of the start before EN's fall and of the start after it.
 
     The first start ends where EN falls, so its final frequency is that of the
@@ -69,8 +75,8 @@ def restart(t, clock, enable, level):
                                    f"once each and rising again expected")
     first = t < falls[0]
     second = t >= falls[0]
-    return (settle_time(t[first], clock[first], enable[first], level),
-            settle_time(t[second], clock[second], enable[second], level))
+    return (settle_time(t[first], clock[first], enable[first], level, clock_level),
+            settle_time(t[second], clock[second], enable[second], level, clock_level))
 
 
 def main():
@@ -80,15 +86,15 @@ def main():
     except (KeyError, ValueError) as exc:
         raise SimulationError(f"the post script needs SIGNOFF_DIR and SIGNOFF_VDD: {exc}") from None
 
-    data = read_wrdata(folder / "startup.dat", 2, ["v(ph0)", "v(en)"])
+    data = read_wrdata(folder / "startup.dat", 2, ["ring", "v(en)"])
     if "--ramp" in sys.argv[1:]:
-        settle, final = settle_time(data["time"], data["v(ph0)"], data["v(en)"], vdd / 2)
+        settle, final = settle_time(data["time"], data["ring"], data["v(en)"], vdd / 2)
         log(f"start with the supply ramp: final {final / 1e6:.1f} MHz, settled {settle * 1e6:.3f} us")
         print(f"settle_us = {settle * 1e6:.4g}")
         print(f"final_mhz = {final / 1e6:.4g}")
         return
 
-    starts = restart(data["time"], data["v(ph0)"], data["v(en)"], vdd / 2)
+    starts = restart(data["time"], data["ring"], data["v(en)"], vdd / 2)
     for name, (settle, final) in zip(("first start", "re-enable"), starts):
         log(f"{name}: final {final / 1e6:.1f} MHz, settled {settle * 1e6:.3f} us")
     (settle_first, final_first), (settle_again, final_again) = starts
