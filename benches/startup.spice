@@ -90,7 +90,7 @@ while start < 2
     let reached = time[last]
 
     * rising ring edges in the two windows, zero elsewhere
-    let high = (v(kick) - v(xosc.o0n)) gt 50m
+    let high = (v(kick) - v(xosc.o0n)) gt 200m
     let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
     let late = edge * (edge gt (reached - 100n))
     let early = edge * (edge gt (reached - 300n)) * (edge lt (reached - 200n))

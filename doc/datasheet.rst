@@ -60,7 +60,7 @@ sulmo_ctrl, whose own ports are given in section 5.
        20 fF
    * - EN
      - in
-     - bias, detector and pump enable
+     - enable of every analog block; low powers the IP down to leakage
    * - RDDEN
      - in
      - regulated drain detection on (low shorts the detection pair)
@@ -215,8 +215,9 @@ closed-loop run.
    * - sulmo_bias
      - An amplifier forces VDD/2 across a res_high_po resistor, so the pump's
        unit current times the filter resistor tracks VDD. Sinks IRDD and ICP,
-       start-up injector, off below 1 uA with EN low.
-     - 16
+       start-up injector. With EN low IRDD is lifted to VDD, which stops
+       the detection bias and the ring.
+     - 18
      - 4
    * - sulmo_pfd
      - NAND tristate detector with matched input buffers, one AND-OR-invert
@@ -242,8 +243,12 @@ closed-loop run.
        and degenerated control pairs of low-threshold devices in the V-I
        converter, load replica for VBP. Three quarters of the ring's
        reference current is (VDD - VBP) over 63 kOhm, so it follows the
-       replica's swing.
-     - 58
+       replica's swing. A low-threshold pfet pair on GN and a clamp that
+       holds GN low until NREF conducts keep that loop out of its
+       high-current state, start-up feeds that are off at the operating
+       point charge GN and the Miller capacitor, and EN low clamps every
+       storage node to its off state within 200 ns.
+     - 85
      - 7
    * - sulmo_ring
      - Four stages, each a slow pair from the previous stage and a fast pair
@@ -256,8 +261,10 @@ closed-loop run.
    * - sulmo_d2s
      - AC-coupled self-biased inverters with a cross-coupled pair, then a chain
        of three inverters to each of OUT and OUTB (42 um output pfet, so one
-       rated load moves its edge by about 0.9 degrees).
-     - 24
+       rated load moves its edge by about 0.9 degrees). EN switches both
+       rails of the input stage and of the pair, and clamps the inverter
+       inputs, with nothing added on the ring nodes.
+     - 30
      - 4
    * - sulmo_div23
      - Modular 2/3 cell of two static flip-flops, every state returns to the
@@ -268,12 +275,14 @@ closed-loop run.
      - RC ramp and AC-coupled slicer whose level an integrator sets so that
        the mean of OUT, summed with a 7-bit R-2R ladder, sits at VDD/2. This
        is not yet the edge-adjust driver that the specification names.
-     - 26
+       EN low holds the input at a rail and every leg, the reference and the
+       integrator off.
+     - 46
      - 37
    * - sulmo_dcc_det
      - Charge-integrating duty detector, SWAP selects the clock or its
-       inverse ahead of the phase generator.
-     - 21
+       inverse ahead of the phase generator. EN low cuts its bias.
+     - 25
      - 3
    * - sulmo_sa
      - StrongARM latch, isolating inverters, NOR output latch.

@@ -489,3 +489,70 @@ table keeps each finding with its cover.
      - The ACQUIRE timeout is about 14.4 us, not the 12.8 us of the plan text.
      - Plan text corrected, logic unchanged.
      - logic bench case of a target outside every band
+
+8. Findings on power-down and start-up
+--------------------------------------
+
+The bench rework and the power-down plan were reviewed by reading the
+netlists, the start-up bench and the failure log, with short operating-point
+and transient runs. The table keeps each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G10
+     - high
+     - With EN low the bias, detection bias and ring drew 2.1 mA at tt and
+       the phase buffers about 1.3 mA, and the detection bias's reference
+       loop has a second stable state at high current.
+     - EN lifts IRDD to VDD and clamps the static path's storage nodes, a
+       clamp holds GN low until NREF conducts, the amplifier on GN is a
+       low-threshold pfet pair, start-up feeds are off at the operating
+       point, and each phase buffer has rail switches on its input stage.
+     - standby_current; start_frequency and restart_frequency at every
+       corner; the fast supply ramp (make startup-ramp, in the datasheet)
+   * - G13
+     - high
+     - The start-up bench ended at 256.9 MHz at ss, -40 C and 1.71 V with res
+       and cap high, where band 3 at Vd = 0 runs near 478 MHz.
+     - As G10, and the start is judged by its absolute final frequency at
+       the crossings too.
+     - crossing_start_frequency in the crossing configuration
+   * - P1
+     - high
+     - In IDLE the DCC's detector bias and its driver, which oscillated at
+       mid rail, drew 119 to 244 uA, which a bench without the DCC would not
+       see.
+     - The detector and the driver gain EN, and the standby bench holds the
+       whole analog top at its IDLE controls with REF running.
+     - standby_current at tt, ss and ff
+   * - P2
+     - high
+     - A loop that starts into its high-current state passes a settle time
+       and a re-enable error judged only against its own final frequency.
+     - final_mhz, the lower final frequency of the two starts, is held at
+       500 MHz at every corner and in the model's settle run, and a copy
+       without one start-up device was run once.
+     - start_frequency; the model's settle check; failure log
+   * - P4
+     - medium
+     - A power-down of 2 us at the 25 ps step with a second settle roughly
+       tripled the start-up bench.
+     - EN falls once the first start is steady, stays low for the minimum
+       off time with the step limit lifted, and standby current has its own
+       short bench.
+     - the README's CI time
+   * - P5
+     - medium
+     - One footer under both input inverters left the buffer's cross-coupled
+       pair resolving mid-way, 91 to 233 uA a buffer.
+     - Switches at both rails of each input inverter and of the pair, and
+       clamps on the inverter inputs, none on the ring nodes; the phases and
+       osc benches run again on the changed buffer.
+     - phases and osc benches at every corner and the ten samples

@@ -171,6 +171,54 @@ block, in the order they were met.
   settling at tt goes from 0.97 to 1.27 us, and the model's settle run,
   whose 1.2 us limit was set with the bias already running, must be set
   again before the loop, model and jitter benches are run on it.
+- The third form is now in the cells. With EN low, bias, detection bias and
+  ring draw 2.1 nA at tt, 41 nA at ss and 0.45 nA at ff (single-copy
+  operating point in the kit's hsa mode), and the operating point with EN
+  high lies within 2 mV of the former one at tt, ss and ff (XR, +4 mV at
+  ff, 125 C and 1.71 V). Failures met on the way follow.
+- The GN clamp never released at ff, -40 C with res and cap high. One weak
+  pull-up (0.42/8 um, about 2 uA at 1.89 V) matched the 2 uA that a
+  half-size NREF copy sinks on the bias cell's current alone, so GN stayed
+  at 3 mV and the ring ran on the bias cell's current. Fix: two pull-ups in
+  series (0.5 to 1 uA) against a full-size copy of the NREF diode.
+- Holding the opamp's X node low while G2 charged released X with G2 near
+  0.57 V, where 0.35 V was needed. G2 overshot to 1.15 V and the Miller
+  capacitor slewed back on the 0.5 uA tail, 2.2 us to settle at tt. Fix: a
+  second feed pulls X up while XA is starved (1.35 us).
+- After EN fell, VBF and VBS ran down only on their diodes' leakage, so the
+  ring ran on at reduced current for 100 to 200 ns. Fix: clamps on VBF and
+  VBS. The bias cell's XS recovered on the set resistor's 0.3 us time
+  constant and was 29 mV from its off level after 200 ns. Fix: a pfet clamp
+  that lifts XS to VDD. Every storage node is then within 10 mV of its off
+  level 49 ns after EN falls (X and CZ at ss), so the minimum off time is
+  stated as 200 ns.
+- A copy without the start-up feed that holds X low (XNCCF) still reached
+  598.2 MHz at tt, in 2.25 us, and at ss sat at 270 to 290 MHz for 2.5 us
+  and was at 522.8 MHz and still rising 3.7 us after EN (scratch start-up
+  deck outside CI). Neither start latched, so that removal does not turn
+  start_frequency red at ss, and settle_us would miss its 3.5 us there.
+- Scratch decks without signoff's initialisation (ngbehavior=hsa) read the
+  ring 1.7 % low at tt and 2.7 % low at ss and hid the rdd bench's failure
+  below. Scratch decks now take signoff's .spiceinit.
+- The rdd bench's operating point failed at ss with the new amplifier and
+  clamps. gmin and source stepping failed, and the transient operating
+  point behind them left the dead copy unsettled (G2 at 0.65 V against
+  0.96 V), so the loop read -0.8 dB at 10 kHz and had no crossover. The
+  single copy converges at every corner. The dead copy's 1 uF on DS and the
+  opamp's Miller capacitor form a double integrator that a transient does
+  not settle, and rshunt, nodesets and longer transients each cured one
+  corner and broke another. Fix: 100 Ohm in series with the 1 uF, which
+  damps that loop, and a 10 ms transient operating point at 1 us steps.
+  The margin moves by 0.4 deg at tt and 0.3 deg at ss against the bare
+  1 uF, and the bench takes about 40 s at tt and 150 s at ss instead of 6 s.
+- The start-up bench at ss, -40 C and 1.71 V read 199.4 MHz with a settle
+  time of 6 ns. Before the static path has started, the phase buffers
+  oscillate on their own near 199 MHz (their self-biased inverters, the
+  cross-coupled pair and the input MIMs form a multivibrator) and kick the
+  stopped ring nodes by up to 0.11 V, and the steady check stopped on that
+  at 0.5 us. Fix: the bench reads the ring across O0P and O0N at 0.2 V,
+  where the ring swings about +/-0.45 V. The buffers' own oscillation with a
+  stopped ring is not fixed. It ends once the ring runs and drives them.
 - The four phase buffers draw about 1.3 mA with EN low, through their
   self-biased input inverters (same sweep with the buffers removed: 4 nA).
   Fix: rail switches in each buffer (section 7), 0.9 nA a buffer at tt.

@@ -24,11 +24,12 @@ AVERAGE = 10
 FINAL_NS = 200.0
 STEADY = 0.002
 
-# The ring is read across O0P and O0N, since with the ring stopped the phase
-# buffers can toggle on their own (near 199 MHz at ss, -40 C, 1.71 V) and PH0
-# would read that as a start. Its edges are taken slightly above zero so that
-# a stopped ring gives none.
-RING_LEVEL = 0.05
+# The ring is read across O0P and O0N at 0.2 V. Before the ring starts, the
+# phase buffers can oscillate on their own (near 199 MHz at ss, -40 C, 1.71 V)
+# and kick the stopped ring nodes by up to 0.11 V through their input MIMs,
+# which PH0 or a lower level would read as a start. The ring swings about
+# +/-0.45 V across its outputs.
+RING_LEVEL = 0.2
 
 
 def log(text):

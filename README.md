@@ -86,9 +86,9 @@ figure, so the run ends in SIGNOFF OPEN. The rows missed are the random jitter
 at ss and ff, the phase spacing under mismatch (the buffers' single-ended
 inputs, then the ring's pfet loads), and the oscillator at the crossings of
 resistor and capacitor corners. Each has three recorded attempts in
-doc/failures.rst. With EN low the detection bias and the ring keep running.
-Two power-down forms failed, and a third works on the start-up, osc and rdd
-benches but is not in the cells yet (failure log). The duty rows wait for the
+doc/failures.rst. With EN low every analog block draws leakage only, and the
+detection bias starts from zero into its one intended state at every rise of
+EN (standby and start-up benches). The duty rows wait for the
 rebuilt DCC driver, and the flow rows for the OpenROAD flow of sulmo_ctrl.
 
 The loop rows in the table above come from the same CI run in the two-run form
@@ -156,6 +156,7 @@ Other targets are given in the following table.
 | `make osc`, `make divider` | one bench at tt |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with no latch, Icarus reset test |
 | `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, outside CI |
+| `make startup-ramp` | the start-up on a 1 us supply ramp with EN high, at tt, ss and ff, outside CI |
 | `make plots`, `make results` | datasheet plots and results tables from the last whole sign-off run |
 
 ## 4. Contents
