@@ -197,6 +197,99 @@ detection core became eight units. The crossings are named as in section 6. All 
      - 251.9 to 587.5
      - 288 / 358 / 443 / 523
 
+With EN low every analog block draws leakage only. The bias cell lifts IRDD to
+VDD, which stops the detection bias and the ring, the detection bias clamps
+its storage nodes (GN, NREF, the opamp's Miller capacitor and its ends, VBF
+and VBS) to their off state, the phase buffers open both rails of their input
+stages, and the DCC holds its driver's input at a rail with its detector's
+bias cut. Every storage node is within 10 mV of its off level 49 ns after EN
+falls (worst of the three corners and the four crossings), so sulmo_ctrl must
+keep EN low for at least 200 ns after every fall. The standby current of the
+analog top with every control at its IDLE value and REF running (standby
+bench, schematic) is given in the following table, from the `signoff sim`
+runs of the standby bench at each corner on the cells of this release. It
+averages the supply current from 25 to 100 ns, after the comparator's latch
+has left the metastable point where the DC solution leaves it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Standby current of sulmo_pll (uA)
+     - 2.65
+     - 3.23
+     - 2.75
+
+sulmo_ctrl's own clocked current on a running REF is not in that figure. It
+is estimated at about 159 uA at 40 MHz, tt and 1.8 V from the synthesised
+netlist's 155 REF-domain flip-flops and the CLK pin energy of their Liberty
+cells, without a clock tree, and is not simulated. The DCC alone draws 7.8 uA
+with EN low at ff, 125 C and 1.71 V, mostly through its new enable switches,
+which no row judges.
+
+The detection bias starts from zero into its one intended state. The start-up
+bench ramps VDD over 10 us with EN low, raises EN with band 3 at Vd = 0,
+lowers EN for 400 ns once the ring is steady and raises it again. The start
+on a 1 us supply ramp with EN already high comes from `make startup-ramp`,
+outside CI, and its settling time is counted from EN's crossing of VDD/2,
+half way up the ramp. The figures are given in the following table, from the
+`signoff sim` runs of the start-up and fast-ramp benches on the cells of this
+release (schematic). The settling time is from EN to the ring frequency within
+1 % of its final value, read across the ring's outputs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 19 19
+
+   * - Corner
+     - First start, settle (us) / final (MHz)
+     - Re-enable, error (%)
+     - 1 us ramp, settle (us)
+     - 1 us ramp, final (MHz)
+   * - tt
+     - 1.331 / 597.2
+     - -0.0002
+     - 1.547
+     - 597.2
+   * - ss
+     - 1.501 / 575.7
+     - -0.004
+     - 1.636
+     - 575.8
+   * - ff
+     - 1.092 / 624.2
+     - -0.001
+     - 1.334
+     - 624.2
+   * - ss cold
+     - 1.631 / 482.8
+     - -0.0002
+     - not run
+     - not run
+   * - ff hot
+     - 1.054 / 603.1
+     - -0.005
+     - not run
+     - not run
+   * - ss rc low
+     - 1.034 / 783.2
+     - -0.005
+     - not run
+     - not run
+   * - ff rc high
+     - 1.659 / 441.0
+     - -0.0001
+     - not run
+     - not run
+
+Before the static path has started, the phase buffers can oscillate on their
+own (near 199 MHz at ss cold), so PH0 toggles for up to about 1.6 us after EN
+rises before it carries the ring's phase.
+
 4. Blocks
 ---------
 
@@ -361,8 +454,8 @@ The block benches ran once at the four crossings of the specification's ranges
 ss at -40 C and 1.71 V with resistors and capacitors high (ss cold), ff at
 125 C and 1.71 V with both low (ff hot), ss at 125 C and 1.71 V with both low
 (ss rc low), and ff at -40 C and 1.89 V with both high (ff rc high). The
-results are given in the following table. The start-up bench was not run at
-the crossings.
+results are given in the following table. The start-up bench at the
+crossings is in section 3 and in the crossing configuration.
 
 .. list-table::
    :header-rows: 1
@@ -423,11 +516,12 @@ own rows at the crossings are judged in signoff/sulmo_crossings.toml.
 The configuration signoff/sulmo.toml of kind models includes the locked limits
 and runs its benches at tt, ss and ff: osc and osc_off (tuning curves with
 detection on and off), rdd (regulation loop margin), phases, divider, pump,
-startup, loop, jitter and model, with ten seeded mismatch samples at tt for the
-phase spacing and the static phase error. The logic bench runs once, since no
-corner bears on it. signoff/sulmo_crossings.toml holds the oscillator's range,
-overlap and temperature-hold rows at the four crossings of the specification's
-ranges. Three planted faults (a count window on the rising REF edge, a pump
+startup (start, power-down and re-enable), standby, loop, jitter and model,
+with ten seeded mismatch samples at tt for the phase spacing and the static
+phase error. The logic bench runs once, since no corner bears on it.
+signoff/sulmo_crossings.toml holds the oscillator's range, overlap and
+temperature-hold rows and the start-up bench's final frequency at the four
+crossings of the specification's ranges. Three planted faults (a count window on the rising REF edge, a pump
 unit of half its current, and a phase buffer's complement output left at its
 former width) must each turn a passing row red.
 

@@ -195,8 +195,11 @@ block, in the order they were met.
 - A copy without the start-up feed that holds X low (XNCCF) still reached
   598.2 MHz at tt, in 2.25 us, and at ss sat at 270 to 290 MHz for 2.5 us
   and was at 522.8 MHz and still rising 3.7 us after EN (scratch start-up
-  deck outside CI). Neither start latched, so that removal does not turn
-  start_frequency red at ss, and settle_us would miss its 3.5 us there.
+  deck outside CI). Neither start latched. At ss the frequency still moved
+  by 6.5 % in the last 200 ns, so the start-up bench's post script would
+  give no figure and its rows would fail there, though start_frequency is
+  not turned red by a latched state. The copy was not run on the start-up
+  bench itself.
 - Scratch decks without signoff's initialisation (ngbehavior=hsa) read the
   ring 1.7 % low at tt and 2.7 % low at ss and hid the rdd bench's failure
   below. Scratch decks now take signoff's .spiceinit.
