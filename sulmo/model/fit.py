@@ -41,6 +41,11 @@ SETTLE_TOP_HZ    = 700e6
 # floor is a failed start and no settling time.
 SETTLE_FLOOR_HZ  = 500e6
 
+# The settle run reads the ring across O0P and O0N at this level, since the
+# phase buffers oscillate on their own until the ring starts and drives them,
+# and kick the stopped ring nodes by up to 0.11 V.
+SETTLE_RING_V    = 0.2
+
 # KLU gives the same waveforms as the default solver here, at less CPU time.
 FIT_OPTIONS      = "klu " + osc.TRUNCATION
 
@@ -86,8 +91,10 @@ def settle_time(corner):
     circuit = circuit.replace(
         enable, f"Ven   en   0 PWL(0 0 {SETTLE_EN:.3e} 0 {SETTLE_EN + 0.5e-9:.3e} {vdd})")
     circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
-    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * SETTLE_TOP_HZ), vdd / 2)
-    settle, final = settle_from(data["time"], data["v(out0)"], data["v(en)"], vdd / 2)
+    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * SETTLE_TOP_HZ), SETTLE_RING_V,
+                      ("v(o0p)", "v(o0n)"))
+    ring = data["v(o0p)"] - data["v(o0n)"]
+    settle, final = settle_from(data["time"], ring, data["v(en)"], vdd / 2, SETTLE_RING_V)
     judge_start(final)
     log(f"start-up: final {final / 1e6:.1f} MHz, settled {settle * 1e9:.0f} ns after EN, "
         f"run stopped at {data['time'][-1] * 1e9:.0f} ns")
@@ -102,20 +109,21 @@ def judge_start(final):
                               f"the intended state and the range the time step was set for")
 
 
-def steady_run(corner, name, circuit, step, level):
-    """OUT0 and EN of a run that ends once OUT0's frequency is steady.
+def steady_run(corner, name, circuit, step, level, clock=("v(out0)",)):
+    """Clock and EN of a run that ends once the clock's frequency is steady.
 
-    A run that reaches SETTLE_STOP found no steady frequency, and fails.
+    The clock is one node, or the difference of two. A run that reaches
+    SETTLE_STOP found no steady frequency, and fails.
     """
-    data = run_paused(corner, name, circuit, settle_control(step, level), ["v(out0)", "v(en)"],
-                      options=FIT_OPTIONS)
+    data = run_paused(corner, name, circuit, settle_control(step, level, clock),
+                      [*clock, "v(en)"], options=FIT_OPTIONS)
     if data["time"][-1] > SETTLE_STOP - SETTLE_CHECK / 2:
         raise SimulationError(f"start-up: the ring frequency is not steady within "
                               f"{SETTLE_STOP * 1e6:.1f} us")
     return data
 
 
-def settle_control(step, level):
+def settle_control(step, level, clock=("v(out0)",)):
     """Transient that stops once the ring frequency is steady, or at SETTLE_STOP.
 
     Steady means that the rising edges of the last two windows give frequencies
@@ -124,8 +132,8 @@ def settle_control(step, level):
     """
     window = SETTLE_WINDOW * 1e9
     check = f"""
-* rising OUT0 edges in the last two windows, zero elsewhere
-let high = v(out0) gt {level:g}
+* rising clock edges in the last two windows, zero elsewhere
+let high = ({" - ".join(clock)}) gt {level:g}
 let edge = time[1,last] * ((high[1,last] - high[0,last - 1]) gt 0.5)
 let late = edge * (edge gt (reached - {window:g}n))
 let early = edge * (edge gt (reached - {2 * window:g}n)) * (edge lt (reached - {window:g}n))
@@ -199,12 +207,12 @@ echo "{label} check: met $&met at $&reached s"
 """
 
 
-def settle_from(t, clock, enable, level):
+def settle_from(t, clock, enable, level, clock_level=None):
     """(EN to the last period outside 1 % of the final frequency, final frequency)."""
     enable = measure.crossings(t, enable, level)
     if enable.size != 1:
         raise SimulationError(f"start-up: EN rises {enable.size} times, once expected")
-    edges = measure.crossings(t, clock, level)
+    edges = measure.crossings(t, clock, level if clock_level is None else clock_level)
     edges = edges[edges > enable[0]]
     if edges.size < 40:
         raise SimulationError(f"start-up: {edges.size} ring edges after EN")
