@@ -222,6 +222,11 @@ block, in the order they were met.
   at 0.5 us. Fix: the bench reads the ring across O0P and O0N at 0.2 V,
   where the ring swings about +/-0.45 V. The buffers' own oscillation with a
   stopped ring is not fixed. It ends once the ring runs and drives them.
+- The model's settle run, which reads OUT0 over 80 ns windows, stopped on the
+  same buffer oscillation with the detection bias now starting from zero,
+  and its start check failed the model bench at 365.7 MHz at tt and
+  285.0 MHz at ss (clean-clone run of e769b97). Fix: it reads the ring across
+  O0P and O0N at 0.2 V, which gave 587.0 MHz settled 1.33 us after EN at tt.
 - The four phase buffers draw about 1.3 mA with EN low, through their
   self-biased input inverters (same sweep with the buffers removed: 4 nA).
   Fix: rail switches in each buffer (section 7), 0.9 nA a buffer at tt.
