@@ -74,6 +74,13 @@ block, in the order they were met.
   deck at ss hung without gmin stepping. Of it only KLU for the kick transient
   was kept, which leaves every jitter figure unchanged at tt, ss and ff and
   takes the bench from about 9 to 6 CPU minutes a corner.
+- With the new detection bias the whole loop deck's operating point at ss
+  failed gmin and source stepping, and ngspice's transient fallback at its
+  default 100 ns steps over 10 us had not finished after 16 minutes
+  (clean-clone run of e769b97). Run directly, a fallback of 1 ns steps over
+  1 us finished in about 2 minutes. Fix, not yet confirmed on a whole loop
+  run: the command benches' decks set the fallback to 1 ns steps over 2 us,
+  longer than the bias start from zero.
 
 2. Ring, detection bias and buffer
 ----------------------------------
