@@ -78,9 +78,12 @@ block, in the order they were met.
   failed gmin and source stepping, and ngspice's transient fallback at its
   default 100 ns steps over 10 us had not finished after 16 minutes
   (clean-clone run of e769b97). Run directly, a fallback of 1 ns steps over
-  1 us finished in about 2 minutes. Fix, not yet confirmed on a whole loop
-  run: the command benches' decks set the fallback to 1 ns steps over 2 us,
-  longer than the bias start from zero.
+  1 us finished in about 2 minutes, but a whole loop bench at ss with a
+  fallback of 1 ns steps over 2 us then failed its start run ("no two
+  feedback edges a reference period apart", signoff sim at ss), so that
+  setting was not kept. Not fixed: the loop rows at ss need the detection
+  bias's DC convergence mended (gmin and source stepping fail with the
+  pfet-pair amplifier and the clamps).
 
 2. Ring, detection bias and buffer
 ----------------------------------
