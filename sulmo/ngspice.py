@@ -99,12 +99,8 @@ def write_deck(corner, name, circuit, analysis, probes, includes=(), options="")
              f".include {corner.header}",
              f".include {corner.netlist}"]
     lines += [f".include {top / inc}" for inc in includes]
-    # Where gmin and source stepping fail (the detection bias at ss), the
-    # operating point falls back on a transient. Its default 100 ns steps over
-    # 10 us did not finish on the whole loop deck at ss, and 1 ns steps over
-    # 2 us, longer than the bias start from zero, did.
     lines += [".options method=trap " + options, circuit.strip(), ".control",
-              "set num_threads=1", "optran 1 1 1 1n 2u 0", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
               "option noinit", "save " + " ".join(probes), analysis,
               f"wrdata {name}.dat " + " ".join(probes),
               ".endc", ".end", ""]
