@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from sulmo import measure, osc
+from sulmo import measure, osc, startup
 from sulmo.model.parameters import BANDS, Band, LoopParameters, ModelError
 from sulmo.ngspice import SimulationError, read_wrdata, run, run_deck, write_deck
 
@@ -41,10 +41,9 @@ SETTLE_TOP_HZ    = 700e6
 # floor is a failed start and no settling time.
 SETTLE_FLOOR_HZ  = 500e6
 
-# The settle run reads the ring across O0P and O0N at this level, since the
-# phase buffers oscillate on their own until the ring starts and drives them,
-# and kick the stopped ring nodes by up to 0.11 V.
-SETTLE_RING_V    = 0.2
+# The settle run reads the ring across O0P and O0N at the start-up bench's
+# level, since the phase buffers oscillate on their own until the ring starts.
+SETTLE_RING_V    = startup.RING_LEVEL
 
 # KLU gives the same waveforms as the default solver here, at less CPU time.
 FIT_OPTIONS      = "klu " + osc.TRUNCATION
