@@ -32,12 +32,7 @@ Xbiasd vdd 0 en irddd icpd                                 sulmo_bias
 XPicpd icpd icpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrddd  vdd 0 en irddd vctp vctn rdden vbfd vbsd vbpd          sulmo_rdd
 Xringd vdd 0 vbfd vbsd vbpd b0 b1 d0p d0n d1p d1n d2p d2n d3p d3n sulmo_ring
-* The 1 uF and the opamp's Miller capacitor make the dead copy's DC loop a
-* double integrator, which the transient operating point could not settle
-* once gmin and source stepping failed (at ss). 100 Ohm in series damps it,
-* and moves the margin by about 0.4 deg against the bare 1 uF.
-Cdead  deadc 0 1u
-Rdead  xrddd.ds deadc 100
+Cdead  xrddd.ds 0 1u
 
 * unit AC current into each G2
 Iinj   0 xrdd.g2  dc 0 ac 1
@@ -61,15 +56,11 @@ Cw_vbfd  vbfd  0  10f
 Cw_vbsd  vbsd  0  10f
 Cw_vbpd  vbpd  0  10f
 
-
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-
-* operating point by a 10 ms transient where stepping fails
-optran 1 1 1 1u 10m 0
 
 * loop gain at Vd = 0
 * Below a few kHz the 1 uF no longer holds DS, so the sweep starts at 10 kHz.

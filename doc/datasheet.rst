@@ -336,12 +336,13 @@ closed-loop run.
        and degenerated control pairs of low-threshold devices in the V-I
        converter, load replica for VBP. Three quarters of the ring's
        reference current is (VDD - VBP) over 63 kOhm, so it follows the
-       replica's swing. A low-threshold pfet pair on GN and a clamp that
-       holds GN low until NREF conducts keep that loop out of its
-       high-current state, start-up feeds that are off at the operating
-       point charge GN and the Miller capacitor, and EN low clamps every
-       storage node to its off state within 200 ns.
-     - 85
+       replica's swing. The amplifier on GN adds a low-threshold pfet
+       pair, which still works with its inputs near ground, to an nfet
+       pair; with a clamp that holds GN low until NREF conducts they keep
+       that loop out of its high-current state. Start-up feeds that are off
+       at the operating point charge GN and the Miller capacitor, and EN
+       low clamps every storage node to its off state within 200 ns.
+     - 90
      - 7
    * - sulmo_ring
      - Four stages, each a slow pair from the previous stage and a fast pair

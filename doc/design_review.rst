@@ -512,9 +512,11 @@ and transient runs. The table keeps each finding with its cover.
        the phase buffers about 1.3 mA, and the detection bias's reference
        loop has a second stable state at high current.
      - EN lifts IRDD to VDD and clamps the static path's storage nodes, a
-       clamp holds GN low until NREF conducts, the amplifier on GN is a
-       low-threshold pfet pair, start-up feeds are off at the operating
-       point, and each phase buffer has rail switches on its input stage.
+       clamp holds GN low until NREF conducts, the amplifier on GN has a
+       low-threshold pfet pair beside an nfet pair (the pfet pair alone
+       left ngspice without an operating point at ss), start-up feeds are
+       off at the operating point, and each phase buffer has rail switches
+       on its input stage.
      - standby_current; start_frequency and restart_frequency at every
        corner; the fast supply ramp (make startup-ramp, in the datasheet)
    * - G13

@@ -81,9 +81,34 @@ block, in the order they were met.
   1 us finished in about 2 minutes, but a whole loop bench at ss with a
   fallback of 1 ns steps over 2 us then failed its start run ("no two
   feedback edges a reference period apart", signoff sim at ss), so that
-  setting was not kept. Not fixed: the loop rows at ss need the detection
-  bias's DC convergence mended (gmin and source stepping fail with the
-  pfet-pair amplifier and the clamps).
+  setting was not kept.
+- Cause and fix of the entry above. With the pfet-pair amplifier on GN,
+  ngspice's gmin stepping failed at every corner on a deck of the bias and
+  detection bias alone, and source stepping failed or passed by chance: the
+  osc bench at ss passed it with the loop filter taken out and failed it
+  with the filter in, and at ss the transient fallback ran for 13 minutes
+  here and past its 20-minute limit in CI (osc bench, crossing ss_cold). The
+  former nfet-pair amplifier converged by gmin stepping. Breaking the loop
+  at GN showed one crossing only, so the circuit has one operating point;
+  an ideal current in place of both pfet tails (the amplifier's and the
+  opamp's, each a mirror of IRDD) made gmin stepping converge, and a tail
+  from an NREF copy or a resistor did not. Fix: a second input pair on GN,
+  nfet, 2 uA from NREF, whose output adds to the pfet pair's. Gmin
+  stepping then converges on the bias and detection bias at tt, ss, ff and
+  three crossings and on the osc bench's operating point at the same six;
+  ss, -40 C passes by source stepping, as with the former amplifier. The
+  operating point moves by under 1 mV, GN forced to 1.5 V returns to it at
+  the three corners and four crossings, and the GN loop's phase margin is
+  48 to 70 deg (scratch decks outside the project). The rdd bench's damped
+  dead copy and its transient setting were then taken out again (loop_pm
+  94.76 / 63.86 / 111.57 deg at tt / ss / ff, signoff sim).
+- The added nfet pair first drew 46.7 uA with EN low at ss (standby bench,
+  signoff sim): XR and VBP then sit near VDD, so both input devices conduct
+  and carry the pfet mirror's current through the tail node into the GN
+  clamp, past the tail switch, while the mirror's output device drives GN
+  against the clamp. Fix: a header on the mirror, off with EN low; bias,
+  detection bias and ring then draw 1.4 nA / 35 nA / 0.4 nA at tt / ss / ff
+  with EN low (single-copy operating point, scratch deck).
 
 2. Ring, detection bias and buffer
 ----------------------------------

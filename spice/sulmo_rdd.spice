@@ -118,21 +118,36 @@ XRSW    VDD    XR     VSS    sky130_fd_pr__res_high_po w=1 l=187
 * 15 uA at tt
 XNSW    XR     GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XNSW2   IRDD   GN     VSS    VSS sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* The amplifier is a low-threshold pfet pair, so it still pulls GN down with
-* XR and VBP near ground and the high-current state cannot hold. Plain
-* pfet_01v8 at L = 1 um leaves too little headroom at ss. The pair sits in its
-* own well on WT.
+* The amplifier has two input pairs whose outputs add on GN. The
+* low-threshold pfet pair still pulls GN down with XR and VBP near ground, so
+* the high-current state cannot hold. Plain pfet_01v8 at L = 1 um leaves too
+* little headroom at ss. The pair sits in its own well on WT.
 XPWT    WT     IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPWA    WA     XR     WT     WT  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPWB    GN     VBP    WT     WT  sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNWA    WA     WA     VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNWB    GN     WA     VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The nfet pair, 2 uA from NREF, carries the gain about the operating point.
+* Its tail does not follow IRDD, and with it ngspice's gmin stepping finds the
+* operating point; with the pfet pair alone gmin and source stepping failed at
+* ss, where the transient fallback took over 20 minutes in the osc bench.
+XNVT    VT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNVA    VA     XR     VT     VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNVB    GN     VBP    VT     VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPVA    VA     VA     VH     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPVB    GN     VA     VH     VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Header off with EN low: XR and VBP then sit near VDD, and the pair would
+* carry 43 uA at ss from this mirror into the GN clamp.
+XPVH    VH     ENN    VDD    VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * dominant pole, well below the replica and mirror poles
 XCGN    GN     VSS    sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 CwXR   XR   VSS 2f $ 10 um
 CwGN   GN   VSS 2f $ 10 um
 CwWA   WA   VSS 1f $ 5 um
 CwWT   WT   VSS 1f $ 5 um
+CwVA   VA   VSS 1f $ 5 um
+CwVT   VT   VSS 1f $ 5 um
+CwVH   VH   VSS 1f $ 5 um
 
 * ------------------------------------------------------------------------------
 * Power-down
