@@ -14,6 +14,11 @@ Sulmo-Clock divider count at the top of band 3
 * ------------------------------------------------------------------------------
 .param code=0
 Vdd    vdd    0      {vdd}
+* The ring's and the buffers' supplies rise in the first 0.1 ns, before the
+* kick. Powered from the start, the ring at its symmetric DC point and the
+* buffers at their trip points left ngspice without an operating point at
+* ff, and its transient fallback, in which the buffers oscillate, did not end.
+Vring  vddr   0      PWL(0 0 0.1n {vdd})
 Ven    en     0      {vdd}
 Vrdd   rdden  0      {vdd}
 Vb0    b0     0      {vdd}
@@ -31,7 +36,7 @@ Vctn   vctn   0      0.15
 * ------------------------------------------------------------------------------
 * Oscillator, divider and their loads
 * ------------------------------------------------------------------------------
-Xosc   vdd 0 en rdden b0 b1 vctp vctn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kick ring_core
+Xosc   vdd vddr 0 en rdden b0 b1 vctp vctn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kick ring_core
 Xdiv   vdd 0 ph0 p0 p1 p2 fb sulmo_div
 Xdcc   vdd 0 ph0 input_replica
 Xpfd   vdd 0 fb input_replica

@@ -7,9 +7,13 @@ Sulmo-Clock oscillator tuning curves, detection on
 * Supplies and controls
 * ------------------------------------------------------------------------------
 * one supply per block so that each power can be read
-Vring  vddr   0      {vdd}
+* The ring's and the buffers' supplies rise in the first 0.5 ns. With the
+* ring at its symmetric DC point and the buffers at their trip points, ngspice
+* found no operating point at several corners and temperatures, and its
+* transient fallback, in which the buffers oscillate, ran past 20 minutes.
+Vring  vddr   0      PWL(0 0 0.5n {vdd})
 Vbias  vdda   0      {vdd}
-Vbuf   vddb   0      {vdd}
+Vbuf   vddb   0      PWL(0 0 0.5n {vdd})
 Ven    en     0      {vdd}
 Vrdd   rdden  0      {vdd}
 

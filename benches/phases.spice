@@ -28,7 +28,7 @@ Vctn   vctn   0      {vdd/2}
 * ------------------------------------------------------------------------------
 * All pins loaded
 * ------------------------------------------------------------------------------
-Xall   vdd 0 en rdden b0 b1 vctp vctn pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ka ring_core
+Xall   vdd vdd 0 en rdden b0 b1 vctp vctn pa0 pa1 pa2 pa3 pa4 pa5 pa6 pa7 ka ring_core
 Xdiva  vdd 0 pa0 phase_dummy
 Xla0   pa0 0 0 vdd vdd xa0 sky130_fd_sc_hd__clkbuf_2
 Xla1   pa1 0 0 vdd vdd xa1 sky130_fd_sc_hd__clkbuf_2
@@ -50,7 +50,7 @@ Cla7   pa7    0      20f
 * ------------------------------------------------------------------------------
 * PH0 alone loaded
 * ------------------------------------------------------------------------------
-Xone   vdd 0 en rdden b0 b1 vctp vctn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 kb ring_core
+Xone   vdd vdd 0 en rdden b0 b1 vctp vctn pb0 pb1 pb2 pb3 pb4 pb5 pb6 pb7 kb ring_core
 Xdivb  vdd 0 pb0 phase_dummy
 Xlb0   pb0 0 0 vdd vdd xb0 sky130_fd_sc_hd__clkbuf_2
 Clb0   pb0    0      20f

@@ -5,8 +5,10 @@
 * PH0 is stage 0 OUT, which drives the divider and DCC inputs in the IP, so
 * the bench that uses this core places those inputs (or their replica) on it.
 * O0P is brought out only for the kick that starts the ring.
+* VDDR supplies the ring and the phase buffers, so that a bench can raise it
+* from zero at the start of its run.
 
-.subckt ring_core VDD VSS EN RDDEN B0 B1 VCTP VCTN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 O0P
+.subckt ring_core VDD VDDR VSS EN RDDEN B0 B1 VCTP VCTN PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 O0P
 
 * ------------------------------------------------------------------------------
 * Bias, control filter, detection bias, ring
@@ -14,7 +16,7 @@
 Xbias  VDD VSS EN irdd icp                                       sulmo_bias
 Xlf    VCTP VCTN VSS                                             sulmo_lf
 Xrdd   VDD VSS EN irdd VCTP VCTN RDDEN vbf vbs vbp                  sulmo_rdd
-Xring  VDD VSS vbf vbs vbp B0 B1 O0P o0n o1p o1n o2p o2n o3p o3n sulmo_ring
+Xring  VDDR VSS vbf vbs vbp B0 B1 O0P o0n o1p o1n o2p o2n o3p o3n sulmo_ring
 
 * pump reference input on ICP
 XPicp  icp icp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -22,10 +24,10 @@ XPicp  icp icp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 p
 * ------------------------------------------------------------------------------
 * Phase buffers
 * ------------------------------------------------------------------------------
-Xd2s0  VDD VSS EN O0P o0n PH0 PH4                                   sulmo_d2s
-Xd2s1  VDD VSS EN o1p o1n PH1 PH5                                   sulmo_d2s
-Xd2s2  VDD VSS EN o2p o2n PH2 PH6                                   sulmo_d2s
-Xd2s3  VDD VSS EN o3p o3n PH3 PH7                                   sulmo_d2s
+Xd2s0  VDDR VSS EN O0P o0n PH0 PH4                                   sulmo_d2s
+Xd2s1  VDDR VSS EN o1p o1n PH1 PH5                                   sulmo_d2s
+Xd2s2  VDDR VSS EN o2p o2n PH2 PH6                                   sulmo_d2s
+Xd2s3  VDDR VSS EN o3p o3n PH3 PH7                                   sulmo_d2s
 
 * ------------------------------------------------------------------------------
 * Dummy divider and DCC inputs on PH1 to PH7

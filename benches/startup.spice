@@ -27,7 +27,7 @@ Vctn   vctn   0      PWL(0 0 10u {vdd/2})
 * ------------------------------------------------------------------------------
 * Oscillator, band 3 and detection on
 * ------------------------------------------------------------------------------
-Xosc   vdd 0 en vdd vdd vdd vctp vctn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kick ring_core
+Xosc   vdd vdd 0 en vdd vdd vdd vctp vctn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 kick ring_core
 Xdum   vdd 0 ph0 phase_dummy
 Cw_en  en     0      10f
 

@@ -102,6 +102,20 @@ block, in the order they were met.
   48 to 70 deg (scratch decks outside the project). The rdd bench's damped
   dead copy and its transient setting were then taken out again (loop_pm
   94.76 / 63.86 / 111.57 deg at tt / ss / ff, signoff sim).
+- With the nfet pair the clean-clone run still stopped three benches on the
+  transient fallback: the osc bench's -40 C run at ff, 1.71 V with res and
+  cap low (past 20 minutes), the divider bench at ff and the loop bench at
+  ff (past an hour). On scratch decks the operating point failed only with
+  the ring powered at its symmetric DC point and the phase buffers at their
+  trip points, or, in the loop deck, with O0P and O0N held apart by .ic, and
+  the fallback was slow because the buffers oscillate in it. Fix in the
+  benches: the osc, osc_off and divider benches raise the ring's and the
+  buffers' supplies from zero in their first 0.5 ns (0.1 ns in the divider
+  bench, before its kick), and the loop deck starts its ring by a 20 fC kick
+  instead of the .ic. Their operating points then converge by gmin or
+  source stepping at the corners and temperatures tried (loop bench at tt
+  and ff, divider at tt, ss and ff, osc at ff and two crossings, signoff
+  sim).
 - The added nfet pair first drew 46.7 uA with EN low at ss (standby bench,
   signoff sim): XR and VBP then sit near VDD, so both input devices conduct
   and carry the pfet mirror's current through the tail node into the GN

@@ -168,8 +168,12 @@ Xload clkout 0 0 vload vload loadout sky130_fd_sc_hd__clkbuf_16
 Cload clkout 0 50f
 {phase_loads()}
 {controls(vdd, band, pump_code, DIVIDE, DCC_CODE)}
-* filter preset, and ring stage 0 unbalanced so that the ring starts at once
-.ic v(xpll.vctp)={vctp:.4f} v(xpll.vctn)={vctn:.4f} v(xpll.o0p)={vdd:g} v(xpll.o0n)={vdd - 0.4:g}
+* Filter preset, and a 20 fC kick on O0P at once to start the ring. Holding
+* O0P and O0N apart by .ic instead left ngspice without an operating point at
+* ff and ss (gmin and source stepping failed, and the transient fallback ran
+* past an hour).
+.ic v(xpll.vctp)={vctp:.4f} v(xpll.vctn)={vctn:.4f}
+Ikick 0 xpll.o0p PULSE(0 100u 10p 50p 50p 0.2n 1)
 * Detector flip-flops cleared, as EN low leaves them. A release of EN would
 * restart the bias, and the ring's first cycles then run slow by 2 %.
 .ic v(xpll.xpfd.qu)=0 v(xpll.xpfd.qd)=0 v(xpll.xpfd.qbu)={vdd:g} v(xpll.xpfd.qbd)={vdd:g}

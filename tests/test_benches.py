@@ -463,15 +463,20 @@ def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
         osc.read_deck_run(tmp_path / "osc_cold.dat", 1.8)
 
 
+SCHEDULE_SOURCES = ("Vcode0", "Vcode1", "Vhalf")
+
+
 def deck_sources(deck):
-    """PWL sources of a deck, each as (times in s, levels), and its control lines."""
+    """The schedule's PWL sources of a deck, each as (times in s, levels), and its control lines."""
     text = deck.read_text().replace("\n+", " ")
     sources = {}
     for line in text.splitlines():
-        if "PWL(" in line:
+        if "PWL(" in line and line.split()[0] in SCHEDULE_SOURCES:
             values = line[line.index("PWL(") + 4:line.rindex(")")].replace("n", "").split()
             sources[line.split()[0]] = (np.array(values[0::2], float) * 1e-9,
                                         np.array(values[1::2], float))
+    missing = [name for name in SCHEDULE_SOURCES if name not in sources]
+    assert not missing, f"{deck.name} has no PWL source {', '.join(missing)}"
     control = text[text.index(".control"):]
     return sources, control
 
