@@ -468,10 +468,10 @@ crossings is in section 3 and in the crossing configuration.
      - ss rc low
      - ff rc high
    * - rdd loop phase margin (deg)
-     - 101.5
-     - 77.0
-     - 65.4
-     - 119.0
+     - 101.2
+     - 76.3
+     - 64.9
+     - 118.6
    * - Static phase error (ps)
      - 0.78
      - 0.96
@@ -483,15 +483,15 @@ crossings is in section 3 and in the crossing configuration.
      - 0
      - 0
    * - Reference spur (dBc)
-     - -102.5
+     - -102.6
      - -101.2
-     - -95.9
-     - -107.5
+     - -96.0
+     - -107.4
    * - Phase spacing error (deg)
-     - 0.89
-     - 1.03
-     - 1.43
-     - 0.54
+     - 0.95
+     - 1.04
+     - 1.49
+     - 0.59
    * - Divider count errors, band 3 fully steered
      - 0
      - 0
@@ -503,6 +503,12 @@ The phases bench first failed to measure the two cold crossings, because band
 27 cycles down to 350 MHz in band 3 and 200 MHz in band 0, and the two cold
 crossings were run again with it alone (`signoff sim` of the phases bench on
 signoff/crossings/blocks.toml), giving band 0 at 278 and 232 MHz.
+
+The divider bench's figures come from its own run at the four crossings
+after its ring and buffers were given a supply that rises from zero
+(`signoff sim` of the divider bench on signoff/crossings/blocks.toml), since
+with the former deck its operating point at ss cold did not converge within
+20 minutes.
 
 The divider bench first reported 2 and 1 count errors at the two cold
 crossings, because its runs held 11 FB periods only down to 550 MHz and the

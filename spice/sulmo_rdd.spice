@@ -192,6 +192,13 @@ XPCCS   CCSTART IRDD  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0
 XNCCS   CCSTART G2    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNCCSC  CCSTART ENN   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XNCCF   X      CCSTART VSS   VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* X pulled up while the input device on G1 is starved, so that an overshoot
+* of G2 is not slewed back on the tail alone
+XPCCB   CCBOOST IRDD  VDD    VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNCCB   CCBOOST XA    VSS    VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNCCBC  CCBOOST ENN   VSS    VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XPCCBF  CCFEED IRDD   VDD    VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XNCCBF  CCFEED CCBOOST X     VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire loads
 CwENN  ENN  VSS 2f $ 10 um
@@ -200,6 +207,8 @@ CwHM   HOLDMID VSS 1f $ 5 um
 CwGNS  GNSTART VSS 1f $ 5 um
 CwGNF  GNFEED VSS 1f $ 5 um
 CwCCS  CCSTART VSS 1f $ 5 um
+CwCCB  CCBOOST VSS 1f $ 5 um
+CwCCF  CCFEED VSS 1f $ 5 um
 CwG1   G1   VSS 4f $ 20 um
 CwG2   G2   VSS 3f $ 15 um
 CwDS   DS   VSS 3f $ 15 um
