@@ -237,52 +237,54 @@ lowers EN for 400 ns once the ring is steady and raises it again. The start
 on a 1 us supply ramp with EN already high comes from `make startup-ramp`,
 outside CI, and its settling time is counted from EN's crossing of VDD/2,
 half way up the ramp. The figures are given in the following table, from the
-`signoff sim` runs of the start-up and fast-ramp benches on the cells of this
-release (schematic). The settling time is from EN to the ring frequency within
-1 % of its final value, read across the ring's outputs.
+clean-clone CI run of e743fc8 (start-up bench) and from `signoff sim` runs of
+the fast-ramp bench, on the cells of this release (schematic). The settling
+time is the later of the two starts, from EN to the ring frequency within 1 %
+of its final value, read across the ring's outputs, and the final frequency
+is the lower of the two.
 
 .. list-table::
    :header-rows: 1
    :widths: 22 20 20 19 19
 
    * - Corner
-     - First start, settle (us) / final (MHz)
+     - Settle (us) / final (MHz)
      - Re-enable, error (%)
      - 1 us ramp, settle (us)
      - 1 us ramp, final (MHz)
    * - tt
-     - 1.331 / 597.2
-     - -0.0002
-     - 1.547
-     - 597.2
+     - 1.251 / 597.3
+     - 0.0002
+     - 1.467
+     - 597.3
    * - ss
-     - 1.501 / 575.7
-     - -0.004
-     - 1.636
-     - 575.8
+     - 1.364 / 575.8
+     - -0.003
+     - 1.501
+     - 575.9
    * - ff
-     - 1.092 / 624.2
+     - 1.038 / 624.2
      - -0.001
-     - 1.334
+     - 1.279
      - 624.2
    * - ss cold
-     - 1.631 / 482.8
-     - -0.0002
+     - 1.597 / 482.8
+     - 0.0000
      - not run
      - not run
    * - ff hot
-     - 1.054 / 603.1
+     - 0.958 / 603.7
      - -0.005
      - not run
      - not run
    * - ss rc low
-     - 1.034 / 783.2
-     - -0.005
+     - 0.957 / 783.4
+     - -0.006
      - not run
      - not run
    * - ff rc high
-     - 1.659 / 441.0
-     - -0.0001
+     - 1.562 / 441.1
+     - -0.0003
      - not run
      - not run
 

@@ -112,10 +112,14 @@ block, in the order they were met.
   benches: the osc, osc_off and divider benches raise the ring's and the
   buffers' supplies from zero in their first 0.5 ns (0.1 ns in the divider
   bench, before its kick), and the loop deck starts its ring by a 20 fC kick
-  instead of the .ic. Their operating points then converge by gmin or
-  source stepping at the corners and temperatures tried (loop bench at tt
-  and ff, divider at tt, ss and ff, osc at ff and two crossings, signoff
-  sim).
+  instead of the .ic. On scratch copies of the osc deck two cold runs (ff
+  and ss at -40 C and 1.71 V with res and cap low) still take the fallback,
+  which then ends in a few seconds since nothing in the deck oscillates.
+- Taking the X boost feed out made the operating point converge more often
+  at -40 C, but the opamp then settled slowly after a start: the start-up
+  bench at ss, -40 C ended at 542.9 MHz, above the osc bench's band 3 top
+  of 509.7 MHz, and the model's settle run still drifted by 10.85 % at its
+  end at tt, ss and ff (clean-clone run of e103256). The feed stays.
 - The added nfet pair first drew 46.7 uA with EN low at ss (standby bench,
   signoff sim): XR and VBP then sit near VDD, so both input devices conduct
   and carry the pfet mirror's current through the tail node into the GN
