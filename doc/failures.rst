@@ -52,6 +52,11 @@ block, in the order they were met.
   at 9.5 us with the limit lifted and sets the 25 ps limit at EN. Note that at
   ff and -40 C the gear run let the ring start from numerical noise during the
   ramp, 0.3 us before EN, and now the kick after EN starts it.
+- A 33 ps step after EN cut the start-up bench at tt from 422 to 340 CPU
+  seconds with settle_us and final_mhz within 0.1 % at tt, ss and ss, -40 C,
+  but the runs at ff, -40 C and at ff, -40 C with res and cap high had not
+  ended after 15 minutes against 8 at 25 ps (the loop deck at ff showed the
+  same). The bench keeps 25 ps.
 - KLU made the operating point of the oscillator bench's run at ss and
   -40 C fail and hang in the transient's own operating point, so the osc
   decks stay on the default solver. The divider, the model's fit transients
@@ -629,6 +634,18 @@ block, in the order they were met.
   length. At ff a 33 ps step of the
   whole deck again took more Newton iterations than 25 ps, so only tt and ss
   run at 33 ps.
+- The loop bench's short run at ff ran 45 minutes without ending in a
+  clean-clone run of e743fc8 here, and the CI run of 161d21a (the same
+  benches) failed after 91 minutes, which fits the bench's 60-minute limit
+  there. At its preset (0.8856 V and 1.0044 V on the filter) Newton, gmin and
+  source stepping failed on the whole deck's operating point, and ngspice
+  fell back on its 10 us transient of the running loop from zero state.
+  The same deck converged in seconds with its preset 4 mV either way, and
+  scratch sweeps of the start, run-in and short decks at the three corners
+  found 1 failure in 84 runs as written and 1 in 84 with a 1 Tohm shunt on
+  every node, at different presets. A run of the loop deck that falls back is
+  now stopped at ngspice's note and started again with that shunt, then with
+  300 Gohm (at most 3.3 pA a volt); with neither it fails.
 
 9. Jitter
 ---------

@@ -86,6 +86,10 @@ RING_PREFIX     = "onoise.m.xring."
 
 LEFT_OUT        = set()
 
+# A deck whose operating point falls back on ngspice's transient from zero
+# state is started again with a shunt on every node, as in the loop bench.
+OP_NUDGES       = (".options rshunt=1e12", ".options rshunt=3e11")
+
 # KLU gives wrong .noise results, so the noise decks use Sparse.
 NOISE_SOLVER    = "sparse"
 
@@ -116,7 +120,7 @@ def run_control(corner, name, circuit, control, solver="", timeout=1800):
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
     before = cpu_seconds()
-    text = run_deck(corner, name, deck, timeout)
+    text = run_deck(corner, name, deck, timeout, nudges=OP_NUDGES)
     log(f"{name}: {cpu_seconds() - before:.1f} CPU seconds")
     return text
 

@@ -7,6 +7,8 @@ import math
 import os
 import resource
 import subprocess
+import sys
+import time
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -123,25 +125,80 @@ def run(corner, name, circuit, analysis, probes, includes=(), options="", timeou
     return read_wrdata(data, len(probes), probes)
 
 
-def run_deck(corner, name, deck, timeout=3600, paused=False):
+# ngspice's note when Newton, gmin stepping and source stepping have all failed
+# and it looks for the operating point by a transient from zero state instead.
+TRANSIENT_OP = "transient op started"
+POLL_SECONDS = 0.5
+
+
+def run_deck(corner, name, deck, timeout=3600, paused=False, nudges=()):
     """Run a written deck in batch mode, keep its log as NAME.log, and check it.
 
     A `paused` deck stops its transient for checks and resumes it. Each pause
     prints "simulation interrupted", which the check takes as fatal, so one
     such line a met stop condition is dropped before the check.
+
+    `nudges` are extra .options lines, tried in turn when the operating point
+    falls back on ngspice's transient from zero state: such a run is stopped at
+    that note, or not kept if it ended first, and started again with the next
+    line added. With none left the run fails. Without nudges the fallback is
+    let run.
     """
+    deck = Path(deck)
+    text = deck.read_text()
+    attempts = [""] + list(nudges)
+    for number, extra in enumerate(attempts):
+        if extra:
+            deck.write_text(text.replace("\n.control\n", f"\n{extra}\n.control\n", 1))
+        watch = bool(nudges)
+        returncode, output, fell_back = _run_ngspice(corner, name, deck, timeout, watch)
+        if not fell_back:
+            break
+        tried = ", ".join(repr(line or "as written") for line in attempts[:number + 1])
+        print(f"{name}: operating point fell back on the transient from zero state "
+              f"({tried})", file=sys.stderr, flush=True)
+    else:
+        (corner.workdir / f"{name}.log").write_text(output)
+        raise SimulationError(f"{name}: no operating point by Newton, gmin or source stepping "
+                              f"with any of {len(attempts)} option sets")
+    (corner.workdir / f"{name}.log").write_text(output)
+
+    check_log(name, returncode, without_pauses(output) if paused else output)
+    return output
+
+
+def _run_ngspice(corner, name, deck, timeout, watch):
+    """One batch run; returns exit code, log, and whether it was stopped at the fallback."""
+    log = corner.workdir / f"{name}.log"
     try:
-        result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=corner.workdir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                                text=True, errors="replace", timeout=timeout)
-    except subprocess.TimeoutExpired as exc:
-        raise SimulationError(f"{name}: ngspice ran over {timeout} s") from exc
+        with open(log, "w") as sink:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=corner.workdir,
+                                       stdout=sink, stderr=subprocess.STDOUT)
     except OSError as exc:
         raise SimulationError(f"{name}: ngspice could not be started: {exc}") from exc
-    (corner.workdir / f"{name}.log").write_text(result.stdout)
-
-    check_log(name, result.returncode, without_pauses(result.stdout) if paused else result.stdout)
-    return result.stdout
+    deadline = time.monotonic() + timeout
+    fell_back = False
+    with open(log, errors="replace") as source:
+        seen = ""
+        while True:
+            try:
+                process.wait(timeout=POLL_SECONDS)
+                break
+            except subprocess.TimeoutExpired:
+                pass
+            if watch:
+                seen += source.read()
+                fell_back = TRANSIENT_OP in seen.lower()
+                seen = seen[-len(TRANSIENT_OP):]
+            if fell_back or time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                if not fell_back:
+                    raise SimulationError(f"{name}: ngspice ran over {timeout} s")
+                break
+    text = log.read_text(errors="replace")
+    fell_back = watch and TRANSIENT_OP in text.lower()
+    return process.returncode, text, fell_back
 
 
 def without_pauses(text):

@@ -7,10 +7,14 @@ import numpy as np
 import pytest
 
 from sulmo import measure
-from sulmo.ngspice import Corner, SimulationError, check_log, read_wrdata, run
+from sulmo.ngspice import (Corner, SimulationError, check_log, read_wrdata, run, run_deck,
+                           write_deck)
 
 TAU     = 1e-6
 STEP    = "V1 in 0 pwl(0 0 1n 1.8)\nX1 in out lowpass\n"
+# A node held only by capacitors has no DC solution, so ngspice's Newton, gmin
+# and source stepping fail and it falls back on its transient from zero state.
+FLOATING = STEP + "C1 in mid 1p\nC2 mid 0 1p\n"
 
 
 # ------------------------------------------------------------------------------
@@ -138,3 +142,25 @@ def test_corner_rejects_text_supply(signoff_env, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.8V")
     with pytest.raises(SimulationError, match="SIGNOFF_VDD is not a number"):
         Corner.from_env()
+
+
+# ------------------------------------------------------------------------------
+# Operating point fallback
+# ------------------------------------------------------------------------------
+def test_fallback_is_stopped_and_the_next_nudge_runs(signoff_env):
+    corner = Corner.from_env()
+    deck = write_deck(corner, "floating", FLOATING, "tran 5n 100n", ["v(mid)"])
+    text = run_deck(corner, "floating", deck, 60,
+                    nudges=(".options gmin=1e-12", ".options rshunt=1e12"))
+    assert "transient op started" not in text.lower()
+    assert ".options rshunt=1e12\n.control" in deck.read_text()
+    data = read_wrdata(corner.workdir / "floating.dat", 1, ["v(mid)"])
+    # the shunt gives MID 0 V at DC, and the 1.8 V step halves across C1 and C2
+    assert data["v(mid)"][-1] == pytest.approx(0.9, abs=1e-3)
+
+
+def test_fallback_on_every_nudge_fails(signoff_env):
+    corner = Corner.from_env()
+    deck = write_deck(corner, "floating", FLOATING, "tran 5n 100n", ["v(mid)"])
+    with pytest.raises(SimulationError, match="no operating point"):
+        run_deck(corner, "floating", deck, 60, nudges=(".options gmin=1e-12",))
