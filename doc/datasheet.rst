@@ -237,7 +237,7 @@ lowers EN for 400 ns once the ring is steady and raises it again. The start
 on a 1 us supply ramp with EN already high comes from `make startup-ramp`,
 outside CI, and its settling time is counted from EN's crossing of VDD/2,
 half way up the ramp. The figures are given in the following table, from the
-clean-clone CI run of e743fc8 (start-up bench) and from `signoff sim` runs of
+clean-clone CI run of b449f23 (start-up bench) and from `signoff sim` runs of
 the fast-ramp bench, on the cells of this release (schematic). The settling
 time is the later of the two starts, from EN to the ring frequency within 1 %
 of its final value, read across the ring's outputs, and the final frequency

@@ -368,8 +368,8 @@ entry that holds it open.
        their former CPU time. The start-up bench runs on trap with a 25 ps
        step after EN, the oscillator bench reads short windows over all four
        phases, and both configurations run side by side.
-     - the README's measured CI time: 29 minutes and 157 CPU minutes in the
-       clean-clone CI run of a348b5a, against 30 and 150
+     - the README's measured CI time: 32 minutes and 164 CPU minutes in the
+       clean-clone CI run of b449f23, against 30 and 150
    * - G6
      - medium
      - temperature_hold is 4.6 V at ss and 0.59 V at ff, and three of the

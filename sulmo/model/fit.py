@@ -35,6 +35,13 @@ DIVIDER_STEP     = 50e-12
 FIT_SCHEDULE     = osc.Schedule(start_ns=50.0, step_ns=19.5, settle_ns=7.0, first_ns=25.0)
 FIT_TOP_HZ       = 750e6
 SETTLE_TOP_HZ    = 700e6
+# The settle run's maximum step: 40 steps a cycle of SETTLE_TOP_HZ (36 ps). At
+# ff and -40 C that step costs more Newton iterations than a shorter one, as in
+# the loop bench: 350 CPU seconds against 162 at 25 ps on one core, with the
+# settling time 1034 against 1032 ns and the final frequency 613.3 against
+# 615.0 MHz.
+SETTLE_STEPS     = {"ff": 25e-12}
+SETTLE_STEP      = 1.0 / (40 * SETTLE_TOP_HZ)
 
 # Band 3 at Vd = 0 runs at 581 to 626 MHz over the corners, and a detection bias
 # latched in its high-current state at 320 to 327 MHz, so a start below this
@@ -90,7 +97,8 @@ def settle_time(corner):
     circuit = circuit.replace(
         enable, f"Ven   en   0 PWL(0 0 {SETTLE_EN:.3e} 0 {SETTLE_EN + 0.5e-9:.3e} {vdd})")
     circuit += f"Ikick2 0 o0p PULSE(0 100u {SETTLE_EN + 1e-9:.3e} 50p 50p 0.2n 1)\n"
-    data = steady_run(corner, "fit_settle", circuit, 1.0 / (40 * SETTLE_TOP_HZ), SETTLE_RING_V,
+    step = SETTLE_STEPS.get(corner.name, SETTLE_STEP)
+    data = steady_run(corner, "fit_settle", circuit, step, SETTLE_RING_V,
                       ("v(o0p)", "v(o0n)"))
     ring = data["v(o0p)"] - data["v(o0n)"]
     settle, final = settle_from(data["time"], ring, data["v(en)"], vdd / 2, SETTLE_RING_V)
