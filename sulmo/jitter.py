@@ -20,7 +20,8 @@ from scipy.interpolate import CubicSpline
 from sulmo import measure, osc
 from sulmo.model.linear import closed_loop, filter_impedance, open_loop
 from sulmo.model.parameters import Band, LoopParameters
-from sulmo.ngspice import Corner, SimulationError, cpu_seconds, read_wrdata, run_deck
+from sulmo.ngspice import (SHUNT_NUDGES, Corner, SimulationError, cpu_seconds, read_wrdata,
+                           run_deck)
 
 F_REF           = 40e6
 RATIOS          = (8, 15)
@@ -86,10 +87,6 @@ RING_PREFIX     = "onoise.m.xring."
 
 LEFT_OUT        = set()
 
-# A deck whose operating point falls back on ngspice's transient from zero
-# state is started again with a shunt on every node, as in the loop bench.
-OP_NUDGES       = (".options rshunt=1e12", ".options rshunt=3e11")
-
 # KLU gives wrong .noise results, so the noise decks use Sparse.
 NOISE_SOLVER    = "sparse"
 
@@ -120,7 +117,7 @@ def run_control(corner, name, circuit, control, solver="", timeout=1800):
     deck = corner.workdir / f"{name}.sp"
     deck.write_text("\n".join(lines))
     before = cpu_seconds()
-    text = run_deck(corner, name, deck, timeout, nudges=OP_NUDGES)
+    text = run_deck(corner, name, deck, timeout, nudges=SHUNT_NUDGES)
     log(f"{name}: {cpu_seconds() - before:.1f} CPU seconds")
     return text
 

@@ -13,8 +13,8 @@ from scipy.optimize import brentq
 from sulmo import characterise_pump, measure, osc
 from sulmo.model.edge import EdgeLoop
 from sulmo.model.parameters import BANDS, Band, LoopParameters
-from sulmo.ngspice import (Corner, cpu_seconds, read_wrdata, run, run_deck, SimulationError,
-                           write_deck)
+from sulmo.ngspice import (SHUNT_NUDGES, Corner, cpu_seconds, read_wrdata, run, run_deck,
+                           SimulationError, write_deck)
 
 F_REF            = 40e6
 T_REF            = 1 / F_REF
@@ -69,16 +69,6 @@ TIME_STEPS       = {"tt": 1 / (50 * 600e6), "ss": 1 / (50 * 600e6)}
 TIME_STEP        = 25e-12
 OPTIONS          = "klu trtol=20"
 RUN_TIMEOUT      = 3 * 3600
-# The whole deck's operating point is ill-conditioned (ring, phase buffers and
-# divider latches near their trip points). Scratch sweeps of the start, run-in
-# and short decks at the three corners, the preset moved by up to 4 mV, found
-# Newton, gmin and source stepping failing in 1 of 84 runs as written and in 1
-# of 84 with a 1 Tohm shunt on every node, never both for one deck. The deck
-# that failed in CI (short run at ff) then ran ngspice's fallback, a 10 us
-# transient of the running loop, past the bench's hour. Such a run is stopped
-# and started again with that shunt, then with 300 Gohm: at most 3.3 pA a volt,
-# which moves the 26.5 pF filter by under 40 uV in a 300 ns run.
-OP_NUDGES        = (".options rshunt=1e12", ".options rshunt=3e11")
 
 CLEAR_GATE       = "Vcleargate"
 CHECK_LEAD       = 1e-12
@@ -209,7 +199,7 @@ def run_loop(corner, band, vd_preset, ref_edges, stop, name, probes, pump_code=P
     deck = write_deck(corner, name, circuit, analysis, probes, PARENTS, OPTIONS)
     data = corner.workdir / f"{name}.dat"
     data.unlink(missing_ok=True)
-    run_deck(corner, name, deck, RUN_TIMEOUT, paused=control is not None, nudges=OP_NUDGES)
+    run_deck(corner, name, deck, RUN_TIMEOUT, paused=control is not None, nudges=SHUNT_NUDGES)
     return read_wrdata(data, len(probes), probes)
 
 

@@ -130,9 +130,20 @@ def run(corner, name, circuit, analysis, probes, includes=(), options="", timeou
 TRANSIENT_OP = "transient op started"
 POLL_SECONDS = 0.5
 
+# Nudges for a whole-loop or ring deck whose operating point is ill-conditioned
+# (ring, phase buffers and divider latches near their trip points). Scratch
+# sweeps of the loop bench's start, run-in and short decks at the three
+# corners, the preset moved by up to 4 mV, found Newton, gmin and source
+# stepping failing in 1 of 84 runs as written and in 1 of 84 with a 1 Tohm
+# shunt on every node, never both for one deck; the fallback then ran a 10 us
+# transient of the running loop, past the loop bench's hour at ff. The shunts
+# draw at most 3.3 pA a volt, which moves the 26.5 pF filter by under 40 uV in
+# a 300 ns run.
+SHUNT_NUDGES = (".options rshunt=1e12", ".options rshunt=3e11")
+
 
 def run_deck(corner, name, deck, timeout=3600, paused=False, nudges=()):
-    """Run a written deck in batch mode, keep its log as NAME.log, and check it.
+    """Run a written deck in batch mode, its log written to NAME.log, and check it.
 
     A `paused` deck stops its transient for checks and resumes it. Each pause
     prints "simulation interrupted", which the check takes as fatal, so one
@@ -146,6 +157,8 @@ def run_deck(corner, name, deck, timeout=3600, paused=False, nudges=()):
     """
     deck = Path(deck)
     text = deck.read_text()
+    if nudges and "\n.control\n" not in text:
+        raise SimulationError(f"{name}: the deck has no .control line to put a nudge before")
     attempts = [""] + list(nudges)
     for number, extra in enumerate(attempts):
         if extra:
@@ -158,10 +171,8 @@ def run_deck(corner, name, deck, timeout=3600, paused=False, nudges=()):
         print(f"{name}: operating point fell back on the transient from zero state "
               f"({tried})", file=sys.stderr, flush=True)
     else:
-        (corner.workdir / f"{name}.log").write_text(output)
         raise SimulationError(f"{name}: no operating point by Newton, gmin or source stepping "
                               f"with any of {len(attempts)} option sets")
-    (corner.workdir / f"{name}.log").write_text(output)
 
     check_log(name, returncode, without_pauses(output) if paused else output)
     return output

@@ -164,3 +164,11 @@ def test_fallback_on_every_nudge_fails(signoff_env):
     deck = write_deck(corner, "floating", FLOATING, "tran 5n 100n", ["v(mid)"])
     with pytest.raises(SimulationError, match="no operating point"):
         run_deck(corner, "floating", deck, 60, nudges=(".options gmin=1e-12",))
+
+
+def test_nudge_needs_a_control_line(signoff_env):
+    corner = Corner.from_env()
+    deck = corner.workdir / "plain.sp"
+    deck.write_text("* no control block\nV1 in 0 1\nR1 in 0 1k\n.op\n.end\n")
+    with pytest.raises(SimulationError, match="no .control line"):
+        run_deck(corner, "plain", deck, 60, nudges=(".options rshunt=1e12",))
