@@ -55,10 +55,10 @@ Ikick2 0      kick   0
 * from 0.5 us after EN. Each start runs at most 3.7 us, so a settling time up
 * to the 3.5 us BIAS length can still be told from the final frequency.
 *
-* EN then stays low for off_time, the minimum off time that sulmo_ctrl keeps
-* after every fall of EN. The step limit is lifted while the ring is stopped
-* and set again 200 ns before EN rises, more than one lifted step, because
-* the first step after a resume still takes the old step size.
+* EN then stays low for off_time, the 16 REF cycles that sulmo_ctrl keeps it
+* low after every fall and after reset. The step limit is lifted while the
+* ring is stopped and set again 200 ns before EN rises, more than one lifted
+* step, because the first step after a resume still takes the old step size.
 .control
 set num_threads=1
 set wr_singlescale

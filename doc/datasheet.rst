@@ -203,8 +203,9 @@ its storage nodes (GN, NREF, the opamp's Miller capacitor and its ends, VBF
 and VBS) to their off state, the phase buffers open both rails of their input
 stages, and the DCC holds its driver's input at a rail with its detector's
 bias cut. Every storage node is within 10 mV of its off level 49 ns after EN
-falls (worst of the three corners and the four crossings), so sulmo_ctrl must
-keep EN low for at least 200 ns after every fall. The standby current of the
+falls (worst of the three corners and the four crossings). sulmo_ctrl keeps
+EN low for 16 REF cycles (400 ns) after every fall and after reset, however
+short the pll_en write or the reset pulse. The standby current of the
 analog top with every control at its IDLE value and REF running (standby
 bench, schematic) is given in the following table, from the `signoff sim`
 runs of the standby bench at each corner on the cells of this release. It
@@ -434,19 +435,23 @@ given in the following table.
      - 7:0 last frequency count, saturating at 255
      - 0
 
-The sequencer steps through BIAS, SEARCH, ACQUIRE, CAL and RUN. BIAS holds EN
-and PRE for BIAS_CYCLES (140 REF cycles, 3.5 us), long enough for PRE to bring
-Vd from 0.55 V to 10 mV at ss. SEARCH keeps PRE and sets the band bit by bit
+The sequencer steps through IDLE, BIAS, SEARCH, ACQUIRE, CAL and RUN. IDLE
+holds EN low for at least OFF_CYCLES (16 REF cycles, 400 ns) from its entry
+and from reset, and a restart written during that time waits for it. BIAS
+holds EN and PRE for BIAS_CYCLES (140 REF cycles, 3.5 us), long enough for
+PRE to bring Vd from 0.55 V to 10 mV at ss. SEARCH keeps PRE and sets the band bit by bit
 from 64-cycle counts, then counts the band found and its neighbour over 128
 cycles each and keeps the nearer count, the lower band on a tie. Count windows
 open and close on the falling REF edge. ACQUIRE releases PRE and waits for two
 consecutive counts within one of 64 with neither UP nor DN high at a falling
-REF edge. After eight windows without lock it restarts SEARCH once, then sets
-band_fail. CAL takes eight REF cycles a decision (two with the detector reset,
-four integrating, one strobe, then the decision) and loads (A + B + 1) / 2 from
-one search with SWAP low and one with SWAP high. A restart after a loss of
-lock passes through BIAS, so that PRE returns Vd to zero before the band is
-counted again. A watchdog clocked by FB clears LOCK and sets lost on the 11th
+REF edge. After eight windows without lock it returns through IDLE once, so
+that EN stays low for the off time and clears a detection bias that started
+into a wrong state, and the second failure sets band_fail. busy is high
+through the off time. CAL takes eight REF cycles a decision (two with the
+detector reset, four integrating, one strobe, then the decision) and loads
+(A + B + 1) / 2 from one search with SWAP low and one with SWAP high. A
+restart after a loss of lock passes through BIAS, so that PRE returns Vd to
+zero before the band is counted again. A watchdog clocked by FB clears LOCK and sets lost on the 11th
 FB edge after the last REF edge.
 
 6. Crossings of the ranges

@@ -542,6 +542,18 @@ and transient runs. The table keeps each finding with its cover.
        500 MHz at every corner and in the model's settle run, and a copy
        without one start-up device was run once.
      - start_frequency; the model's settle check; failure log
+   * - P3
+     - medium
+     - Two pll_en writes in consecutive REF cycles gave EN low for 25 ns and a
+       reset pulse of one REF cycle for 88 ns, where the detection bias needs
+       200 ns to clear, and a failed acquisition retried with EN high, so a
+       static path that started into a wrong state was never cleared by the
+       IP.
+     - IDLE holds EN low for 16 REF cycles (400 ns) from its entry and from
+       reset, and the first failed acquisition returns through IDLE. busy is
+       high through the off time.
+     - logic bench cases pll_en_one_cycle_low, reset_pulse_one_cycle and
+       failed_acquisition_retries_through_power_down; lock_time
    * - P4
      - medium
      - A power-down of 2 us at the 25 ps step with a second settle roughly

@@ -7,6 +7,8 @@ module sulmo_ctrl #(
     // 3.5 us, since PRE takes Vd from 0.55 V to 10 mV in 3.3 us at ss (0.82 us
     // time constant), which is longer than the start-up settling
     parameter int          BIAS_CYCLES = 140,
+    // 400 ns, twice the time after which EN low has cleared the detection bias
+    parameter int          OFF_CYCLES  = 16,
     parameter logic [15:0] PUMP_SCALE  = 16'h8888
 ) (
     input  logic       ref_clk,
@@ -137,7 +139,8 @@ module sulmo_ctrl #(
     );
 
     sulmo_ctrl_seq #(
-        .BIAS_CYCLES (BIAS_CYCLES)
+        .BIAS_CYCLES (BIAS_CYCLES),
+        .OFF_CYCLES  (OFF_CYCLES)
     ) seq (
         .clk           (ref_clk),
         .rst_n         (ref_rst_n),

@@ -4,7 +4,8 @@
 `timescale 1ns/1ps
 
 module sulmo_ctrl_seq #(
-    parameter int BIAS_CYCLES = 140
+    parameter int BIAS_CYCLES = 140,
+    parameter int OFF_CYCLES  = 16
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -37,6 +38,7 @@ module sulmo_ctrl_seq #(
 );
 
     // Timing in REF cycles from the rising edge that enters a state:
+    //   IDLE     EN low for at least OFF_CYCLES, counted from entry and from reset
     //   BIAS     EN and PRE high for BIAS_CYCLES
     //   SEARCH   four steps, each sets the band and opens a window on the
     //            falling edge 8.5 cycles later: two 64-cycle windows for the
@@ -49,8 +51,10 @@ module sulmo_ctrl_seq #(
     // A count arrives here about 6 cycles after its window closes and the next
     // window opens 2 cycles later, so windows repeat every 72 cycles in lock.
     // LOCK rises on the rising edge after the second good count arrives.
-    localparam int TIMER_WIDTH = $clog2(BIAS_CYCLES > 8 ? BIAS_CYCLES : 8);
+    localparam int TIMER_CYCLES = BIAS_CYCLES > OFF_CYCLES ? BIAS_CYCLES : OFF_CYCLES;
+    localparam int TIMER_WIDTH  = $clog2(TIMER_CYCLES > 8 ? TIMER_CYCLES : 8);
 
+    localparam logic [TIMER_WIDTH-1:0] OFF_LAST    = TIMER_WIDTH'(OFF_CYCLES - 1);
     localparam logic [TIMER_WIDTH-1:0] BIAS_LAST   = TIMER_WIDTH'(BIAS_CYCLES - 1);
     localparam logic [TIMER_WIDTH-1:0] SETTLE_LAST = TIMER_WIDTH'(7);
     localparam logic [8:0]             TARGET      = 9'd128;
@@ -78,6 +82,7 @@ module sulmo_ctrl_seq #(
     logic                   late_window;
 
     logic       advance;
+    logic       off_running;
     logic       settling;
     logic       entering;
     logic       monitoring;
@@ -96,6 +101,7 @@ module sulmo_ctrl_seq #(
     // Decisions
     // ==========================================================================
     assign advance    = pll_en && !restart;
+    assign off_running = (state != IDLE) || (timer > TIMER_WIDTH'(1));
     assign entering   = (state_next != state) || restart;
     assign monitoring = (state == CAL) || (state == RUN);
 
@@ -126,26 +132,30 @@ module sulmo_ctrl_seq #(
     always_comb begin
         state_next = state;
 
+        // A restart during the off time waits for it, since BIAS follows anyway
         if (!pll_en) begin
             state_next = IDLE;
+        end else if (state == IDLE) begin
+            if (timer == '0) state_next = BIAS;
         end else if (restart) begin
             state_next = BIAS;
         end else begin
             case (state)
-                IDLE:    state_next = BIAS;
                 BIAS:    if (timer == '0) begin
                              if (band_auto) state_next = SEARCH;
                              else           state_next = ACQUIRE;
                          end
                 SEARCH:  if (search_finished) state_next = ACQUIRE;
 
-                // A second failed acquisition gives up with band_fail
+                // The first failed acquisition powers the loop down for the off
+                // time, which clears a static path that started into a wrong
+                // state; the second gives up with band_fail
                 ACQUIRE: if (lock_found) begin
                              if (cal_enable) state_next = CAL;
                              else            state_next = RUN;
                          end else if (acquire_timeout) begin
                              if (retried) state_next = HALT;
-                             else         state_next = BIAS;
+                             else         state_next = IDLE;
                          end
 
                 CAL:     if (loss)            state_next = BIAS;
@@ -179,8 +189,8 @@ module sulmo_ctrl_seq #(
     // ==========================================================================
     // State and outputs
     // ==========================================================================
-    // A restart after a failed acquisition or a loss of lock passes through
-    // BIAS, so PRE brings Vd back to zero before the band is counted again.
+    // A restart after a loss of lock passes through BIAS, so PRE brings Vd back
+    // to zero before the band is counted again.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state       <= IDLE;
@@ -191,7 +201,7 @@ module sulmo_ctrl_seq #(
             band        <= 2'd0;
             band_done   <= 1'b0;
             band_fail   <= 1'b0;
-            timer       <= '0;
+            timer       <= OFF_LAST;
             step        <= '0;
             upper_half  <= 1'b0;
             lower_band  <= 2'd0;
@@ -204,8 +214,8 @@ module sulmo_ctrl_seq #(
             state     <= state_next;
             en        <= (state_next != IDLE);
             pre       <= (state_next == IDLE) || (state_next == BIAS) || (state_next == SEARCH);
-            busy      <= (state_next == BIAS) || (state_next == SEARCH) || (state_next == ACQUIRE)
-                      || (state_next == CAL);
+            busy      <= (state_next == IDLE && (off_running || pll_en)) || (state_next == BIAS)
+                      || (state_next == SEARCH) || (state_next == ACQUIRE) || (state_next == CAL);
             locked    <= (state_next == CAL) || (state_next == RUN);
             band_fail <= (state_next == HALT);
 
@@ -227,6 +237,8 @@ module sulmo_ctrl_seq #(
             // Entry
             if (entering) begin
                 case (state_next)
+                    IDLE: if (state != IDLE) timer <= OFF_LAST;
+
                     BIAS: timer <= BIAS_LAST;
 
                     SEARCH: begin

@@ -25,6 +25,7 @@ class Bench:
         self.dut = dut
         self.driver = LoopDriver(dut, **driver_options)
         self.lock_changes = []
+        self.en_changes = []
         self.reset_time = None
 
     @property
@@ -40,6 +41,7 @@ class Bench:
         await Timer(1, "ns")
         self.driver.start()
         cocotb.start_soon(self._watch_lock())
+        cocotb.start_soon(self._watch_en())
         await Timer(99, "ns")
         dut.rst_n.value = 1
         self.reset_time = now()
@@ -52,6 +54,26 @@ class Bench:
             await self.dut.locked.value_change
             await ReadOnly()
             self.lock_changes.append((now(), level(self.dut.locked)))
+
+    async def _watch_en(self):
+        while True:
+            await self.dut.en.value_change
+            await ReadOnly()
+            self.en_changes.append((now(), level(self.dut.en)))
+
+    def off_times(self, since):
+        """Length of each EN-low interval that starts after `since` and has ended."""
+        times = []
+        fall = None
+        for time, value in self.en_changes:
+            if time < since:
+                continue
+            if value == 0:
+                fall = time
+            elif fall is not None:
+                times.append(time - fall)
+                fall = None
+        return times
 
     # --------------------------------------------------------------------------
     # Registers

@@ -14,6 +14,11 @@ from sulmo.model.parameters import Band
 LOCK_LIMIT_US = 25.0
 START_VD = 0.55
 
+# EN low clears the detection bias after 200 ns, and the logic holds it low
+# for 16 REF cycles
+CLEAR_TIME = 200e-9
+OFF_TIME = 400e-9
+
 
 def shifted_bands(centres, gain=125e6):
     params = loop_parameters()
@@ -122,6 +127,80 @@ async def target_outside_every_band(dut):
     await Timer(5, "us")
     assert await bench.read(STATUS) & BAND_FAIL and not bench.locked()
     dut._log.info(f"band_fail {(failed - bench.reset_time) * 1e6:.1f} us after reset")
+
+
+# ------------------------------------------------------------------------------
+# EN off time
+# ------------------------------------------------------------------------------
+def check_off_times(bench, since):
+    times = bench.off_times(since)
+    assert times, "EN never fell"
+    shortest = min(times)
+    bench.dut._log.info(f"EN low for {', '.join(f'{t * 1e9:.0f}' for t in times)} ns")
+    assert shortest >= OFF_TIME - 1e-12, f"EN low for only {shortest * 1e9:.0f} ns"
+
+
+async def short_power_down(dut, pulse):
+    """Lock, apply the pulse from a falling REF edge, check EN's off time and relock."""
+    bench, _ = await locked_bench(dut, 15)
+    since = now()
+    await FallingEdge(dut.ref_clk)
+    await pulse(bench)
+    await Timer(1, "us")
+    check_off_times(bench, since)
+    await bench.wait_lock(60.0)
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def pll_en_one_cycle_low(dut):
+    """CTRL = 0x3E and 0x3F in consecutive REF cycles."""
+    async def pulse(bench):
+        dut.addr.value = CTRL
+        dut.wdata.value = 0x3E
+        dut.we.value = 1
+        await FallingEdge(dut.ref_clk)
+        dut.wdata.value = 0x3F
+        await FallingEdge(dut.ref_clk)
+        dut.we.value = 0
+
+    await short_power_down(dut, pulse)
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def reset_pulse_one_cycle(dut):
+    async def pulse(bench):
+        dut.rst_n.value = 0
+        await Timer(round(bench.driver.params.t_ref / 1e-12), "ps")
+        dut.rst_n.value = 1
+
+    await short_power_down(dut, pulse)
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def failed_acquisition_retries_through_power_down(dut):
+    """A static path latched outside every band, cleared once EN stays low long enough."""
+    params = shifted_bands((300e6, 320e6, 340e6, 360e6))
+    nominal = loop_parameters().bands
+    bench = Bench(dut, params=params, vd=START_VD)
+    await bench.reset()
+    await bench.write(DIV, 15)
+    started = now()
+
+    async def clear_when_powered_down():
+        while True:
+            await dut.en.value_change
+            if level(dut.en) == 0 and now() > started:
+                fall = now()
+                await dut.en.value_change
+                if now() - fall >= CLEAR_TIME:
+                    params.bands = nominal
+                    return
+
+    cocotb.start_soon(clear_when_powered_down())
+    await bench.wait_lock(120.0)
+    status = await bench.read(STATUS)
+    assert status & LOCKED and not status & BAND_FAIL, f"STATUS {status:#04x}"
+    check_off_times(bench, started)
 
 
 # ------------------------------------------------------------------------------
