@@ -439,20 +439,20 @@ The sequencer steps through IDLE, BIAS, SEARCH, ACQUIRE, CAL and RUN. IDLE
 holds EN low for at least OFF_CYCLES (16 REF cycles, 400 ns) from its entry
 and from reset, and a restart written during that time waits for it. BIAS
 holds EN and PRE for BIAS_CYCLES (140 REF cycles, 3.5 us), long enough for
-PRE to bring Vd from 0.55 V to 10 mV at ss. SEARCH keeps PRE and sets the band bit by bit
-from 64-cycle counts, then counts the band found and its neighbour over 128
-cycles each and keeps the nearer count, the lower band on a tie. Count windows
-open and close on the falling REF edge. ACQUIRE releases PRE and waits for two
-consecutive counts within one of 64 with neither UP nor DN high at a falling
-REF edge. After eight windows without lock it returns through IDLE once, so
-that EN stays low for the off time and clears a detection bias that started
-into a wrong state, and the second failure sets band_fail. busy is high
-through the off time. CAL takes eight REF cycles a decision (two with the
-detector reset, four integrating, one strobe, then the decision) and loads
-(A + B + 1) / 2 from one search with SWAP low and one with SWAP high. A
-restart after a loss of lock passes through BIAS, so that PRE returns Vd to
-zero before the band is counted again. A watchdog clocked by FB clears LOCK and sets lost on the 11th
-FB edge after the last REF edge.
+PRE to bring Vd from 0.55 V to 10 mV at ss. SEARCH keeps PRE and sets the
+band bit by bit from 64-cycle counts, then counts the band found and its
+neighbour over 128 cycles each and keeps the nearer count, the lower band on
+a tie. Count windows open and close on the falling REF edge. ACQUIRE releases
+PRE and waits for two consecutive counts within one of 64 with neither UP nor
+DN high at a falling REF edge. After eight windows without lock it returns
+through IDLE once, so that EN stays low for the off time and clears a
+detection bias that started into a wrong state, and the second failure sets
+band_fail. busy is high through the off time. CAL takes eight REF cycles a
+decision (two with the detector reset, four integrating, one strobe, then the
+decision) and loads (A + B + 1) / 2 from one search with SWAP low and one
+with SWAP high. A restart after a loss of lock passes through BIAS, so that
+PRE returns Vd to zero before the band is counted again. A watchdog clocked
+by FB clears LOCK and sets lost on the 11th FB edge after the last REF edge.
 
 6. Crossings of the ranges
 --------------------------
