@@ -554,7 +554,8 @@ and transient runs. The table keeps each finding with its cover.
        reset, and the first failed acquisition returns through IDLE. busy is
        high through the off time.
      - logic bench cases pll_en_one_cycle_low, reset_pulse_one_cycle and
-       failed_acquisition_retries_through_power_down; lock_time
+       failed_acquisition_retries_through_power_down, each checking EN's
+       off time and busy at every falling REF edge inside it; lock_time
    * - P4
      - medium
      - A power-down of 2 us at the 25 ps step with a second settle roughly

@@ -583,6 +583,11 @@ block, in the order they were met.
 - The logic bench's FB-aligned case first let the count-edge fault through,
   because the loop driver placed every FB edge after its REF edge. A 1 ns
   look-ahead lets FB edges fall on either side of REF.
+- busy read low for half a REF cycle after reset, inside EN's off time: the
+  reset synchroniser releases on a rising REF edge and the sequencer left
+  reset with busy at 0 until the next one, so a check of busy at every
+  falling REF edge of an EN-low interval failed the one-cycle reset case.
+  busy now resets to 1, since reset starts the off time in IDLE.
 - A DCC model whose detector offset was added before the swap's sign could not
   be cancelled by the swap. The swap now reverses the duty error and leaves
   the detector's own offset in place, as the circuit does.

@@ -196,7 +196,7 @@ module sulmo_ctrl_seq #(
             state       <= IDLE;
             en          <= 1'b0;
             pre         <= 1'b1;
-            busy        <= 1'b0;
+            busy        <= 1'b1;        // reset starts the off time in IDLE
             locked      <= 1'b0;
             band        <= 2'd0;
             band_done   <= 1'b0;

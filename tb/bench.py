@@ -26,6 +26,7 @@ class Bench:
         self.driver = LoopDriver(dut, **driver_options)
         self.lock_changes = []
         self.en_changes = []
+        self.busy_samples = []
         self.reset_time = None
 
     @property
@@ -42,6 +43,7 @@ class Bench:
         self.driver.start()
         cocotb.start_soon(self._watch_lock())
         cocotb.start_soon(self._watch_en())
+        cocotb.start_soon(self._watch_busy())
         await Timer(99, "ns")
         dut.rst_n.value = 1
         self.reset_time = now()
@@ -61,19 +63,38 @@ class Bench:
             await ReadOnly()
             self.en_changes.append((now(), level(self.dut.en)))
 
-    def off_times(self, since):
-        """Length of each EN-low interval that starts after `since` and has ended."""
-        times = []
-        fall = None
+    async def _watch_busy(self):
+        """busy at each falling REF edge, with EN and the synchronised reset."""
+        dut = self.dut
+        while True:
+            await FallingEdge(dut.ref_clk)
+            await ReadOnly()
+            self.busy_samples.append((now(), level(dut.en), level(dut.busy),
+                                      level(dut.ref_rst_n)))
+
+    def en_low_intervals(self, since):
+        """(fall, rise) of each EN-low interval that starts after `since` and has ended."""
+        intervals, fall = [], None
         for time, value in self.en_changes:
             if time < since:
                 continue
             if value == 0:
                 fall = time
             elif fall is not None:
-                times.append(time - fall)
+                intervals.append((fall, time))
                 fall = None
-        return times
+        return intervals
+
+    def off_times(self, since):
+        return [rise - fall for fall, rise in self.en_low_intervals(since)]
+
+    def off_time_busy(self, since):
+        """busy at the falling REF edges out of reset inside each EN-low interval
+        that starts after `since` and has ended, as (time, busy) pairs."""
+        intervals = self.en_low_intervals(since)
+        return [(time, busy) for time, en, busy, out_of_reset in self.busy_samples
+                if out_of_reset and not en
+                and any(fall < time < rise for fall, rise in intervals)]
 
     # --------------------------------------------------------------------------
     # Registers

@@ -138,6 +138,10 @@ def check_off_times(bench, since):
     shortest = min(times)
     bench.dut._log.info(f"EN low for {', '.join(f'{t * 1e9:.0f}' for t in times)} ns")
     assert shortest >= OFF_TIME - 1e-12, f"EN low for only {shortest * 1e9:.0f} ns"
+    samples = bench.off_time_busy(since)
+    assert samples, "no REF edge sampled busy while EN was low"
+    quiet = [time for time, busy in samples if not busy]
+    assert not quiet, f"busy low with EN low at {quiet[0] * 1e9:.1f} ns"
 
 
 async def short_power_down(dut, pulse):
