@@ -429,7 +429,7 @@ given in the following table.
      - STATUS
      - 0 locked, 1 lost, 2 band_done, 3 band_fail, 4 dcc_done, 5 dcc_fail,
        6 busy, 7 refused. lost and refused are sticky and cleared by writing 1.
-     - 0
+     - 64 (busy, since reset starts the off time)
    * - 6
      - COUNT
      - 7:0 last frequency count, saturating at 255
