@@ -368,8 +368,8 @@ entry that holds it open.
        their former CPU time. The start-up bench runs on trap with a 25 ps
        step after EN, the oscillator bench reads short windows over all four
        phases, and both configurations run side by side.
-     - the README's measured CI time: 31 minutes and 168 CPU minutes in the
-       clean-clone CI run of 1529f6e, on a machine a fifth slower than for
+     - the README's measured CI time: 31 minutes and 167 CPU minutes in the
+       clean-clone CI run of dfd1cb1, on a machine a fifth slower than for
        d709c35 (26 and 137), against 30 and 150
    * - G6
      - medium
