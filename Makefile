@@ -1,18 +1,40 @@
 # ==============================================================================
 # Makefile                     Benches, tests and sign-off of Sulmo-Clock
 # ==============================================================================
-PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop osc divider test plots results pending clean lint synth reset-test crossings \
-        startup-ramp
+# The Python packages live in a virtual environment under build/, since a
+# distribution's own python3 is often externally managed (PEP 668). Every
+# recipe runs with that environment first on PATH, so the benches' python3
+# under signoff is the environment's too. BASE_PYTHON, which makes it, is the
+# python3 that PATH gives before that change.
+BASE_PYTHON := $(shell command -v python3)
+VENV        := $(CURDIR)/build/venv
+export VIRTUAL_ENV := $(VENV)
+export PATH        := $(VENV)/bin:$(PATH)
+PYTHON      := python3
 
-setup:
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+.PHONY: setup loop loop-whole osc divider test plots results pending clean lint synth reset-test \
+        crossings startup-ramp
+
+setup: $(VENV)/installed
+
+# made again from nothing whenever requirements.txt changes
+$(VENV)/installed: requirements.txt
+	@test -n "$(BASE_PYTHON)" || { echo "no python3 on PATH"; exit 1; }
+	rm -rf $(VENV)
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # Closed loop at the typical corner, printing its figures
 loop: setup
 	signoff sim signoff/sulmo.toml loop --corner tt
+
+# The whole transistor loop at tt from the loop bench's start, and the edge
+# model from the same start, outside CI (about an hour of one core)
+loop-whole: setup
+	signoff sim signoff/sulmo.toml loop_whole --corner tt --out build/loop_whole
 
 osc divider: setup
 	signoff sim signoff/sulmo.toml $@ --corner tt

@@ -12,7 +12,9 @@ Sulmo-Clock detector and pump bench
 .param sweep=1 lock=0 xlock=0 pump=1 ring=0 vring=-0.1
 .param tref=10n
 
-* A mismatch sample runs the sweep alone, since its rows read only that.
+* A mismatch sample runs the sweep alone, since its rows read only that. The
+* deck alone decides this, and writes its choice to pump_run.txt for the post
+* script.
 .csparam mismatch = {MC_MM_SWITCH}
 
 * ------------------------------------------------------------------------------
@@ -163,6 +165,9 @@ set numdgt=12
 let limit = 0.5n
 if mismatch > 0.5
   let limit = 2n
+  echo mismatch_sample = 1 > pump_run.txt
+else
+  echo mismatch_sample = 0 > pump_run.txt
 end
 save v(vctp) v(vctn) i(vamp) i(vamn) v(ref) v(fb)
 tran 0.1n 475n 0 $&limit

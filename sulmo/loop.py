@@ -83,6 +83,9 @@ PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/
 # a behavioural oscillator and divider fitted to this corner's band curve, and
 # a short run of the whole deck, started in lock, shows the count and the sign
 # of the correction and gives the power.
+# `--whole` runs the whole deck at these corners too, outside the sign-off run
+# (the loop_whole bench), so that its figures stand on record beside the
+# two-run ones.
 TWO_RUN_CORNERS  = ("tt", "ss", "ff")
 SHORT_CYCLES     = 10
 SHORT_OFFSET     = 200e-12
@@ -787,7 +790,9 @@ def main():
     corner = Corner.from_env()
     started = cpu_seconds()
     target = DIVIDE * F_REF
-    two_runs = corner.name in TWO_RUN_CORNERS
+    if sys.argv[1:] not in ([], ["--whole"]):
+        sys.exit("usage: python3 -m sulmo.loop [--whole]")
+    two_runs = corner.name in TWO_RUN_CORNERS and sys.argv[1:] != ["--whole"]
 
     band, (points, frequencies) = choose_band(corner, target)
     vd_preset, gain = preset_from_curve(points, frequencies, target)

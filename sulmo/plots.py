@@ -28,7 +28,7 @@ def tuning(run, out):
         bands, _ = osc.read_deck_run(path, vdd)
         for band, freqs in enumerate(bands):
             axis.plot(osc.VD_POINTS, freqs, style, color=f"C{band}",
-                      label=f"band {band}, {corner}" if corner == "tt" or band == 0 else None)
+                      label=f"band {band}, {corner}")
             drawn += 1
     if not drawn:
         raise SystemExit(f"no oscillator bench data under {run}")
@@ -36,7 +36,7 @@ def tuning(run, out):
     axis.set_xlabel("Vd = VCTP - VCTN (V)")
     axis.set_ylabel("frequency (MHz)")
     axis.set_title("Tuning curves, schematic, osc bench (tt solid, ss dashed, ff dotted)", fontsize=9)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6, ncol=3, loc="upper left")
     axis.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(out / "tuning_curves.png", dpi=90)

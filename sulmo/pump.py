@@ -49,8 +49,21 @@ class Run:
         if not self.workdir.is_dir():
             raise SimulationError(f"SIGNOFF_DIR {folder} is not a folder")
 
-        # The deck runs the sweep alone for a mismatch sample.
-        self.sample = bool(os.environ.get("SIGNOFF_SEED", "").strip())
+        # The deck runs the sweep alone for a mismatch sample, and writes its
+        # choice to pump_run.txt.
+        self.sample = deck_choice(self.workdir / "pump_run.txt")
+
+
+def deck_choice(path):
+    """The deck's `mismatch_sample = 0 or 1`, which says whether it ran the sweep alone."""
+    try:
+        text = path.read_text()
+    except OSError as exc:
+        raise SimulationError(f"the deck wrote no run choice: {exc}") from None
+    fields = [part.strip() for part in text.strip().split("=")]
+    if len(fields) != 2 or fields[0] != "mismatch_sample" or fields[1] not in ("0", "1"):
+        raise SimulationError(f"unparsed run choice in {path.name}: {text.strip()!r}")
+    return fields[1] == "1"
 
 
 def table(corner, name, probes):

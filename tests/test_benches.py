@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from sulmo import loop, measure, osc
+from sulmo import loop, measure, osc, pump
 from sulmo.model.parameters import LoopParameters
 from sulmo.ngspice import SimulationError
 
@@ -510,3 +510,31 @@ def test_periodic_edge_fails_without_a_period():
         loop.periodic_edge(np.array([1.9e-9, 14.4e-9]))
     with pytest.raises(loop.SimulationError):
         loop.periodic_edge(np.array([]))
+
+
+# ------------------------------------------------------------------------------
+# Pump bench
+# ------------------------------------------------------------------------------
+def test_pump_run_choice_reads_the_deck_and_refuses_garbled_files(tmp_path):
+    path = tmp_path / "pump_run.txt"
+    with pytest.raises(SimulationError):
+        pump.deck_choice(path)
+    for text, sample in (("mismatch_sample = 1\n", True), ("mismatch_sample = 0\n", False)):
+        path.write_text(text)
+        assert pump.deck_choice(path) is sample
+    for text in ("", "mismatch_sample = 2\n", "mismatch = 1\n", "mismatch_sample = \n"):
+        path.write_text(text)
+        with pytest.raises(SimulationError):
+            pump.deck_choice(path)
+
+
+def test_pump_deck_writes_each_choice_in_the_form_the_post_script_reads(tmp_path):
+    control = (ROOT / "benches" / "pump.spice").read_text().split(".control")[1]
+    choices = set()
+    for line in control.splitlines():
+        words = line.split()
+        if words[:1] == ["echo"] and words[-2:] == [">", "pump_run.txt"]:
+            path = tmp_path / "pump_run.txt"
+            path.write_text(" ".join(words[1:-2]) + "\n")
+            choices.add(pump.deck_choice(path))
+    assert choices == {True, False}

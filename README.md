@@ -165,6 +165,19 @@ make loop
 make test
 ```
 
+Both first run `make setup`, which makes a virtual environment in
+`build/venv` with the distribution's `python3 -m venv` (Debian's package
+python3-venv, which `.ci/run` installs where it is missing) and installs
+`requirements.txt` into it; a change of `requirements.txt` makes it again.
+Every target runs with `build/venv/bin` first on PATH, so the benches that
+`signoff` starts with `python3` use it too. To run `signoff` by hand, put the
+environment first on PATH in the same way:
+
+```
+make setup
+PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/sulmo.toml osc --corner tt
+```
+
 Other targets are given in the following table.
 
 | Target | Does |
@@ -172,6 +185,7 @@ Other targets are given in the following table.
 | `make osc`, `make divider` | one bench at tt |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with no latch, Icarus reset test |
 | `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, outside CI |
+| `make loop-whole` | the whole transistor loop at tt for 3 us from the loop bench's start, with the edge model from the same start, outside CI (about an hour of one core) |
 | `make startup-ramp` | the start-up on a 1 us supply ramp with EN high, at tt, ss and ff, outside CI |
 | `make plots`, `make results` | datasheet plots and results tables from the last whole sign-off run |
 
