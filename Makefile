@@ -32,9 +32,11 @@ loop: setup
 	signoff sim signoff/sulmo.toml loop --corner tt
 
 # The whole transistor loop at tt from the loop bench's start, and the edge
-# model from the same start, outside CI (about an hour of one core)
+# model from the same start, outside CI (18 CPU minutes in the run that the
+# datasheet names), then its lock plot (generated, committed)
 loop-whole: setup
 	signoff sim signoff/sulmo.toml loop_whole --corner tt --out build/loop_whole
+	$(PYTHON) -m sulmo.plots --whole build/loop_whole/spec/loop_whole/tt
 
 osc divider: setup
 	signoff sim signoff/sulmo.toml $@ --corner tt

@@ -105,6 +105,49 @@ the fitted loop. The tuning curves, the lock transient at tt (settling run
 against the edge model) and the phase noise by source at tt are drawn from
 the same CI run in doc/plots.
 
+The whole transistor loop, every block on transistors from the loop bench's
+preset start and 1 ns phase step for 3 us, runs outside CI (`make loop-whole`,
+the loop_whole bench) with the edge model from the same start. Its figures at
+tt are given in the following table, from the run of d5e1f2e here on
+2026-12-24 (schematic, circuits as in the CI run named in doc/results.rst),
+beside the two-run figures of that CI run at tt. doc/plots/lock_whole.png
+draws its lock against the edge model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure at tt
+     - Whole transistor loop
+     - Two-run form (CI)
+     - Limit
+   * - Cycles held within 100 ps at the end (lock_cycles)
+     - 95
+     - 92
+     - at least 40
+   * - Mean phase error, last 40 cycles (ps)
+     - 30.76
+     - 6.91
+     - -100 to 100
+   * - Edge model against the transistor record, step_error_pct (%)
+     - 4.13
+     - 1.95
+     - at most 20
+   * - Supply power in lock at 600 MHz (mW)
+     - 10.380
+     - 10.384
+     - at most 14
+   * - CPU time on one core (min)
+     - 18.03
+     - 8.57
+     - none
+
+The whole loop settles to a mean phase error of 30.76 ps, where the settling
+run, whose oscillator and divider are behavioural, settles to 6.91 ps and the
+pump bench gives a static phase of 0.94 ps; the run does not show where the
+difference arises. The edge model, which settles to zero, follows the whole
+loop within 4.13 %.
+
 The random jitter from 10 kHz to 20 MHz, the worst of N = 8 and 15, is given
 with the jitter-power figure of merit 10 log((rj / 1 s)^2 (P / 1 mW)) in the
 following table. Both are estimates from .noise and the impulse sensitivity

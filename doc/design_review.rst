@@ -572,3 +572,43 @@ and transient runs. The table keeps each finding with its cover.
        clamps on the inverter inputs, none on the ring nodes; the phases and
        osc benches run again on the changed buffer.
      - phases and osc benches at every corner and the ten samples
+
+9. Findings on set-up and the loop record
+-----------------------------------------
+
+The set-up was tried as a new user would, and the loop bench's two-run form
+was read against the whole transistor deck. The table keeps each finding with
+its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G11
+     - medium
+     - `make setup` installed requirements.txt with pip into the python3
+       first on PATH; with an empty HOME and the distribution's python3
+       first, which is externally managed, `make test` stopped at once.
+     - `make setup` makes a virtual environment in build/venv and installs
+       requirements.txt into it, and every target runs with it first on
+       PATH, the benches under signoff included; .ci/run installs
+       python3-venv where it is missing.
+     - .ci/run builds the environment on every clean clone; `make loop` and
+       `make test` run once in a fresh clone with an empty HOME and only the
+       system directories on PATH (closing note of this change)
+   * - G12
+     - medium
+     - Since the two-run form the model agreement is judged against a
+       settling run with a behavioural oscillator and divider, and no
+       target ran the whole transistor loop.
+     - `make loop-whole` runs the whole transistor loop at tt from the loop
+       bench's start for 3 us, with the edge model from the same start, and
+       fails where a simulation fails.
+     - the run of d5e1f2e in the datasheet and README: lock_cycles 95,
+       phase_error_ps 30.76, step_error_pct 4.13, 18.0 CPU minutes; rerun
+       with the drawn core

@@ -132,6 +132,17 @@ block, in the order they were met.
   against the clamp. Fix: a header on the mirror, off with EN low; bias,
   detection bias and ring then draw 1.4 nA / 35 nA / 0.4 nA at tt / ss / ff
   with EN low (single-copy operating point, scratch deck).
+- `make setup` installed requirements.txt with pip into the first python3 on
+  PATH. With an empty HOME and the distribution's python3 first, which is
+  externally managed, pip refused and `make test` stopped at once; CI passed
+  only because this machine puts another Python first. `make setup` now makes
+  a virtual environment in build/venv, and every target runs with it first on
+  PATH.
+- The two-run loop bench left no target that ran the whole transistor loop,
+  so its model agreement stood only against a settling run with a
+  behavioural oscillator and divider. `make loop-whole` runs it at tt; at
+  d5e1f2e it locked with a mean error of 30.76 ps against 6.91 ps in the
+  settling run, a difference that the settling run cannot show.
 
 2. Ring, detection bias and buffer
 ----------------------------------

@@ -79,7 +79,9 @@ PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/
 # Two-run form
 # ------------------------------------------------------------------------------
 # At these corners the whole transistor run passes its CPU budget (3 us took
-# 42.8 CPU minutes at tt and 39.3 at ss on one core). The settling run then has
+# 42.8 CPU minutes at tt and 39.3 at ss on one core in the run of 36ce4a2, and
+# still 16.1 at tt in the loop_whole run of d5e1f2e, on KLU with trtol=20, against
+# 3.9 for the short run of the two-run form). The settling run then has
 # a behavioural oscillator and divider fitted to this corner's band curve, and
 # a short run of the whole deck, started in lock, shows the count and the sign
 # of the correction and gives the power.

@@ -2,7 +2,8 @@
 # plots.py                     Datasheet plots from a sign-off run
 # ==============================================================================
 """Draw the tuning curves, the lock transient and the phase noise by source from
-the run folders of `signoff run signoff/sulmo.toml` into doc/plots/."""
+the run folders of `signoff run signoff/sulmo.toml` into doc/plots/, or with
+--whole the lock of the whole transistor loop from a loop_whole run."""
 
 import argparse
 import sys
@@ -43,7 +44,13 @@ def tuning(run, out):
 
 
 def lock(run, out):
-    folder = run / "loop" / "tt"
+    lock_plot(run / "loop" / "tt", out / "lock_transient.png", "loop bench")
+
+
+def lock_plot(folder, path, bench):
+    """FB - REF after the 1 ns step with the edge model, and Vd, from one loop run at tt."""
+    if not (folder / "phase_error.txt").is_file():
+        raise SystemExit(f"no loop bench data in {folder}")
     errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
     model = np.loadtxt(folder / "model_phase_error.txt", ndmin=2)
 
@@ -65,7 +72,7 @@ def lock(run, out):
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("FB - REF (ps)")
     top.set_title(f"Lock from a 1 ns step, N = 15, tt, schematic {record.split(' (')[0]} "
-                  "and fitted model, loop bench", fontsize=8)
+                  f"and fitted model, {bench}", fontsize=8)
     top.legend(fontsize=7)
     top.grid(alpha=0.3)
     step = max(1, len(data["time"]) // 4000)
@@ -77,7 +84,7 @@ def lock(run, out):
     bottom.legend(fontsize=7)
     bottom.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(out / "lock_transient.png", dpi=90)
+    figure.savefig(path, dpi=90)
 
 
 def phase_noise(run, out, corner="tt"):
@@ -114,10 +121,16 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/sulmo/spec",
                         help="spec folder of a signoff run")
+    parser.add_argument("--whole", metavar="FOLDER",
+                        help="draw only the lock of a loop_whole run from its tt folder")
     args = parser.parse_args(argv)
     run = Path(args.run)
     out = project_root() / "doc" / "plots"
     out.mkdir(parents=True, exist_ok=True)
+    if args.whole:
+        lock_plot(Path(args.whole), out / "lock_whole.png", "loop_whole bench")
+        print(f"plot written to {out / 'lock_whole.png'}", file=sys.stderr)
+        return
     tuning(run, out)
     lock(run, out)
     phase_noise(run, out)

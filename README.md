@@ -96,30 +96,40 @@ EN (standby and start-up benches). The duty rows wait for the
 rebuilt DCC driver, and the flow rows for the OpenROAD flow of sulmo_ctrl.
 
 The loop rows in the table above come from the same CI run in the two-run form
-at every corner, since the whole transistor deck over 3 us took 42.8 CPU
-minutes at tt and 39.3 at ss in the run of 36ce4a2, over the 30-minute bound.
-A settling run with the oscillator and divider as behavioural models fitted at
-the corner, and bias, detector, pump and filter on transistors, gives the lock
-and the model agreement. Ten reference cycles of the whole transistor deck,
-started in lock after a run-in of two cycles, show the count and the sign of
-the correction and give the power. The loop figures of that run are given in
-the following table.
+at every corner. A settling run with the oscillator and divider as behavioural
+models fitted at the corner, and bias, detector, pump and filter on
+transistors, gives the lock and the model agreement. Ten reference cycles of
+the whole transistor deck, started in lock after a run-in of two cycles, show
+the count and the sign of the correction and give the power. The whole
+transistor loop, every block on transistors from the same preset start and 1
+ns phase step for 3 us, runs outside CI (`make loop-whole`); its column below
+is the run of d5e1f2e here on 2026-12-24 (schematic, tt), whose circuits are
+those of the CI run. The loop figures of both runs are given in the following
+table.
 
-| Figure | tt | ss | ff | Limit |
-|---|---|---|---|---|
-| Cycles held within 100 ps at the end (lock_cycles), settling run | 92 | 111 | 88 | at least 40 |
-| Mean phase error, last 40 cycles (ps), settling run | 6.91 | 8.56 | -0.84 | -100 to 100 |
-| Model against the settling run, step_error_pct (%) | 1.95 | 2.60 | 3.10 | at most 20 |
-| Supply power in lock at 600 MHz (mW), short transistor run | 10.384 | 8.838 | 11.671 | at most 14, tt |
-| Short transistor run: count right, correction sign | 1, +1 | 1, +1 | 1, +1 | none |
-| Short transistor run CPU time on one core (min) | 3.89 | 3.39 | 5.51 | 25 |
-| Whole loop bench CPU time on one core (min) | 8.57 | 8.09 | 11.86 | none |
-| Model CPU time for the same step (s) | 0.25 | 0.22 | 0.21 | none |
+| Figure | tt | ss | ff | tt, whole loop | Limit |
+|---|---|---|---|---|---|
+| Cycles held within 100 ps at the end (lock_cycles) | 92 | 111 | 88 | 95 | at least 40 |
+| Mean phase error, last 40 cycles (ps) | 6.91 | 8.56 | -0.84 | 30.76 | -100 to 100 |
+| Model against the transistor record, step_error_pct (%) | 1.95 | 2.60 | 3.10 | 4.13 | at most 20 |
+| Supply power in lock at 600 MHz (mW) | 10.384 | 8.838 | 11.671 | 10.380 | at most 14, tt |
+| Short transistor run: count right, correction sign | 1, +1 | 1, +1 | 1, +1 | not run | none |
+| Transistor run CPU time on one core (min) | 3.89 | 3.39 | 5.51 | 16.14 | 25 |
+| Whole bench CPU time on one core (min) | 8.57 | 8.09 | 11.86 | 18.03 | none |
+| Model CPU time for the same step (s) | 0.25 | 0.22 | 0.21 | 0.11 | none |
 
-The edge model follows the settling run within 3.10 %. The whole
-transistor deck undershot further in the run of 36ce4a2 (15.5 % at tt and ss),
-so that difference lies in the transistor oscillator and divider, which the
-settling run replaces. The whole 3 us transistor run is no longer part of CI.
+In the three corner columns the lock and the model agreement are those of the
+settling run and the power that of the short transistor run; in the last all
+come from the whole transistor deck. The edge model follows the settling runs
+within 3.10 % and the whole transistor loop within 4.13 %. The whole loop
+settles to a mean error of 30.76 ps against 6.91 ps in the settling run; the
+pump bench's static phase at tt is 0.94 ps, and this run does not show where
+the rest comes from. The run of 36ce4a2 gave 15.5 % at tt and ss on older
+circuits and solver settings. The whole deck now takes 16.1 CPU minutes at tt
+against 42.8 in that run; run at all three corners it would add roughly half
+an hour of CPU time (an estimate from the tt run alone) to a CI run already
+over its aim, so CI keeps the two-run form, and `make loop-whole` is run again
+with every change of the ring, the detection bias or a loop block.
 
 The CI run of dfd1cb1 took 31 minutes on the 8 cores of this machine and 167
 CPU minutes in all (user and system time of the whole run), against an aim of
@@ -185,7 +195,7 @@ Other targets are given in the following table.
 | `make osc`, `make divider` | one bench at tt |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with no latch, Icarus reset test |
 | `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, outside CI |
-| `make loop-whole` | the whole transistor loop at tt for 3 us from the loop bench's start, with the edge model from the same start, outside CI (about an hour of one core) |
+| `make loop-whole` | the whole transistor loop at tt for 3 us from the loop bench's start, with the edge model from the same start, and its plot doc/plots/lock_whole.png, outside CI (18 CPU minutes) |
 | `make startup-ramp` | the start-up on a 1 us supply ramp with EN high, at tt, ss and ff, outside CI |
 | `make plots`, `make results` | datasheet plots and results tables from the last whole sign-off run |
 
