@@ -599,8 +599,8 @@ its cover.
        PATH, the benches under signoff included; .ci/run installs
        python3-venv where it is missing.
      - .ci/run builds the environment on every clean clone; `make loop` and
-       `make test` run once in a fresh clone with an empty HOME and only the
-       system directories on PATH (closing note of this change)
+       `make test` ran in a fresh clone of f4941ad with an empty HOME and
+       only the system directories on PATH (README, section 3)
    * - G12
      - medium
      - Since the two-run form the model agreement is judged against a

@@ -188,6 +188,13 @@ make setup
 PATH=$PWD/build/venv/bin:$PATH signoff sim signoff/sulmo.toml osc --corner tt
 ```
 
+In a fresh clone of f4941ad here on 2026-12-24, with an empty HOME and a PATH
+of only /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin
+(python3 was then Debian's externally managed 3.13), `make loop` ran in 3.5
+minutes and `make test` in 25 minutes (127 CPU minutes); both exited 0, and
+`make test` ended with SIGNOFF OPEN for both configurations, faults 3 of 3 and
+272 pytest cases passed.
+
 Other targets are given in the following table.
 
 | Target | Does |
