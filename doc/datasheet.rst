@@ -123,27 +123,27 @@ draws its lock against the edge model.
      - Limit
    * - Cycles held within 100 ps at the end (lock_cycles)
      - 95
-     - 92
+     - 91
      - at least 40
    * - Mean phase error, last 40 cycles (ps)
      - 30.76
-     - 6.91
+     - 6.81
      - -100 to 100
    * - Edge model against the transistor record, step_error_pct (%)
      - 4.13
-     - 1.95
+     - 1.94
      - at most 20
    * - Supply power in lock at 600 MHz (mW)
      - 10.380
-     - 10.384
+     - 10.383
      - at most 14
    * - CPU time on one core (min)
      - 18.03
-     - 8.57
+     - 4.58
      - none
 
 The whole loop settles to a mean phase error of 30.76 ps, where the settling
-run, whose oscillator and divider are behavioural, settles to 6.91 ps and the
+run, whose oscillator and divider are behavioural, settles to 6.81 ps and the
 pump bench gives a static phase of 0.94 ps; the run does not show where the
 difference arises. The edge model, which settles to zero, follows the whole
 loop within 4.13 %.

@@ -368,9 +368,9 @@ entry that holds it open.
        their former CPU time. The start-up bench runs on trap with a 25 ps
        step after EN, the oscillator bench reads short windows over all four
        phases, and both configurations run side by side.
-     - the README's measured CI time: 31 minutes and 167 CPU minutes in the
-       clean-clone CI run of dfd1cb1, on a machine a fifth slower than for
-       d709c35 (26 and 137), against 30 and 150
+     - the README's measured CI time: 29 minutes and 148 CPU minutes in the
+       clean-clone CI run of a66d9aa (dfd1cb1 31 and 167, d709c35 26 and
+       137), against 30 and 150
    * - G6
      - medium
      - temperature_hold is 4.6 V at ss and 0.59 V at ff, and three of the

@@ -141,7 +141,7 @@ block, in the order they were met.
 - The two-run loop bench left no target that ran the whole transistor loop,
   so its model agreement stood only against a settling run with a
   behavioural oscillator and divider. `make loop-whole` runs it at tt; at
-  d5e1f2e it locked with a mean error of 30.76 ps against 6.91 ps in the
+  d5e1f2e it locked with a mean error of 30.76 ps against 6.81 ps in the
   settling run, a difference that the settling run cannot show.
 
 2. Ring, detection bias and buffer
