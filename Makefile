@@ -14,7 +14,7 @@ export VIRTUAL_ENV := $(VENV)
 export PATH        := $(VENV)/bin:$(PATH)
 PYTHON      := python3
 
-.PHONY: setup loop loop-whole osc divider test plots results pending clean lint synth reset-test \
+.PHONY: setup loop osc divider test plots results pending clean lint synth reset-test \
         crossings startup-ramp
 
 setup: $(VENV)/installed
@@ -27,16 +27,9 @@ $(VENV)/installed: requirements.txt
 	$(VENV)/bin/python -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Closed loop at the typical corner, printing its figures
+# Whole transistor loop at the typical corner, printing its figures
 loop: setup
 	signoff sim signoff/sulmo.toml loop --corner tt
-
-# The whole transistor loop at tt from the loop bench's start, and the edge
-# model from the same start, outside CI (18 CPU minutes in the run that the
-# datasheet names), then its lock plot (generated, committed)
-loop-whole: setup
-	signoff sim signoff/sulmo.toml loop_whole --corner tt --out build/loop_whole
-	$(PYTHON) -m sulmo.plots --whole build/loop_whole/spec/loop_whole/tt
 
 osc divider: setup
 	signoff sim signoff/sulmo.toml $@ --corner tt

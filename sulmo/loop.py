@@ -5,6 +5,7 @@
 voltage after a 1 ns phase step, then the edge model from the same start."""
 
 import os
+import re
 import sys
 
 import numpy as np
@@ -27,7 +28,6 @@ LOCK_WINDOW      = 100e-12
 HELD_CYCLES      = 40
 RUN_TIME         = 3.0e-6
 PRESET_TOLERANCE = 0.5e6
-START_TOLERANCE  = 1.0e6
 PRESET_STEPS     = 1
 REF_EDGE         = 0.5e-9
 CLEAR_AT         = 2.0e-9
@@ -41,8 +41,8 @@ PUMP_SWEEP       = (-0.55, 0.11)
 # The ring at the loop's own pump code takes about a reference cycle to settle
 # after the start, so REF runs just ahead of the ring's edges for two cycles
 # and the step is taken against the feedback edge of the settled ring.
-RUN_IN_CYCLES      = 2
-RUN_IN_ADVANCE          = 100e-12
+RUN_IN_CYCLES    = 2
+RUN_IN_ADVANCE   = 100e-12
 PWL_PAIRS        = 8
 
 # Each run of the whole deck ends this long after the feedback edge it needs
@@ -76,23 +76,26 @@ CHECK_LEAD       = 1e-12
 PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/sulmo_pll.spice"]
 
 # ------------------------------------------------------------------------------
-# Two-run form
+# End of the run
 # ------------------------------------------------------------------------------
-# At these corners the whole transistor run passes its CPU budget (3 us took
-# 42.8 CPU minutes at tt and 39.3 at ss on one core in the run of 36ce4a2, and
-# still 16.1 at tt in the loop_whole run of d5e1f2e, on KLU with trtol=20, against
-# 3.9 for the short run of the two-run form). The settling run then has
-# a behavioural oscillator and divider fitted to this corner's band curve, and
-# a short run of the whole deck, started in lock, shows the count and the sign
-# of the correction and gives the power.
-# `--whole` runs the whole deck at these corners too, outside the sign-off run
-# (the loop_whole bench), so that its figures stand on record beside the
-# two-run ones.
-TWO_RUN_CORNERS  = ("tt", "ss", "ff")
-SHORT_CYCLES     = 10
-SHORT_OFFSET     = 200e-12
-SETTLING_STEP    = 50e-12
-FB_SHARPNESS     = 20
+# The run ends once its record shows the lock: the last HELD_CYCLES + GUARD_CYCLES
+# errors within STOP_WINDOW, and the step response settled, the mean error of
+# the last SETTLE_CYCLES against that of the SETTLE_CYCLES before within
+# SETTLE_TOLERANCE, a hundredth of the step. The deck checks that every
+# CHECK_CYCLES reference cycles, and RUN_TIME from the step bounds the run.
+# STOP_WINDOW lies inside LOCK_WINDOW, so the judged count reaches HELD_CYCLES
+# even where the record's own interpolation differs from the deck's by a
+# few ps.
+GUARD_CYCLES     = 5
+STOP_WINDOW      = 90e-12
+SETTLE_CYCLES    = 20
+SETTLE_TOLERANCE = 0.01 * STEP
+CHECK_CYCLES     = 5
+
+# The phase error is read where the detector decides, on the outputs of its
+# REF and FB input buffers, and at the pins beside it.
+DETECTOR_PROBES  = ("v(xpll.xpfd.rck)", "v(xpll.xpfd.fck)")
+PIN_PROBES       = ("v(ref)", "v(fb)")
 
 
 def log(text):
@@ -470,23 +473,6 @@ def choose_band(corner, target):
     return band, reaching[band]
 
 
-def reference_delay(fb_edges, advance=STEP, earliest=0.0):
-    """Start of the reference pulse whose mid-edge leads the first feedback edge by `advance`.
-
-    REF must come first, since a feedback edge alone sets DN until the next REF
-    edge and pulls the ring down by several per cent. It must also come after
-    `earliest`, the end of any clearing pulse.
-    """
-    fb_edges = np.asarray(fb_edges, dtype=float)
-    if fb_edges.size < 1:
-        raise SimulationError("no feedback edge to place the step against")
-    delay = fb_edges[0] - advance - REF_EDGE / 2
-    if delay < earliest:
-        raise SimulationError(f"first feedback edge at {fb_edges[0] * 1e9:.3f} ns leaves no room "
-                              f"for a {advance * 1e9:g} ns advance")
-    return delay
-
-
 def earliest_reference(clear):
     return CLEAR_END if clear else 0.0
 
@@ -606,12 +592,13 @@ def model_errors(parameters, band, vd, vc, first_error, span):
     return measure.phase_errors(result["ref"], result["fb"], T_REF)
 
 
-def judged_record(data, level, step_edge, prefix="xpll."):
-    """Phase errors from the step edge on, and Vd and Vc at that edge."""
+def judged_record(data, level, step_edge, probes=DETECTOR_PROBES, prefix="xpll."):
+    """Phase errors from the step edge on, read on a (REF, FB) probe pair, and Vd and Vc there."""
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], level)
+    reference, feedback = probes
+    ref_edges = measure.crossings(t, data[reference], level)
     ref_edges = ref_edges[ref_edges > step_edge - T_REF / 4]
-    times, errors = measure.phase_errors(ref_edges, measure.crossings(t, data["v(fb)"], level),
+    times, errors = measure.phase_errors(ref_edges, measure.crossings(t, data[feedback], level),
                                          T_REF)
     if abs(times[0] - step_edge) > T_REF / 4:
         raise SimulationError(f"the first judged REF edge at {times[0] * 1e9:.3f} ns is not "
@@ -621,180 +608,154 @@ def judged_record(data, level, step_edge, prefix="xpll."):
 
 
 # ------------------------------------------------------------------------------
-# Settling run with a behavioural oscillator and divider
+# Lock shown by the record
 # ------------------------------------------------------------------------------
-def fitted_curve(points, frequencies, vd_free, f_free):
-    """Quadratic f(Vd) through the band curve, scaled to the whole deck's free-running point."""
-    coefficients = np.polyfit(points, frequencies, 2)
-    return coefficients * f_free / np.polyval(coefficients, vd_free)
+def lock_shown(errors, held=HELD_CYCLES + GUARD_CYCLES, window=STOP_WINDOW,
+               settle=SETTLE_CYCLES, tolerance=SETTLE_TOLERANCE):
+    """(shown, change): the last `held` errors within `window` and the step settled.
 
-
-def settling_circuit(corner, coefficients, vd_preset, ref_delay, pump_code=PUMP_CODE):
-    """Bias, detector, pump and filter on transistors; oscillator and divider behavioural.
-
-    A quadrature pair turns once a feedback cycle at f(Vd) / N, so its phase never
-    grows large, and FB is a steep function of its sine. It starts at -90 degrees,
-    so FB rises first a quarter of a feedback cycle in.
+    `change` is the mean of the last `settle` errors less the mean of the
+    `settle` before them, or None while the record is shorter than
+    max(held, 2 settle).
     """
-    vdd = corner.vdd
-    c2, c1, c0 = coefficients
-    vd = "(v(vctp) - v(vctn))"
-    omega = f"(6.283185307 / {DIVIDE} * ({c0:.6e} + {c1:.6e} * {vd} + {c2:.6e} * {vd} * {vd}))"
-    vctp = vdd / 2 + vd_preset / 2
-    vctn = vdd / 2 - vd_preset / 2
-    codes = "\n".join(f"Vp{i} p{i} 0 {vdd * b:g}" for i, b in enumerate(bits(pump_code, 5)))
-    reference = (f"Vrefsrc refsrc 0 pulse(0 {vdd:g} {ref_delay:.6e} {REF_EDGE:g} {REF_EDGE:g} "
-                 f"{T_REF / 2 - REF_EDGE:.6e} {T_REF:.6e})")
+    errors = measure._vector("phase errors", errors, minimum=0)
+    held = int(held)
+    settle = int(settle)
+    window = measure._number("window", window, positive=True)
+    tolerance = measure._number("tolerance", tolerance, positive=True)
+    if held < 1 or settle < 1:
+        raise measure.MeasureError("held and settle must be whole numbers of cycles")
+    if errors.size < max(held, 2 * settle):
+        return False, None
+    change = float(np.mean(errors[-settle:]) - np.mean(errors[-2 * settle:-settle]))
+    inside = bool(np.all(np.abs(errors[-held:]) < window))
+    return inside and abs(change) < tolerance, change
+
+
+def lock_control(vdd, step_edge, stop, step, probes=DETECTOR_PROBES,
+                 held=HELD_CYCLES + GUARD_CYCLES, window=STOP_WINDOW, settle=SETTLE_CYCLES,
+                 tolerance=SETTLE_TOLERANCE, every=CHECK_CYCLES, period=T_REF):
+    """Transient lines that end the run once its record shows the lock, as lock_shown.
+
+    Each REF edge of the train from `step_edge` on is measured once, half a
+    period after it, against the first FB edge from a quarter period before
+    it. The run pauses every `every` edges and ends at the first pause whose
+    record shows the lock, or at `stop`. Its last line in the log reads
+    "lock check: shown S, edges K, change C s, at T s".
+    """
+    reference, feedback = probes
+    edges = int((stop - step_edge) // period) + 1
+    need = max(held, 2 * settle)
     return f"""
-Vdd vdd 0 {vdd:g}
-Ven en 0 {vdd:g}
-Vpre pre 0 0
-{codes}
-{reference}
-Rref refsrc ref 50
-Cref ref 0 0.5p
-
-* bias, with the detection bias input as a pfet diode on IRDD
-Xbias vdd 0 en irdd icp sulmo_bias
-XPirdd irdd irdd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xpfd vdd 0 ref fb en up upb dn dnb sulmo_pfd
-Xcp vdd 0 up upb dn dnb icp p0 p1 p2 p3 p4 pre en vctp vctn sulmo_cp
-Xlf vctp vctn 0 sulmo_lf
-
-* nets between blocks
-Cw_irdd irdd 0 10f
-Cw_icp  icp  0 10f
-Cw_up   up   0 10f
-Cw_upb  upb  0 10f
-Cw_dn   dn   0 10f
-Cw_dnb  dnb  0 10f
-Cw_vctp vctp 0 10f
-Cw_vctn vctn 0 10f
-Cw_fb   fb   0 10f
-Cw_ref  ref  0 10f
-
-* behavioural oscillator and divider
-Cx osx 0 1n
-Cy osy 0 1n
-Bx 0 osx I = -1n * {omega} * v(osy)
-By 0 osy I = 1n * {omega} * v(osx)
-Bfb fbs 0 V = {vdd / 2:g} * (1 + tanh({FB_SHARPNESS} * v(osy)))
-Rfb fbs fb 100
-
-.ic v(osx)=0 v(osy)=-1 v(vctp)={vctp:.4f} v(vctn)={vctn:.4f}
-.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.qbu)={vdd:g} v(xpfd.qbd)={vdd:g}
+let level = {vdd / 2:g}
+let period = {period:.6e}
+let first = {step_edge:.6e}
+let errors = vector({edges})
+let measured = 0
+let done = 0
+let shown = 0
+let change = 0
+let previous = 0
+let check = first + {every - 0.5} * period
+stop when time > $&check
+tran {step:.4e} {stop:.4e} 0 {step:.4e}
+while done < 0.5
+  let last = length(time) - 1
+  let reached = time[last]
+  let edge = first + measured * period
+  while edge + period / 2 <= reached
+    if measured > {edges - 1}
+      break
+    end
+    let td = edge - period / 4
+    let refedge = -1
+    let fbedge = -1
+    meas tran refedge when {reference}=$&level rise=1 td=$&td
+    meas tran fbedge when {feedback}=$&level rise=1 td=$&td
+    if refedge < 0
+      echo "lock check: no REF edge after $&td s"
+      let done = 1
+      break
+    end
+    if fbedge < 0
+      echo "lock check: no FB edge after $&td s"
+      let done = 1
+      break
+    end
+    let errors[measured] = fbedge - refedge
+    let measured = measured + 1
+    let edge = first + measured * period
+  end
+  if measured >= {need}
+    let newer = mean(errors[measured - {settle}, measured - 1])
+    let older = mean(errors[measured - {2 * settle}, measured - {settle + 1}])
+    let change = newer - older
+    let worst = vecmax(abs(errors[measured - {held}, measured - 1]))
+    if worst < {window:.6e}
+      if abs(change) < {tolerance:.6e}
+        let shown = 1
+        let done = 1
+      end
+    end
+  end
+  if reached > {stop - step:.6e}
+    let done = 1
+  end
+  if reached <= previous
+    let done = 1
+  end
+  let previous = reached
+  if done < 0.5
+    let check = first + (measured + {every - 0.5}) * period
+    delete all
+    stop when time > $&check
+    resume
+  end
+end
+echo "lock check: shown $&shown, edges $&measured, change $&change s, at $&reached s"
 """
 
 
-def settling_run(corner, coefficients, vd_preset):
-    """Judged record of the settling run, REF leading the first FB edge by the step."""
-    first_rise = DIVIDE / np.polyval(coefficients, vd_preset) / 4
-    ref_delay = reference_delay([first_rise])
-    circuit = settling_circuit(corner, coefficients, vd_preset, ref_delay)
-    data = run(corner, "loop_settling", circuit,
-               f"tran {SETTLING_STEP:.4e} {RUN_TIME:.4e} 0 {SETTLING_STEP:.4e}",
-               ["v(ref)", "v(fb)"] + vd_probes(""), options=OPTIONS, timeout=RUN_TIMEOUT)
-    return judged_record(data, corner.vdd / 2, ref_delay + REF_EDGE / 2, "")
+LOCK_CHECK = re.compile(r"^lock check: shown (\S+), edges (\S+), change (\S+) s, at (\S+) s\s*$",
+                        re.MULTILINE)
 
 
-# ------------------------------------------------------------------------------
-# Short run of the whole deck, started in lock
-# ------------------------------------------------------------------------------
-def count_ok(fb_edges, ring_edges, divide=DIVIDE):
-    """1 when every whole feedback period holds exactly `divide` ring edges, else 0."""
-    fb_edges = measure._vector("feedback edges", fb_edges, minimum=2)
-    ring_edges = measure._vector("ring edges", ring_edges, minimum=divide)
-    if np.any(np.diff(fb_edges) <= 0) or np.any(np.diff(ring_edges) <= 0):
-        raise measure.MeasureError("edge times do not increase strictly")
-    if ring_edges[0] > fb_edges[0] or ring_edges[-1] < fb_edges[-1]:
-        raise measure.MeasureError("the ring edges do not span the feedback edges")
-    counts = np.diff(np.searchsorted(ring_edges, fb_edges, side="right"))
-    return int(np.all(counts == divide))
-
-
-def correction_sign(errors, drift=0.0):
-    """+1 when the first correction moves the phase error towards zero, -1 when away.
-
-    The change of the error over the first cycle is taken less the drift of the
-    free-running ring (its feedback period minus the reference period), which
-    would move the error without any correction.
-    """
-    errors = measure._vector("phase errors", errors, minimum=2)
-    drift = measure._number("drift", drift)
-    if errors[0] == 0:
-        raise measure.MeasureError("the short run starts with no phase error to correct")
-    change = errors[1] - errors[0] - drift
-    if change == 0:
-        raise measure.MeasureError("the first correction did not move the phase error")
-    return int(-np.sign(change) * np.sign(errors[0]))
-
-
-def moved_start(start, free, target):
-    """Run-in edges of a start at a preset moved to the target, predicted from `start`.
-
-    The feedback edges of the run-in, counted from time 0, scale with the
-    ring's period (within 40 ps at tt and ff for a 0.5 % move). The detector's
-    start at the moved preset, which a move of 20 mV can change, is left to
-    the short run's own check.
-    """
-    scale = free / target
-    first_edge = start["first"] * scale
-    return {"first": first_edge, "early": run_in_edges(first_edge),
-            "settled": start["settled"] * scale}
-
-
-def short_run(corner, band, vd_preset, gain, start, target):
-    """Ten reference cycles of the whole deck after its own run-in, from a small step.
-
-    `start` holds run-in edges predicted for this preset. The run clears DN
-    as its own check at CLEAR_AT finds it. The run-in part of the record gives
-    the deck's own settled edge and free-running frequency, and the drift is
-    that of the ring at the Vd of the step edge.
-    """
-    stop = start["settled"] - SHORT_OFFSET + SHORT_CYCLES * T_REF + RUN_TAIL
-    edges, step_edge = stepped_edges(start["early"], start["settled"], SHORT_OFFSET, stop)
-    data = run_loop(corner, band, vd_preset, edges, stop, "loop_short",
-                    ["v(ref)", "v(fb)", "v(ph0)", "v(up)", "v(dn)", "v(refclr)", "i(vdd)"]
-                    + vd_probes(), clear=None,
-                    control=detector_control(corner.vdd, stop, time_step(corner))
-                    + RESUME_CONTROL)
-    level = corner.vdd / 2
-    clear = detector_as_started(data, corner.vdd)
-    if clear:
-        run_in_edges(start["first"], earliest_reference(clear))
-    own = run_in_state(data, corner.vdd, start["early"], vd_preset, gain, clear, start["first"])
-    if abs(own["free"] - target) > START_TOLERANCE:
-        raise SimulationError(f"the short run's ring runs at {own['free'] / 1e6:.2f} MHz at the "
-                              f"moved preset, not within {START_TOLERANCE / 1e6:g} MHz of "
-                              f"{target / 1e6:.0f} MHz")
-
-    t = data["time"]
-    times, errors, vd_step, _ = judged_record(data, level, step_edge)
-    if times.size < SHORT_CYCLES:
-        raise SimulationError(f"only {times.size} reference cycles in the short run")
-    fb_edges = measure.crossings(t, data["v(fb)"], level)
-    ring_edges = measure.crossings(t, data["v(ph0)"], level)
-    counted = fb_edges[(fb_edges > ring_edges[0]) & (fb_edges < ring_edges[-1])]
-    drift = DIVIDE / (own["free"] + gain * (vd_step - vd_preset)) - T_REF
-    power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[0], times[-1])
-    return {"count_ok": count_ok(counted, ring_edges),
-            "sign": correction_sign(errors, drift),
-            "free": own["free"], "settled_ns": own["settled"] * 1e9,
-            "first_ps": errors[0] * 1e12, "second_ps": errors[1] * 1e12,
-            "last_ps": errors[-1] * 1e12, "drift_ps": drift * 1e12,
-            "power_mw": power * 1e3}
+def lock_check(log_text):
+    """(shown, edges, change, time) from the last lock-check line of a run's log."""
+    found = LOCK_CHECK.findall(log_text)
+    if not found:
+        raise SimulationError("the run's log holds no lock-check line")
+    try:
+        shown, edges, change, reached = (float(value) for value in found[-1])
+    except ValueError:
+        raise SimulationError(f"the lock-check line is garbled: {found[-1]}") from None
+    return bool(shown > 0.5), int(round(edges)), change, reached
 
 
 # ------------------------------------------------------------------------------
 # Bench
 # ------------------------------------------------------------------------------
+LOOP_PROBES = list(PIN_PROBES + DETECTOR_PROBES) + ["i(vdd)"] + vd_probes()
+
+
+def whole_run(corner, band, vd_preset, start):
+    """The whole deck from its run-in through the 1 ns step until its record shows the lock."""
+    step = time_step(corner)
+    stop = start["settled"] - STEP + RUN_TIME
+    edges, step_edge = stepped_edges(start["early"], start["settled"], STEP, stop)
+    control = lock_control(corner.vdd, step_edge, stop, step)
+    data = run_loop(corner, band, vd_preset, edges, stop, "loop", LOOP_PROBES,
+                    clear=start["clear"], control=control)
+    check = lock_check((corner.workdir / "loop.log").read_text(errors="replace"))
+    return data, step_edge, check
+
+
 def main():
     corner = Corner.from_env()
     started = cpu_seconds()
     target = DIVIDE * F_REF
-    if sys.argv[1:] not in ([], ["--whole"]):
-        sys.exit("usage: python3 -m sulmo.loop [--whole]")
-    two_runs = corner.name in TWO_RUN_CORNERS and sys.argv[1:] != ["--whole"]
+    if sys.argv[1:]:
+        sys.exit("usage: python3 -m sulmo.loop")
 
     band, (points, frequencies) = choose_band(corner, target)
     vd_preset, gain = preset_from_curve(points, frequencies, target)
@@ -802,18 +763,13 @@ def main():
         f"{cpu_seconds() - started:.0f} s of CPU so far")
 
     # The whole deck loads the ring a little more than the bench does, so the
-    # preset is corrected from its own settled frequency. The two-run form
-    # takes the correction without a second run-in, since its short run
-    # measures its own start and checks its own detector.
+    # preset is corrected from its own settled frequency.
     start = settled_start(corner, band, vd_preset, gain)
     vd_free, free = vd_preset, start["free"]
     for _ in range(PRESET_STEPS):
         if abs(free - target) <= PRESET_TOLERANCE:
             break
         vd_preset += (target - free) / gain
-        if two_runs:
-            start = moved_start(start, free, target)
-            break
         start = settled_start(corner, band, vd_preset, gain)
         vd_free, free = vd_preset, start["free"]
     log(f"run-in done, {cpu_seconds() - started:.0f} s of CPU so far")
@@ -823,34 +779,25 @@ def main():
                                            vd_preset)
     log(f"block fit done, {cpu_seconds() - started:.0f} s of CPU so far")
 
-    # settling run, on transistors or in the two-run form
+    # whole transistor loop
     before = cpu_seconds()
-    if two_runs:
-        coefficients = fitted_curve(points, frequencies, vd_free, free)
-        times, errors, vd_start, vc_start = settling_run(corner, coefficients, vd_preset)
-        settling_cpu = cpu_seconds() - before
-        log(f"settling run {settling_cpu:.0f} s")
-        before = cpu_seconds()
-        short = short_run(corner, band, vd_preset, gain, start, target)
-        free = short["free"]
-        transistor_cpu = cpu_seconds() - before
-    else:
-        stop = start["settled"] - STEP + RUN_TIME
-        edges, step_edge = stepped_edges(start["early"], start["settled"], STEP, stop)
-        data = run_loop(corner, band, vd_preset, edges, stop, "loop",
-                        ["v(ref)", "v(fb)", "i(vdd)"] + vd_probes(), clear=start["clear"])
-        transistor_cpu = cpu_seconds() - before
-        t = data["time"]
-        times, errors, vd_start, vc_start = judged_record(data, corner.vdd / 2, step_edge)
+    data, step_edge, (shown, checked, change, reached) = whole_run(corner, band, vd_preset, start)
+    transistor_cpu = cpu_seconds() - before
+    t = data["time"]
+    level = corner.vdd / 2
+    times, errors, vd_start, vc_start = judged_record(data, level, step_edge)
+    pin_times, pin_errors, _, _ = judged_record(data, level, step_edge, PIN_PROBES)
     if errors.size < HELD_CYCLES + 5:
         raise SimulationError(f"only {errors.size} reference cycles with a feedback edge")
     if abs(errors[0] - STEP) > STEP_TOLERANCE * STEP:
-        raise SimulationError(f"the run starts {errors[0] * 1e12:.0f} ps from REF, "
-                              f"not {STEP * 1e12:.0f} ps")
+        raise SimulationError(f"the run starts {errors[0] * 1e12:.0f} ps from REF at the "
+                              f"detector, not {STEP * 1e12:.0f} ps")
     held = measure.cycles_held(errors, LOCK_WINDOW)
     last = errors[-HELD_CYCLES:]
-    log(f"initial error {errors[0] * 1e12:.0f} ps, Vd {vd_start:+.4f} V, "
-        f"Vc {vc_start:+.4f} V, run {transistor_cpu:.0f} s")
+    settled, settle_change = lock_shown(errors)
+    log(f"initial error {errors[0] * 1e12:.0f} ps, Vd {vd_start:+.4f} V, Vc {vc_start:+.4f} V, "
+        f"run {transistor_cpu:.0f} s, ended at {(t[-1] - step_edge) * 1e6:.3f} us after the step "
+        f"({'lock shown' if shown else 'at its limit'}, {checked} edges checked in the deck)")
 
     # model from the same start
     before = cpu_seconds(children=False)
@@ -859,13 +806,16 @@ def main():
     model_cpu = cpu_seconds(children=False) - before
     agreement = step_error_pct((times - times[0], errors), (model_times, model_error), STEP)
 
-    np.savetxt(corner.workdir / "phase_error.txt", np.column_stack([times, errors]),
-               header="reference edge (s), feedback minus reference (s)"
-               + (", settling run" if two_runs else ", transistors"))
+    np.savetxt(corner.workdir / "phase_error.txt",
+               np.column_stack([times, errors, np.interp(times, pin_times, pin_errors)]),
+               header="reference edge at the detector (s), feedback minus reference at the "
+                      "detector's input buffers (s), the same at the pins REF and FB (s), "
+                      "whole transistor loop")
     np.savetxt(corner.workdir / "model_phase_error.txt",
                np.column_stack([model_times + times[0], model_error]),
                header="reference edge (s), feedback minus reference (s), edge model")
 
+    power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[-HELD_CYCLES], times[-1])
     print(f"band = {band}")
     print(f"free_mhz = {free / 1e6:.2f}")
     print(f"vd_preset_v = {vd_preset:.4f}")
@@ -873,25 +823,16 @@ def main():
     print(f"pump_up_ua = {fitted['up'] * 1e6:.3f}")
     print(f"pump_down_ua = {fitted['down'] * 1e6:.3f}")
     print(f"reset_pulse_ps = {fitted['reset'] * 1e12:.1f}")
-    print(f"two_runs = {int(two_runs)}")
     print(f"step_ps = {errors[0] * 1e12:.1f}")
     print(f"vd_start_v = {vd_start:.4f}")
     print(f"lock_cycles = {held}")
     print(f"phase_error_ps = {np.mean(last) * 1e12:.2f}")
+    print(f"pin_phase_error_ps = {np.mean(pin_errors[-HELD_CYCLES:]) * 1e12:.2f}")
+    print(f"settle_change_ps = {settle_change * 1e12:.2f}")
+    print(f"settled = {int(settled)}")
+    print(f"run_us = {(t[-1] - step_edge) * 1e6:.3f}")
     print(f"step_error_pct = {agreement:.2f}")
-    if two_runs:
-        print(f"settling_cpu_minutes = {settling_cpu / 60:.2f}")
-        print(f"transistor_count_ok = {short['count_ok']}")
-        print(f"transistor_correction_sign = {short['sign']}")
-        print(f"transistor_first_error_ps = {short['first_ps']:.1f}")
-        print(f"transistor_second_error_ps = {short['second_ps']:.1f}")
-        print(f"transistor_last_error_ps = {short['last_ps']:.1f}")
-        print(f"transistor_drift_ps = {short['drift_ps']:.2f}")
-        print(f"power_mw = {short['power_mw']:.3f}")
-    else:
-        power = measure.average_power(t, data["i(vdd)"], corner.vdd, times[-HELD_CYCLES],
-                                      times[-1])
-        print(f"power_mw = {power * 1e3:.3f}")
+    print(f"power_mw = {power * 1e3:.3f}")
     print(f"transistor_cpu_minutes = {transistor_cpu / 60:.2f}")
     print(f"model_cpu_seconds = {model_cpu:.3f}")
     print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")

@@ -3,7 +3,7 @@
 # ==============================================================================
 """Draw the tuning curves, the lock transient and the phase noise by source from
 the run folders of `signoff run signoff/sulmo.toml` into doc/plots/, or with
---whole the lock of the whole transistor loop from a loop_whole run."""
+--lock only the lock transient from a loop bench's run folder."""
 
 import argparse
 import sys
@@ -14,8 +14,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from sulmo import loop, osc
-from sulmo.ngspice import project_root, read_wrdata
+from sulmo import osc
+from sulmo.ngspice import project_root
 
 
 def tuning(run, out):
@@ -44,47 +44,34 @@ def tuning(run, out):
 
 
 def lock(run, out):
-    lock_plot(run / "loop" / "tt", out / "lock_transient.png", "loop bench")
-
-
-def lock_plot(folder, path, bench):
-    """FB - REF after the 1 ns step with the edge model, and Vd, from one loop run at tt."""
-    if not (folder / "phase_error.txt").is_file():
-        raise SystemExit(f"no loop bench data in {folder}")
-    errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
-    model = np.loadtxt(folder / "model_phase_error.txt", ndmin=2)
-
-    # the two-run form records the settling run, whose nets sit at the top level
-    if (folder / "loop_settling.dat").is_file():
-        probes = ["v(ref)", "v(fb)"] + loop.vd_probes("")
-        data = read_wrdata(folder / "loop_settling.dat", len(probes), probes)
-        record = "settling run (behavioural oscillator and divider)"
-        vctp, vctn = data[probes[2]], data[probes[3]]
-    else:
-        probes = ["v(ref)", "v(fb)", "i(vdd)"] + loop.vd_probes()
-        data = read_wrdata(folder / "loop.dat", len(probes), probes)
-        record = "transistors"
-        vctp, vctn = data[probes[3]], data[probes[4]]
-
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
-    top.plot(errors[:, 0] * 1e6, errors[:, 1] * 1e12, ".-", label=record)
-    top.plot(model[:, 0] * 1e6, model[:, 1] * 1e12, "-", label="edge model")
-    top.axhspan(-100, 100, color="0.9", zorder=0)
-    top.set_ylabel("FB - REF (ps)")
-    top.set_title(f"Lock from a 1 ns step, N = 15, tt, schematic {record.split(' (')[0]} "
-                  f"and fitted model, {bench}", fontsize=8)
-    top.legend(fontsize=7)
-    top.grid(alpha=0.3)
-    step = max(1, len(data["time"]) // 4000)
-    bottom.plot(data["time"][::step] * 1e6, (vctp - vctn)[::step], label="Vd")
-    bottom.plot(data["time"][::step] * 1e6, ((vctp + vctn) / 2 - 0.9)[::step],
-                label="common mode - 0.9 V")
-    bottom.set_xlabel("time (us)")
-    bottom.set_ylabel("V")
-    bottom.legend(fontsize=7)
-    bottom.grid(alpha=0.3)
+    """FB - REF after the 1 ns step, whole transistor loop against the edge model, each corner."""
+    corners = [corner for corner in ("tt", "ss", "ff")
+               if (run / "loop" / corner / "phase_error.txt").is_file()]
+    if not corners:
+        raise SystemExit(f"no loop bench data under {run / 'loop'}")
+    figure, axes = plt.subplots(len(corners), 1, figsize=(6, 1.9 * len(corners) + 0.6),
+                                sharex=True, squeeze=False)
+    for axis, corner in zip(axes[:, 0], corners):
+        folder = run / "loop" / corner
+        errors = np.loadtxt(folder / "phase_error.txt", ndmin=2)
+        model = np.loadtxt(folder / "model_phase_error.txt", ndmin=2)
+        if errors.shape[1] != 3 or model.shape[1] != 2:
+            raise SystemExit(f"{folder} holds phase-error tables of the wrong shape")
+        start = errors[0, 0]
+        axis.plot((errors[:, 0] - start) * 1e6, errors[:, 1] * 1e12, ".-", markersize=3,
+                  label="transistors, at the detector")
+        axis.plot((errors[:, 0] - start) * 1e6, errors[:, 2] * 1e12, ":", linewidth=1,
+                  label="transistors, at the pins")
+        axis.plot((model[:, 0] - start) * 1e6, model[:, 1] * 1e12, "-", label="edge model")
+        axis.axhspan(-100, 100, color="0.9", zorder=0)
+        axis.set_ylabel(f"FB - REF, {corner} (ps)", fontsize=8)
+        axis.grid(alpha=0.3)
+    axes[0, 0].set_title("Lock from a 1 ns step, N = 15, whole transistor loop (schematic) "
+                         "and fitted edge model, loop bench", fontsize=8)
+    axes[0, 0].legend(fontsize=7)
+    axes[-1, 0].set_xlabel("time from the step (us)")
     figure.tight_layout()
-    figure.savefig(path, dpi=90)
+    figure.savefig(out / "lock_transient.png", dpi=90)
 
 
 def phase_noise(run, out, corner="tt"):
@@ -121,15 +108,15 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", nargs="?", default="build/signoff/sulmo/spec",
                         help="spec folder of a signoff run")
-    parser.add_argument("--whole", metavar="FOLDER",
-                        help="draw only the lock of a loop_whole run from its tt folder")
+    parser.add_argument("--lock", action="store_true",
+                        help="draw only the lock transient, from the corners that ran")
     args = parser.parse_args(argv)
     run = Path(args.run)
     out = project_root() / "doc" / "plots"
     out.mkdir(parents=True, exist_ok=True)
-    if args.whole:
-        lock_plot(Path(args.whole), out / "lock_whole.png", "loop_whole bench")
-        print(f"plot written to {out / 'lock_whole.png'}", file=sys.stderr)
+    if args.lock:
+        lock(run, out)
+        print(f"plot written to {out / 'lock_transient.png'}", file=sys.stderr)
         return
     tuning(run, out)
     lock(run, out)

@@ -1,6 +1,8 @@
 # ==============================================================================
 # test_benches.py              Figure arithmetic of the osc and loop benches
 # ==============================================================================
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -46,21 +48,6 @@ def test_loop_needs_its_environment(monkeypatch):
         loop.main()
 
 
-def test_reference_leads_the_first_feedback_edge_by_the_step():
-    fb = np.array([11.472e-9, 36.484e-9, 61.485e-9])
-    assert loop.reference_delay(fb) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 1e-9)
-    assert loop.reference_delay(fb, 200e-12) + loop.REF_EDGE / 2 == pytest.approx(fb[0] - 2e-10)
-    with pytest.raises(SimulationError):
-        loop.reference_delay(fb[:0])
-    # REF may not start before the detector's clearing pulse has ended
-    early = np.array([loop.CLEAR_END + 1e-9, 29.5e-9])
-    assert loop.reference_delay(early) > 0
-    with pytest.raises(SimulationError):
-        loop.reference_delay(early, earliest=loop.earliest_reference(True))
-    with pytest.raises(SimulationError):
-        loop.reference_delay(np.array([1.0e-9]))
-
-
 def test_pump_point_is_the_nearest_of_the_sweep():
     assert loop.pump_vd_point(-0.16) == pytest.approx(-0.11)
     assert loop.pump_vd_point(0.2) == pytest.approx(0.22)
@@ -100,53 +87,6 @@ def test_step_error_pairs_edges_by_time():
     model_errors = np.interp(model_times, times, errors)
     value = loop.step_error_pct((times, errors), (model_times, model_errors), 1e-9)
     assert value < 1.0
-
-
-def test_count_reads_ring_edges_between_feedback_edges():
-    ring = np.arange(0, 100) * 1e-9 + 0.3e-9
-    fb = np.array([5.5e-9, 20.5e-9, 35.5e-9, 50.5e-9])
-    assert loop.count_ok(fb, ring, 15) == 1
-    assert loop.count_ok(fb, ring, 16) == 0
-    assert loop.count_ok(np.array([5.5e-9, 20.5e-9, 36.5e-9]), ring, 15) == 0
-    with pytest.raises(measure.MeasureError):
-        loop.count_ok(fb, ring[10:], 15)
-    with pytest.raises(measure.MeasureError):
-        loop.count_ok(fb[::-1], ring, 15)
-
-
-def test_correction_sign_follows_the_error_decline():
-    shrinking = np.array([200e-12, 150e-12, 110e-12])
-    assert loop.correction_sign(shrinking) == 1
-    assert loop.correction_sign(-shrinking) == 1
-    assert loop.correction_sign(shrinking[::-1]) == -1
-    assert loop.correction_sign(-shrinking[::-1]) == -1
-
-
-def test_correction_sign_counts_an_overshoot_as_a_correction():
-    assert loop.correction_sign(np.array([175e-12, -30e-12, -20e-12])) == 1
-    assert loop.correction_sign(np.array([-175e-12, 30e-12, 20e-12])) == 1
-
-
-def test_correction_sign_takes_out_the_drift():
-    # a ring 40 ps a cycle fast lowers the error by itself
-    errors = np.array([200e-12, 170e-12])
-    assert loop.correction_sign(errors) == 1
-    assert loop.correction_sign(errors, drift=-40e-12) == -1
-    assert loop.correction_sign(-errors[::-1], drift=-40e-12) == 1
-    assert loop.correction_sign(errors, drift=20e-12) == 1
-
-
-def test_correction_sign_refuses_missing_or_garbled_records():
-    with pytest.raises(measure.MeasureError):
-        loop.correction_sign(np.array([200e-12]))
-    with pytest.raises(measure.MeasureError):
-        loop.correction_sign(np.array([200e-12, np.nan]))
-    with pytest.raises(measure.MeasureError):
-        loop.correction_sign(np.array([0.0, 100e-12]))
-    with pytest.raises(measure.MeasureError):
-        loop.correction_sign(np.array([2e-10, 1e-10]), drift=-1e-10)
-    with pytest.raises(measure.MeasureError):
-        loop.correction_sign(np.array([200e-12, 180e-12]), drift="fast")
 
 
 def test_settled_frequency_at_the_preset():
@@ -214,19 +154,6 @@ def test_run_in_refuses_a_start_without_room():
         loop.stepped_edges(early, 61.6e-9, 1e-9, 50e-9)
 
 
-def test_moved_start_scales_the_run_in_with_the_period():
-    measured = {"clear": True, "first": 11.651e-9, "settled": 62.124e-9,
-                "early": loop.run_in_edges(11.651e-9, loop.CLEAR_END)}
-    moved = loop.moved_start(measured, 597.0e6, 600.0e6)
-    assert "clear" not in moved
-    assert moved["first"] == pytest.approx(11.651e-9 * 0.995)
-    assert moved["settled"] == pytest.approx(62.124e-9 * 0.995)
-    assert moved["early"] == pytest.approx(loop.run_in_edges(moved["first"]))
-    # a ring so fast that the moved first edge falls before time 0
-    with pytest.raises(SimulationError):
-        loop.moved_start({**measured, "first": 0.3e-9}, 600e6, 600e6)
-
-
 def test_detector_state_must_match_the_clearing_choice():
     t = np.linspace(0, 6e-9, 61)
     low, high = np.zeros_like(t), np.full_like(t, 1.8)
@@ -277,13 +204,73 @@ def test_reference_pulses_cross_mid_supply_at_the_edges():
         loop.reference_pulses(np.array([0.1e-9]), 1.8)
 
 
-def test_fitted_curve_passes_through_the_free_running_point():
-    points = np.array([-0.4, 0.0, 0.4])
-    frequencies = np.array([530e6, 590e6, 655e6])
-    coefficients = loop.fitted_curve(points, frequencies, 0.1, 600e6)
-    assert np.polyval(coefficients, 0.1) == pytest.approx(600e6)
-    ratio = np.polyval(coefficients, points) / frequencies
-    assert np.allclose(ratio, ratio[0])
+def test_lock_shown_needs_the_window_and_a_settled_step():
+    settled = np.full(60, 30e-12)
+    assert loop.lock_shown(settled) == (True, pytest.approx(0.0))
+    # one error outside the window among the last 45
+    late = settled.copy()
+    late[-30] = 95e-12
+    assert loop.lock_shown(late)[0] is False
+    assert loop.lock_shown(late, window=100e-12)[0] is True
+    # a creep of 0.6 ps a cycle moves the 20-cycle mean by 12 ps, over 1 % of the step
+    creep = 30e-12 + 0.6e-12 * np.arange(60)
+    shown, change = loop.lock_shown(creep)
+    assert shown is False and change == pytest.approx(12e-12)
+    shown, change = loop.lock_shown(-creep[::-1])
+    assert shown is False and change == pytest.approx(12e-12)
+    assert loop.lock_shown(creep * 0.5) == (True, pytest.approx(6e-12))
+
+
+def test_lock_shown_waits_for_a_long_enough_record_and_refuses_garbled_ones():
+    assert loop.lock_shown(np.zeros(44)) == (False, None)
+    assert loop.lock_shown(np.zeros(45))[0] is True
+    with pytest.raises(measure.MeasureError):
+        loop.lock_shown(np.array([0.0, np.nan] * 30))
+    with pytest.raises(measure.MeasureError):
+        loop.lock_shown(np.zeros(60), window=0.0)
+    with pytest.raises(measure.MeasureError):
+        loop.lock_shown(np.zeros(60), settle=0)
+
+
+def test_lock_check_line_is_read_and_a_missing_or_garbled_one_fails():
+    text = ("lock check: shown 0, edges 10, change 0 s, at 3E-07 s\n"
+            "lock check: shown 1, edges 60, change -8.5E-13 s, at 1.51751E-06 s\n")
+    assert loop.lock_check(text) == (True, 60, pytest.approx(-8.5e-13), pytest.approx(1.51751e-6))
+    with pytest.raises(SimulationError):
+        loop.lock_check("no such line\n")
+    with pytest.raises(SimulationError):
+        loop.lock_check("lock check: shown x, edges 60, change 0 s, at 1E-06 s\n")
+
+
+def test_deck_ends_the_run_where_the_record_shows_the_lock(tmp_path):
+    # REF and FB pulse trains whose offset rings down from 1 ns to 20 ps
+    period, first = loop.T_REF, 30e-9
+    index = np.arange(100)
+    errors = 1e-9 * np.exp(-index / 6.0) * np.cos(index / 5.0) + 20e-12
+    rises = first + index * period
+    shown_at = next(m for m in range(1, 100) if loop.lock_shown(errors[:m])[0])
+    stop = first + 90 * period
+    deck = tmp_path / "lock.sp"
+    deck.write_text("\n".join([
+        "lock check on pulse trains",
+        f"Vref ref 0 {loop.reference_pulses(np.concatenate([[5e-9], rises]), 1.8)}",
+        f"Vfb fb 0 {loop.reference_pulses(np.concatenate([[5e-9], rises + errors]), 1.8, 50e-12)}",
+        "Rref ref 0 1k", "Rfb fb 0 1k", ".control", "set num_threads=1",
+        loop.lock_control(1.8, first, stop, 50e-12, probes=("v(ref)", "v(fb)")),
+        ".endc", ".end", ""]))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    shown, edges, change, reached = loop.lock_check(result.stdout)
+    assert shown is True
+    # the deck checks every CHECK_CYCLES edges, so it ends at the first check after the lock
+    assert shown_at <= edges < shown_at + loop.CHECK_CYCLES
+    assert reached == pytest.approx(first + (edges - 0.5) * period, abs=100e-12)
+    assert change == pytest.approx(loop.lock_shown(errors[:edges])[1], abs=0.5e-12)
+    # a ring-down too slow for the run's span ends at its limit with no lock shown
+    deck.write_text(deck.read_text().replace(f"{stop - 50e-12:.6e}", f"{first + 30 * period:.6e}"))
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=60)
+    assert loop.lock_check(result.stdout)[0] is False
 
 
 def test_step_error_refuses_missing_or_garbled_records():
