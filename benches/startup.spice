@@ -5,7 +5,8 @@ Sulmo-Clock start-up from supply ramp and enable, with a re-enable
 * VDD ramps over 10 us with EN low, then EN rises and the oscillator starts
 * in band 3 at Vd = 0. Once the ring is steady EN falls for the minimum off
 * time and rises again, so the second start begins from a cleared static
-* path. sulmo.startup reads both starts from startup.dat.
+* path. sulmo.startup reads both starts from startup.dat, on the ring across
+* O0P and O0N and on PH0 beside it.
 
 .include $ROOT/benches/ring_core.spice
 
@@ -57,15 +58,17 @@ Ikick2 0      kick   0
 *
 * EN then stays low for off_time, the 16 REF cycles that sulmo_ctrl keeps it
 * low after every fall and after reset. The step limit is lifted while the
-* ring is stopped and set again 200 ns before EN rises, more than one lifted
-* step, because the first step after a resume still takes the old step size.
+* ring is stopped and set again 30 ns before EN rises. A stop time is a
+* breakpoint that the run lands on, and the step after a breakpoint is at most
+* a tenth of the lifted 168 ns, so the first step after the resume ends at
+* least 13 ns before EN.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(kick) v(xosc.o0n) v(en)
+save v(kick) v(xosc.o0n) v(en) v(ph0)
 let off_time = 400n
 let span = 3.7u
 let enabled = 10u
@@ -129,8 +132,8 @@ while start < 2
     let fall = reached
     let enabled = fall + off_time
     alter ven2 dc = -$&supply
-    if off_time > 300n
-      let check = enabled - 200n
+    if off_time > 100n
+      let check = enabled - 30n
       set nostepsizelimit
       delete all
       stop when time > $&check
@@ -156,6 +159,6 @@ while start < 2
   let start = start + 1
 end
 let ring = v(kick) - v(xosc.o0n)
-wrdata startup.dat ring v(en)
+wrdata startup.dat ring v(en) v(ph0)
 .endc
 .end

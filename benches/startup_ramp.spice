@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(kick) v(xosc.o0n) v(en)
+save v(kick) v(xosc.o0n) v(en) v(ph0)
 let limit = 4.7u
 let check = 1.5u
 let steady = 0
@@ -92,6 +92,6 @@ while steady < 0.5
   end
 end
 let ring = v(kick) - v(xosc.o0n)
-wrdata startup.dat ring v(en)
+wrdata startup.dat ring v(en) v(ph0)
 .endc
 .end

@@ -6,6 +6,7 @@ import pytest
 
 from sulmo import divider, startup
 from sulmo.measure import MeasureError
+from sulmo.ngspice import SimulationError
 
 VDD     = 1.8
 LEVEL   = 0.9
@@ -90,6 +91,161 @@ def test_restart_fails_without_a_second_start():
         startup.restart(t, v, enable_wave(t, 100e-9), LEVEL)
     with pytest.raises(MeasureError, match="EN rises 1 and falls 1 times"):
         startup.restart(t, v, restart_wave(t, 100e-9, 1.0e-6, 5e-6), LEVEL)
+
+
+# ------------------------------------------------------------------------------
+# Ring against PH0
+# ------------------------------------------------------------------------------
+def ring_wave(v):
+    """Differential ring from a sampled clock, swinging -0.9 to 0.9 V about zero."""
+    return v - VDD / 2
+
+
+def buffered(edges, stop, divide=1):
+    """PH0 that toggles on every `divide`-th ring edge, as a buffer that drops edges."""
+    return clock(edges[::divide], stop)[1]
+
+
+def test_ring_and_ph0_give_both_final_frequencies():
+    edges = ring_edges(100e-9, 450.0, 600.0, 400e-9, 1.2e-6)
+    t, v = clock(edges, 1.2e-6)
+    settle, final, ph0 = startup.ring_and_ph0("first start", t, ring_wave(v),
+                                              buffered(edges, 1.2e-6),
+                                              enable_wave(t, 100e-9), LEVEL)
+    assert final == pytest.approx(600e6, rel=1e-3)
+    assert ph0 == pytest.approx(600e6, rel=1e-3)
+    assert settle == pytest.approx(301e-9 + (startup.AVERAGE - 1) / 600e6, abs=0.1e-9)
+
+
+@pytest.mark.parametrize("divide", [2, 3])
+def test_ph0_at_a_fraction_of_the_ring_fails(divide):
+    edges = ring_edges(100e-9, 450.0, 1050.0, 400e-9, 1.2e-6)
+    t, v = clock(edges, 1.2e-6)
+    with pytest.raises(MeasureError) as error:
+        startup.ring_and_ph0("first start", t, ring_wave(v), buffered(edges, 1.2e-6, divide),
+                             enable_wave(t, 100e-9), LEVEL)
+    message = str(error.value)
+    assert "first start" in message
+    assert f"PH0 runs at {1050 / divide:.1f} MHz" in message
+    assert "ring at 1050.0 MHz" in message
+
+
+@pytest.mark.parametrize("ph0_mhz, passes", [(596.0, True), (604.0, True),
+                                              (592.0, False), (608.0, False)])
+def test_ph0_within_one_percent_of_the_ring(ph0_mhz, passes):
+    edges = ring_edges(100e-9, 450.0, 600.0, 400e-9, 1.2e-6)
+    t, v = clock(edges, 1.2e-6)
+    ph0 = clock(ring_edges(100e-9, 450.0, ph0_mhz, 400e-9, 1.2e-6), 1.2e-6)[1]
+    arguments = ("re-enable", t, ring_wave(v), ph0, enable_wave(t, 100e-9), LEVEL)
+    if passes:
+        assert startup.ring_and_ph0(*arguments)[2] == pytest.approx(ph0_mhz * 1e6, rel=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="re-enable: PH0 runs at"):
+            startup.ring_and_ph0(*arguments)
+
+
+def test_ring_and_ph0_fail_on_a_stopped_or_garbled_ph0():
+    edges = ring_edges(100e-9, 450.0, 600.0, 400e-9, 1.2e-6)
+    t, v = clock(edges, 1.2e-6)
+    arguments = (t, ring_wave(v))
+    with pytest.raises(MeasureError, match="first start: PH0 gives 0 rising edges"):
+        startup.ring_and_ph0("first start", *arguments, np.full_like(t, VDD),
+                             enable_wave(t, 100e-9), LEVEL)
+    with pytest.raises(MeasureError, match="NaN"):
+        startup.ring_and_ph0("first start", *arguments, np.full_like(t, np.nan),
+                             enable_wave(t, 100e-9), LEVEL)
+    with pytest.raises(MeasureError, match="shape"):
+        startup.ring_and_ph0("first start", *arguments, buffered(edges, 1.2e-6)[:-5],
+                             enable_wave(t, 100e-9), LEVEL)
+
+    # PH0 that stops 100 ns before the end, and PH0 that drops one edge, which
+    # moves its mean frequency over the window by less than 1 %
+    ph0 = buffered(edges, 1.2e-6)
+    ph0[t > 1.1e-6] = 0.0
+    with pytest.raises(MeasureError, match="PH0 runs at 600.0 MHz .* a gap of 100"):
+        startup.ring_and_ph0("first start", *arguments, ph0, enable_wave(t, 100e-9), LEVEL)
+    dropped = np.delete(edges, np.searchsorted(edges, 1.1e-6))
+    with pytest.raises(MeasureError, match="a gap of 3.33 ns"):
+        startup.ring_and_ph0("first start", *arguments, clock(dropped, 1.2e-6)[1],
+                             enable_wave(t, 100e-9), LEVEL)
+
+
+def two_starts(ph0_divide):
+    """Ring and PH0 of a start and a re-enable; PH0 divides each start's edges as given."""
+    first = ring_edges(100e-9, 450.0, 600.0, 300e-9, 1.0e-6)
+    again = ring_edges(1.3e-6, 700.0, 590.0, 1.7e-6, 2.4e-6)
+    t, v = clock(np.concatenate([first, again]), 2.4e-6)
+    ph0 = clock(np.concatenate([first[::ph0_divide[0]], again[::ph0_divide[1]]]), 2.4e-6)[1]
+    return t, ring_wave(v), ph0, restart_wave(t, 100e-9, 1.0e-6, 1.3e-6)
+
+
+def test_restart_with_ph0_reports_each_start():
+    t, ring, ph0, enable = two_starts((1, 1))
+    (settle_first, final_first, ph0_first), (settle_again, final_again, ph0_again) = \
+        startup.restart_with_ph0(t, ring, ph0, enable, LEVEL)
+    assert (final_first, ph0_first) == pytest.approx((600e6, 600e6), rel=1e-3)
+    assert (final_again, ph0_again) == pytest.approx((590e6, 590e6), rel=1e-3)
+    assert settle_again == pytest.approx(401e-9 + (startup.AVERAGE - 1) / 590e6, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("divide, name", [((3, 1), "first start"), ((1, 3), "re-enable")])
+def test_restart_with_ph0_names_the_start_that_drops_edges(divide, name):
+    t, ring, ph0, enable = two_starts(divide)
+    with pytest.raises(MeasureError, match=f"^{name}: PH0 runs at"):
+        startup.restart_with_ph0(t, ring, ph0, enable, LEVEL)
+
+
+def write_record(path, columns, names):
+    lines = [" ".join(names)] + [" ".join(f"{x:.12e}" for x in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_main(monkeypatch, capsys, folder, argv=()):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    monkeypatch.setattr("sys.argv", ["startup", *argv])
+    startup.main()
+    printed = capsys.readouterr().out.splitlines()
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed}
+
+
+def test_main_prints_both_starts_from_the_record(tmp_path, monkeypatch, capsys):
+    t, ring, ph0, enable = two_starts((1, 1))
+    write_record(tmp_path / "startup.dat", (t, ring, enable, ph0), ("time", "ring", "v(en)", "v(ph0)"))
+    figures = run_main(monkeypatch, capsys, tmp_path)
+    assert figures["final_mhz"] == pytest.approx(590.0, rel=1e-3)
+    assert figures["restart_error_pct"] == pytest.approx(100 * (590 / 600 - 1), abs=0.02)
+    assert figures["first_ph0_mhz"] == pytest.approx(600.0, rel=1e-3)
+    assert figures["again_ph0_mhz"] == pytest.approx(590.0, rel=1e-3)
+
+
+def test_main_fails_on_a_record_without_ph0_or_garbled(tmp_path, monkeypatch, capsys):
+    t, ring, ph0, enable = two_starts((1, 1))
+    write_record(tmp_path / "startup.dat", (t, ring, enable), ("time", "ring", "v(en)"))
+    with pytest.raises(SimulationError, match="expected 3 vectors"):
+        run_main(monkeypatch, capsys, tmp_path)
+    (tmp_path / "startup.dat").write_text("time ring v(en) v(ph0)\n0 0.1 garbled 0\n")
+    with pytest.raises(SimulationError, match="garbled"):
+        run_main(monkeypatch, capsys, tmp_path)
+    (tmp_path / "startup.dat").unlink()
+    with pytest.raises(SimulationError, match="not written"):
+        run_main(monkeypatch, capsys, tmp_path)
+
+
+def test_main_ramp_fails_where_ph0_drops_edges(tmp_path, monkeypatch, capsys):
+    edges = ring_edges(100e-9, 450.0, 1050.0, 400e-9, 1.2e-6)
+    t, v = clock(edges, 1.2e-6)
+    write_record(tmp_path / "startup.dat",
+                 (t, ring_wave(v), enable_wave(t, 100e-9), buffered(edges, 1.2e-6, 3)),
+                 ("time", "ring", "v(en)", "v(ph0)"))
+    with pytest.raises(MeasureError, match="supply ramp: PH0 runs at 350.0 MHz"):
+        run_main(monkeypatch, capsys, tmp_path, ["--ramp"])
+    write_record(tmp_path / "startup.dat",
+                 (t, ring_wave(v), enable_wave(t, 100e-9), buffered(edges, 1.2e-6)),
+                 ("time", "ring", "v(en)", "v(ph0)"))
+    figures = run_main(monkeypatch, capsys, tmp_path, ["--ramp"])
+    assert figures["final_mhz"] == pytest.approx(1050.0, rel=1e-3)
+    assert figures["ph0_mhz"] == pytest.approx(1050.0, rel=1e-3)
 
 
 # ------------------------------------------------------------------------------
