@@ -97,9 +97,10 @@ def ring_and_ph0(name, t, ring, ph0, enable, level):
     # a buffer that stops or drops single edges within the window
     gaps = np.diff(np.concatenate(([start], ph0_edges, [t[-1]])))
     missed = gaps.max() * ring_window > 1.5
-    if missed or abs(ph0_window / ring_window - 1.0) > PH0_TOLERANCE:
-        reason = (f"a gap of {gaps.max() * 1e9:.2f} ns between its edges" if missed
-                  else f"more than {100 * PH0_TOLERANCE:.0f} % apart")
+    apart = abs(ph0_window / ring_window - 1.0) > PH0_TOLERANCE
+    if missed or apart:
+        reason = (f"more than {100 * PH0_TOLERANCE:.0f} % apart" if apart
+                  else f"a gap of {gaps.max() * 1e9:.2f} ns between its edges")
         raise measure.MeasureError(f"{name}: PH0 runs at {ph0_window / 1e6:.1f} MHz and the "
                                    f"ring at {ring_window / 1e6:.1f} MHz, {reason}")
     return settle, final, ph0_window
@@ -127,10 +128,17 @@ def restart(t, clock, enable, level, clock_level=RING_LEVEL):
 
 
 def restart_with_ph0(t, ring, ph0, enable, level):
-    """ring_and_ph0 of the first start and of the re-enable."""
+    """ring_and_ph0 of the first start and of the re-enable; a failure of either names both."""
     first, second = split_starts(t, enable, level)
-    return tuple(ring_and_ph0(name, t[mask], ring[mask], ph0[mask], enable[mask], level)
-                 for name, mask in (("first start", first), ("re-enable", second)))
+    starts, errors = [], []
+    for name, mask in (("first start", first), ("re-enable", second)):
+        try:
+            starts.append(ring_and_ph0(name, t[mask], ring[mask], ph0[mask], enable[mask], level))
+        except measure.MeasureError as exc:
+            errors.append(str(exc))
+    if errors:
+        raise measure.MeasureError("; ".join(errors))
+    return tuple(starts)
 
 
 def main():

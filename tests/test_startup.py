@@ -188,11 +188,23 @@ def test_restart_with_ph0_reports_each_start():
     assert settle_again == pytest.approx(401e-9 + (startup.AVERAGE - 1) / 590e6, abs=0.2e-9)
 
 
-@pytest.mark.parametrize("divide, name", [((3, 1), "first start"), ((1, 3), "re-enable")])
-def test_restart_with_ph0_names_the_start_that_drops_edges(divide, name):
+@pytest.mark.parametrize("divide, name, ph0_mhz", [((3, 1), "first start", 200.0),
+                                                   ((1, 3), "re-enable", 196.7)])
+def test_restart_with_ph0_names_the_start_that_drops_edges(divide, name, ph0_mhz):
     t, ring, ph0, enable = two_starts(divide)
-    with pytest.raises(MeasureError, match=f"^{name}: PH0 runs at"):
+    with pytest.raises(MeasureError) as error:
         startup.restart_with_ph0(t, ring, ph0, enable, LEVEL)
+    assert str(error.value).startswith(f"{name}: PH0 runs at {ph0_mhz:.1f} MHz")
+    assert "apart" in str(error.value) and ";" not in str(error.value)
+
+
+def test_restart_with_ph0_reports_both_starts_when_both_fail():
+    t, ring, ph0, enable = two_starts((2, 3))
+    with pytest.raises(MeasureError) as error:
+        startup.restart_with_ph0(t, ring, ph0, enable, LEVEL)
+    first, again = str(error.value).split("; ")
+    assert first.startswith("first start: PH0 runs at 300.0 MHz and the ring at 600.0 MHz")
+    assert again.startswith("re-enable: PH0 runs at 196.7 MHz and the ring at 590.0 MHz")
 
 
 def write_record(path, columns, names):
