@@ -4,7 +4,7 @@ Sulmo-Clock start-up from a fast supply ramp with EN high
 * ==============================================================================
 * EN follows the supply from t = 0, so bias, detection bias and ring all start
 * from zero while VDD ramps over 1 us. Run outside CI by make startup-ramp.
-* sulmo.startup --ramp reads startup.dat.
+* sulmo.startup --ramp reads the ring and PH0 from startup.dat.
 
 .include $ROOT/benches/ring_core.spice
 

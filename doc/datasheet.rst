@@ -336,6 +336,58 @@ Before the static path has started, the phase buffers can oscillate on their
 own (near 199 MHz at ss cold), so PH0 toggles for up to about 1.6 us after EN
 rises before it carries the ring's phase.
 
+The bench reads PH0 beside the ring in the same run. Over the last 200 ns of
+each start the two frequencies must agree within 1 % and PH0 must miss no
+edge, or the bench fails and names the start, since a ring beyond the
+buffer's reach drives PH0 at a sub-harmonic. The readings are given in the
+following table, from `signoff sim` runs of ee1895a on this machine
+(schematic). Their settling times and final frequencies at tt and the four
+crossings lie within 2 ns and 0.01 % of those in the table above, and every
+re-enable error lies within 0.01 % of zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - First start, ring (MHz)
+     - First start, PH0 (MHz)
+     - Re-enable, ring (MHz)
+     - Re-enable, PH0 (MHz)
+   * - tt
+     - 597.32
+     - 597.32
+     - 597.32
+     - 597.32
+   * - ss cold
+     - 482.77
+     - 482.81
+     - 482.77
+     - 482.77
+   * - ff hot
+     - 603.70
+     - 603.71
+     - 603.67
+     - 603.68
+   * - ss rc low
+     - 783.40
+     - 783.39
+     - 783.35
+     - 783.35
+   * - ff rc high
+     - 441.07
+     - 441.07
+     - 441.04
+     - 441.04
+   * - fs, 27 C, 1.8 V
+     - 1061.7
+     - 353.9
+     - 1061.6
+     - 353.9
+
+At the kit's fs process the bench fails, as it must: the ring runs at three
+times the rate of its buffer's output in both starts.
+
 4. Blocks
 ---------
 

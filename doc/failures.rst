@@ -57,6 +57,22 @@ block, in the order they were met.
   but the runs at ff, -40 C and at ff, -40 C with res and cap high had not
   ended after 15 minutes against 8 at 25 ps (the loop deck at ff showed the
   same). The bench keeps 25 ps.
+- The start-up bench read the ring alone, across O0P and O0N. At fs, 27 C and
+  1.8 V it reported 1061.7 MHz and would have judged that start on it, while
+  PH0 toggled at 353.9 MHz, a third of the ring's rate, in both starts. Fix:
+  the bench and its fast-ramp variant save PH0 and read it beside the ring
+  over the last 200 ns of each start, and a start fails where the two differ
+  by more than 1 % or PH0 leaves a gap of more than 1.5 ring periods (a
+  dropped edge). The fs run now fails and names both starts (signoff sim of
+  ee1895a at fs).
+- Lifting the step limit from EN until the ring swings past 0.2 V, with the
+  default trtol of 7 setting the step, took 55 % fewer Newton iterations to
+  that point at ss, -40 C and 1.71 V (40651 against about 90000) but 2.2 times
+  more at ff, -40 C and 1.89 V with res and cap high (166648, with 5295
+  rejected steps). The phase buffers oscillate on their own until the ring
+  runs, and their edges are sharpest there. The swing test also fired at once
+  on the re-enable, because the stopped ring holds more than 0.2 V across
+  O0P and O0N through the off time. Not kept.
 - KLU made the operating point of the oscillator bench's run at ss and
   -40 C fail and hang in the transient's own operating point, so the osc
   decks stay on the default solver. The divider, the model's fit transients

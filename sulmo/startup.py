@@ -83,9 +83,12 @@ def ring_and_ph0(name, t, ring, ph0, enable, level):
     PH0 fails where its frequency over the final window is more than 1 % off
     the ring's, or where it misses an edge anywhere in that window.
     """
-    settle, final = settle_time(t, ring, enable, level)
-    start = t[-1] - FINAL_NS * 1e-9
-    ring_edges = window_edges("the ring", t, ring, RING_LEVEL, start)
+    try:
+        settle, final = settle_time(t, ring, enable, level)
+        start = t[-1] - FINAL_NS * 1e-9
+        ring_edges = window_edges("the ring", t, ring, RING_LEVEL, start)
+    except measure.MeasureError as exc:
+        raise measure.MeasureError(f"{name}: {exc}") from None
     ring_window = (ring_edges.size - 1) / (ring_edges[-1] - ring_edges[0])
     try:
         ph0_edges = window_edges("PH0", t, ph0, level, start)
@@ -128,7 +131,7 @@ def restart(t, clock, enable, level, clock_level=RING_LEVEL):
 
 
 def restart_with_ph0(t, ring, ph0, enable, level):
-    """ring_and_ph0 of the first start and of the re-enable; a failure of either names both."""
+    """ring_and_ph0 of the first start and of the re-enable; every start that fails is named."""
     first, second = split_starts(t, enable, level)
     starts, errors = [], []
     for name, mask in (("first start", first), ("re-enable", second)):

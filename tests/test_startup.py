@@ -198,6 +198,13 @@ def test_restart_with_ph0_names_the_start_that_drops_edges(divide, name, ph0_mhz
     assert "apart" in str(error.value) and ";" not in str(error.value)
 
 
+def test_restart_with_ph0_names_a_start_without_a_ring():
+    t, ring, ph0, enable = two_starts((1, 1))
+    ring[t > 1.2e-6] = -0.4
+    with pytest.raises(MeasureError, match="^re-enable: the ring gives 0 rising edges after EN$"):
+        startup.restart_with_ph0(t, ring, ph0, enable, LEVEL)
+
+
 def test_restart_with_ph0_reports_both_starts_when_both_fail():
     t, ring, ph0, enable = two_starts((2, 3))
     with pytest.raises(MeasureError) as error:

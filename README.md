@@ -158,7 +158,12 @@ The two configurations run side by side. The largest shares are now the
 start-up runs at the four crossings (11.5 to 17 minutes each on the busy
 machine) and the model bench, whose start-up run at ff now takes a 25 ps step
 (162 CPU seconds against 350 at 36 ps); that bench runs again for the
-pump_half_unit fault.
+pump_half_unit fault. Run alone with `signoff sim` on this machine, the
+start-up bench took 5.5 CPU minutes at tt and 4.4 to 7.4 at the crossings
+before its re-enable's 25 ps steps were moved to 15 ns before EN, and 5.1 and
+4.0 to 7.4 after (db4fd94 against ee1895a, figures within 2 ns and 0.01 %).
+Nearly all of it is the two starts at 25 ps steps, 1.25 to 2.05 us each with
+4.2 to 4.9 Newton iterations a step; the ramp before EN takes 81 time points.
 
 ## 3. Use
 
