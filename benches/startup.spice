@@ -50,8 +50,8 @@ Ikick2 0      kick   0
 * (168 ns, by nostepsizelimit), and while EN is high it is 25 ps, about 64
 * points a cycle at 626 MHz. ngspice sets the limit again at every resume from
 * the tran line alone, as its step or that fiftieth, so it cannot follow the
-* ring's frequency within one run. Note that the span from 0 (274 ns steps on the
-* ramp) left the bias 50 ns late at tt. Nothing before 9.5 us is written.
+* ring's frequency within one run. Note that the span from 0 (274 ns steps on
+* the ramp) left the bias 50 ns late at tt. Nothing before 9.5 us is written.
 *
 * A start is steady once the ring frequency over its last 100 ns and over the
 * 100 ns that ended 200 ns earlier agree within 0.1 %, checked every 50 ns
