@@ -4,7 +4,7 @@ Sulmo-Clock start-up from a fast supply ramp with EN high
 * ==============================================================================
 * EN follows the supply from t = 0, so bias, detection bias and ring all start
 * from zero while VDD ramps over 1 us. Run outside CI by make startup-ramp.
-* sulmo.startup --ramp reads startup.dat.
+* sulmo.startup --ramp reads the ring and PH0 from startup.dat.
 
 .include $ROOT/benches/ring_core.spice
 
@@ -42,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(kick) v(xosc.o0n) v(en)
+save v(kick) v(xosc.o0n) v(en) v(ph0)
 let limit = 4.7u
 let check = 1.5u
 let steady = 0
@@ -92,6 +92,6 @@ while steady < 0.5
   end
 end
 let ring = v(kick) - v(xosc.o0n)
-wrdata startup.dat ring v(en)
+wrdata startup.dat ring v(en) v(ph0)
 .endc
 .end
