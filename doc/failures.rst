@@ -678,6 +678,25 @@ block, in the order they were met.
   every node, at different presets. A run of the loop deck that falls back is
   now stopped at ngspice's note and started again with that shunt, then with
   300 Gohm (at most 3.3 pA a volt); with neither it fails.
+- The whole transistor loop at tt settled 32 ps late between the pins REF
+  and FB after 3 us, and 36.7 ps after 6 us, where the pump bench gave
+  0.94 ps. The detector's two input buffers are equal, but in the loop deck
+  REF reaches its buffer through 50 Ohm and 0.5 pF with 401 ps edges (10 to
+  90 %) and FB comes from the divider with 134 ps edges. The first inverter's
+  delay grows with its input's edge time, so RCK follows REF by 124 ps and
+  FCK follows FB by 90 ps. The loop aligns the gates, where the error
+  settles at 2.7 ps, so the pins carry the 34 ps difference. The pump
+  bench drives both inputs through the same RC, so it hid the skew: with FB
+  at 134 ps edges the same sweep places zero charge at 33.2 ps between the
+  pins and 1.9 ps between the gates. Not fixed. The skew follows the REF edge
+  time, which the board sets.
+- The same run's error rose from about 20 to 40 ps between 1.5 and 3 us. It
+  is the tail of the loop's own settling from the 1 ns step (time constant
+  0.48 us at the gates, which the edge model shows too), and FB's buffer
+  delay fell by 3 ps as the error crossed zero. The filter, the common mode,
+  the detection bias and the free-running frequency (600.45 MHz within
+  0.04 MHz) did not move. The error at 3 us was 4.7 ps short of its settled
+  value, which holds within 1 ps from 3 to 6 us.
 
 9. Jitter
 ---------
