@@ -92,8 +92,12 @@ SETTLE_CYCLES    = 20
 SETTLE_TOLERANCE = 0.01 * STEP
 CHECK_CYCLES     = 5
 
-# The phase error is read where the detector decides, on the outputs of its
-# REF and FB input buffers, and at the pins beside it.
+# The phase error is judged where the detector decides, on the outputs of its
+# REF and FB input buffers, which the pump bench and the edge model describe.
+# At the pins REF arrives with the source's 0.4 ns edges and FB with the
+# divider's 0.13 ns edges, and the first inverter of each buffer is slower on
+# the slower edge, so the pins settle about 34 ps apart at tt. That skew is
+# printed beside the judged figure.
 DETECTOR_PROBES  = ("v(xpll.xpfd.rck)", "v(xpll.xpfd.fck)")
 PIN_PROBES       = ("v(ref)", "v(fb)")
 
@@ -827,7 +831,9 @@ def main():
     print(f"vd_start_v = {vd_start:.4f}")
     print(f"lock_cycles = {held}")
     print(f"phase_error_ps = {np.mean(last) * 1e12:.2f}")
-    print(f"pin_phase_error_ps = {np.mean(pin_errors[-HELD_CYCLES:]) * 1e12:.2f}")
+    pin_error = np.mean(pin_errors[-HELD_CYCLES:])
+    print(f"pin_phase_error_ps = {pin_error * 1e12:.2f}")
+    print(f"input_skew_ps = {(pin_error - np.mean(last)) * 1e12:.2f}")
     print(f"settle_change_ps = {settle_change * 1e12:.2f}")
     print(f"settled = {int(settled)}")
     print(f"run_us = {(t[-1] - step_edge) * 1e6:.3f}")
