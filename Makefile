@@ -15,7 +15,7 @@ export PATH        := $(VENV)/bin:$(PATH)
 PYTHON      := python3
 
 .PHONY: setup loop loop-whole osc divider test plots results pending clean lint synth reset-test \
-        crossings startup-ramp
+        crossings startup-ramp reach
 
 setup: $(VENV)/installed
 
@@ -69,15 +69,26 @@ results:
 pending:
 	@cat signoff/pending
 
-# Every other block's shortest bench once at the four crossings, outside CI
-CROSSINGS     := ss_cold ff_hot_low_supply ss_hot_rc_low ff_cold_rc_high
-BLOCK_BENCHES := rdd pump phases divider osc_off
+# Every other block's shortest bench once at the four crossings, and the
+# oscillator and buffer reach at the kit's skewed processes, outside CI
+CROSSINGS       := ss_cold ff_hot_low_supply ss_hot_rc_low ff_cold_rc_high
+BLOCK_BENCHES   := rdd pump phases divider osc_off
+SKEWED          := fs sf
+SKEWED_BENCHES  := osc reach
 
 crossings: setup
 	@mkdir -p build/crossings; status=0; for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings/blocks.toml $(BLOCK_BENCHES) --corner $$corner --samples 0 \
 	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
+	    cat build/crossings/$$corner.txt; done; \
+	for corner in $(SKEWED); do \
+	    signoff sim signoff/crossings/skewed.toml $(SKEWED_BENCHES) --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.txt 2>&1 || status=1; \
 	    cat build/crossings/$$corner.txt; done; exit $$status
+
+# Band 3's fastest ring point against one phase buffer's reach, outside CI
+reach: setup
+	signoff sim signoff/sulmo.toml reach --corner tt,ss,ff --out build/reach
 
 # Start-up on a 1 us supply ramp with EN high, at the three corners, outside CI
 startup-ramp: setup

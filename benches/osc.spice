@@ -105,34 +105,37 @@ Rtemp  tcorner 0  1k
 * process and supply, set here for the temperature hold. A corner that already
 * sits at one of those ends gives that end's data from its own run.
 * 30 ps is 50 steps a cycle of band 3's top at tt (667 MHz).
+* The ring differentials are written beside the phase outputs. A ring that
+* outruns its buffers shows a sub-harmonic on them, and only the ring node
+* then gives the ring's own frequency.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf) v(tcorner)
+save v(out0) v(out1) v(out2) v(out3) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) i(vring) i(vbias) i(vbuf) v(tcorner)
 tran 30p 420.5n 0 30p
-wrdata osc_corner.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+wrdata osc_corner.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
 let corner_temp = v(tcorner)[0]
 if corner_temp < -39.5
-  wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+  wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
   option temp=125
   tran 30p 420.5n 0 30p
-  wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+  wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
 else
   if corner_temp > 124.5
-    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
     option temp=-40
     tran 30p 420.5n 0 30p
-    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
   else
     option temp=-40
     tran 30p 420.5n 0 30p
-    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+    wrdata osc_cold.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
     option temp=125
     tran 30p 420.5n 0 30p
-    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+    wrdata osc_hot.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
   end
 end
 .endc

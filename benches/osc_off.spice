@@ -99,15 +99,18 @@ Ikick  0  o0p  PULSE(0 100u 1n 50p 50p 0.2n 1)
 * ------------------------------------------------------------------------------
 * corner temperature only, for the spread with detection off
 * 30 ps is 50 steps a cycle of band 3's top at tt (667 MHz).
+* The ring differentials are written beside the phase outputs. A ring that
+* outruns its buffers shows a sub-harmonic on them, and only the ring node
+* then gives the ring's own frequency.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 option noinit
-save v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+save v(out0) v(out1) v(out2) v(out3) v(o0p) v(o0n) v(o1p) v(o1n) v(o2p) v(o2n) v(o3p) v(o3n) i(vring) i(vbias) i(vbuf)
 tran 30p 420.5n 0 30p
-wrdata osc_corner.dat v(out0) v(out1) v(out2) v(out3) i(vring) i(vbias) i(vbuf)
+wrdata osc_corner.dat v(out0) v(out1) v(out2) v(out3) v(o0p)-v(o0n) v(o1p)-v(o1n) v(o2p)-v(o2n) v(o3p)-v(o3n) i(vring) i(vbias) i(vbuf)
 .endc
 
 .end

@@ -231,14 +231,24 @@ def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None,
 # Vd returns from +0.5 to -0.5 V. The ring settles to within about 1 % of a
 # 0.125 V step in 5 ns and to a band change with that return in about 15 ns.
 # Each window holds a little over one period of the band's slowest corner (ss
-# at -40 C, 217 MHz in band 0), read on all four phase outputs.
+# at -40 C, 217 MHz in band 0), read on all four phase outputs and on the four
+# ring differentials.
 DECK_START_NS  = 26.0
 DECK_SETTLE_NS = 5.0
 DECK_CHANGE_NS = 10.0
 DECK_WINDOW_NS = (6.0, 5.0, 4.0, 3.5)
 DECK_RUNS      = ("corner", "cold", "hot")
 DECK_PHASES    = ("v(out0)", "v(out1)", "v(out2)", "v(out3)")
-DECK_PROBES    = DECK_PHASES + ("i(vring)", "i(vbias)", "i(vbuf)")
+DECK_RINGS     = ("v(o0p)-v(o0n)", "v(o1p)-v(o1n)", "v(o2p)-v(o2n)", "v(o3p)-v(o3n)")
+DECK_PROBES    = DECK_PHASES + DECK_RINGS + ("i(vring)", "i(vbias)", "i(vbuf)")
+
+# A buffer that drops edges shows a sub-harmonic of the ring on its output, so
+# the phase outputs and the ring must agree at every point.
+RING_MATCH_PCT = 1.0
+
+# Least peak-to-peak ring differential in a window. Below it the ring is taken
+# as stopped, since its zero crossings would then be numerical noise.
+RING_SWING_MIN_V = 0.02
 
 
 def slot_ns(band):
@@ -282,21 +292,74 @@ def window_frequency(t, waves, level, start, stop):
     return periods / span / 1e6
 
 
+def ring_frequency(t, rings, start, stop):
+    """Frequency in MHz of the ring differentials over one window, read at zero."""
+    inside = (t >= start) & (t <= stop)
+    swing = min(np.ptp(ring[inside]) if inside.any() else 0.0 for ring in np.atleast_2d(rings))
+    if swing < RING_SWING_MIN_V:
+        raise measure.MeasureError(f"ring differential swings {swing * 1e3:.1f} mV from "
+                                   f"{start * 1e9:.1f} to {stop * 1e9:.1f} ns, so the ring "
+                                   "is stopped")
+    return window_frequency(t, rings, 0.0, start, stop)
+
+
+def phase_frequency(t, phases, level, start, stop):
+    """Frequency in MHz of the phase outputs over one window, NaN with no whole period."""
+    try:
+        return window_frequency(t, phases, level, start, stop)
+    except measure.MeasureError:
+        return np.nan
+
+
 def read_deck_run(path, vdd):
-    """Band curves (MHz, band x point) and powers (mW) of one run of the deck."""
+    """Phase-output and ring curves (MHz, band x point) and powers (mW) of one run.
+
+    A window in which the phase outputs hold no whole period reads NaN, so that
+    the comparison with the ring names it.
+    """
     data = read_wrdata(path, len(DECK_PROBES), DECK_PROBES)
     t = data["time"]
     phases = np.array([data[probe] for probe in DECK_PHASES])
+    rings = np.array([data[probe] for probe in DECK_RINGS])
     end = deck_stop_ns() * 1e-9
     if t[-1] < end - 1e-12:
         raise SimulationError(f"{path} stops at {t[-1] * 1e9:.1f} ns, before the schedule's "
                               f"end at {end * 1e9:.1f} ns")
-    bands = np.array([[window_frequency(t, phases, vdd / 2, *deck_window(band, index))
-                       for index in range(len(VD_POINTS))] for band in range(BANDS)])
+    windows = [[deck_window(band, index) for index in range(len(VD_POINTS))]
+               for band in range(BANDS)]
+    bands = np.array([[phase_frequency(t, phases, vdd / 2, *window) for window in row]
+                      for row in windows])
+    ring = np.array([[ring_frequency(t, rings, *window) for window in row] for row in windows])
     start, stop = deck_window(BANDS - 1, len(VD_POINTS) // 2)
     power = {key: measure.average_power(t, data[f"i({key})"], vdd, start, stop) * 1e3
              for key in ("vring", "vbias", "vbuf")}
-    return bands, power
+    return bands, ring, power
+
+
+def ring_mismatches(run, bands, ring, limit_pct=RING_MATCH_PCT):
+    """Points where the phase outputs and the ring differ by more than limit_pct.
+
+    Returns one message a point, naming the run, band, Vd and both frequencies,
+    and the worst difference in percent of the ring frequency (inf where the
+    phase outputs hold no whole period).
+    """
+    bands, ring = np.asarray(bands, dtype=float), np.asarray(ring, dtype=float)
+    if bands.shape != (BANDS, len(VD_POINTS)) or ring.shape != bands.shape:
+        raise ValueError(f"expected {BANDS} bands of {len(VD_POINTS)} points on both "
+                         "the phase outputs and the ring")
+    if not (np.all(np.isfinite(ring)) and np.all(ring > 0)):
+        raise ValueError("ring curves hold a missing or non-positive frequency")
+    messages, worst = [], 0.0
+    for band in range(BANDS):
+        for index, vd in enumerate(VD_POINTS):
+            phase, node = bands[band, index], ring[band, index]
+            gap = 100.0 * abs(phase - node) / node if np.isfinite(phase) else np.inf
+            worst = max(worst, gap)
+            if gap > limit_pct:
+                read = f"{phase:.1f} MHz" if np.isfinite(phase) else "no whole period"
+                messages.append(f"{run}, band {band}, Vd {vd:+.3f} V: phase outputs {read}, "
+                                f"ring {node:.1f} MHz")
+    return messages, worst
 
 
 # ------------------------------------------------------------------------------
@@ -434,18 +497,30 @@ def main(argv=None):
         raise SimulationError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from None
 
     runs = DECK_RUNS if args.detection == "on" else DECK_RUNS[:1]
-    curves = {}
+    curves, rings, failures, worst = {}, {}, [], 0.0
     for name in runs:
-        bands, power = read_deck_run(Path(workdir) / f"osc_{name}.dat", vdd)
-        curves[name] = bands
-        for index, freqs in enumerate(bands):
-            log(f"{name}, band {index}: " + " ".join(f"{f:.1f}" for f in freqs) + " MHz")
+        bands, ring, power = read_deck_run(Path(workdir) / f"osc_{name}.dat", vdd)
+        curves[name], rings[name] = bands, ring
+        for index, (freqs, nodes) in enumerate(zip(bands, ring)):
+            log(f"{name}, band {index}: " + " ".join(f"{f:.1f}" for f in freqs) + " MHz, ring "
+                + " ".join(f"{f:.1f}" for f in nodes) + " MHz")
         log(f"{name}, band 3 at Vd 0: ring {power['vring']:.2f} mW, "
             f"bias and rdd {power['vbias']:.2f} mW, four d2s {power['vbuf']:.2f} mW")
+        messages, gap = ring_mismatches(name, bands, ring)
+        failures += messages
+        worst = max(worst, gap)
         if name == "corner":
-            result = figures(bands)
-            result["ring_power_mw"] = power["vring"]
-            result["bias_power_mw"] = power["vbias"]
+            corner_power = power
+    if failures:
+        raise SimulationError(f"the phase outputs differ from the ring by more than "
+                              f"{RING_MATCH_PCT:g} % at {len(failures)} points, so a buffer "
+                              "drops edges: " + "; ".join(failures))
+
+    result = figures(curves["corner"])
+    result["ring_power_mw"] = corner_power["vring"]
+    result["bias_power_mw"] = corner_power["vbias"]
+    result["ring_fmax_mhz"] = rings["corner"][-1][-1]
+    result["ring_gap_pct"] = worst
     if args.detection == "on":
         result.update(hold_figures(curves["corner"], curves["cold"], curves["hot"]))
 

@@ -26,7 +26,7 @@ def tuning(run, out):
         if not path.is_file():
             continue
         vdd = {"tt": 1.8, "ss": 1.71, "ff": 1.89}[corner]
-        bands, _ = osc.read_deck_run(path, vdd)
+        bands, _, _ = osc.read_deck_run(path, vdd)
         for band, freqs in enumerate(bands):
             axis.plot(osc.VD_POINTS, freqs, style, color=f"C{band}",
                       label=f"band {band}, {corner}")

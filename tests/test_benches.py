@@ -425,31 +425,118 @@ def test_window_frequency_reads_four_phases_over_little_more_than_a_period():
         osc.window_frequency(t, phases[:1], 0.9, start, start + 0.9 / 217e6)
 
 
-def write_deck_run(path, frequency_of):
-    """Four phase outputs whose frequency steps on the deck's schedule."""
+def write_deck_run(path, frequency_of, divide_of=lambda band, index: 1, ring_swing=0.3):
+    """Four phase outputs and four ring differentials whose frequency steps on the schedule.
+
+    The ring runs at frequency_of(band, index), and the phase outputs at that
+    divided by divide_of(band, index), as a buffer that drops edges gives.
+    """
     stop = osc.deck_stop_ns() * 1e-9
-    t = np.arange(0, stop + 1e-9, 10e-12)
+    step = 10e-12
+    t = np.arange(0, stop + 1e-9, step)
     f = np.full_like(t, 200e6)
+    divide = np.ones_like(t)
     for band in range(osc.BANDS):
         for index in range(len(osc.VD_POINTS)):
             start = osc.slot_start_ns(band, index) * 1e-9
-            f[(t >= start) & (t < start + osc.slot_ns(band) * 1e-9)] = frequency_of(band, index)
-    phase = 2 * np.pi * np.cumsum(f) * 10e-12
-    phases = [np.where(np.sin(phase - np.pi * stage / 4) > 0, 1.8, 0.0) for stage in range(4)]
+            inside = (t >= start) & (t < start + osc.slot_ns(band) * 1e-9)
+            f[inside] = frequency_of(band, index)
+            divide[inside] = divide_of(band, index)
+    ring_phase = 2 * np.pi * np.cumsum(f) * step
+    out_phase = 2 * np.pi * np.cumsum(f / divide) * step
+    phases = [np.where(np.sin(out_phase - np.pi * stage / 4) > 0, 1.8, 0.0) for stage in range(4)]
+    rings = [ring_swing * np.sin(ring_phase - np.pi * stage / 4 + 0.1) for stage in range(4)]
     current = np.full_like(t, -1e-3)
-    table = np.column_stack([t, *phases, current, current, current])
+    table = np.column_stack([t, *phases, *rings, current, current, current])
     header = " ".join(("time",) + osc.DECK_PROBES)
     np.savetxt(path, table, header=header, comments="", fmt="%.12e")
 
 
+def stepped(band, index):
+    return (300 + 100 * band + 10 * index) * 1e6
+
+
 def test_deck_run_follows_the_schedule(tmp_path):
     path = tmp_path / "osc_corner.dat"
-    write_deck_run(path, lambda band, index: (300 + 100 * band + 10 * index) * 1e6)
-    bands, power = osc.read_deck_run(path, 1.8)
+    write_deck_run(path, stepped)
+    bands, ring, power = osc.read_deck_run(path, 1.8)
     expected = np.array([[300 + 100 * band + 10 * index for index in range(len(osc.VD_POINTS))]
                          for band in range(osc.BANDS)])
     assert np.allclose(bands, expected, rtol=5e-3)
+    assert np.allclose(ring, expected, rtol=5e-3)
     assert power["vring"] == pytest.approx(1.8)
+    messages, worst = osc.ring_mismatches("corner", bands, ring)
+    assert messages == [] and worst < 0.5
+
+
+def test_deck_run_reads_a_buffer_at_a_third_of_the_ring(tmp_path):
+    path = tmp_path / "osc_corner.dat"
+    write_deck_run(path, lambda band, index: 1368.7e6, lambda band, index: 3)
+    bands, ring, _ = osc.read_deck_run(path, 1.8)
+    assert np.allclose(ring, 1368.7, rtol=5e-3)
+    assert np.allclose(bands, 1368.7 / 3, rtol=5e-3)
+    messages, worst = osc.ring_mismatches("corner", bands, ring)
+    assert len(messages) == osc.BANDS * len(osc.VD_POINTS)
+    assert worst == pytest.approx(100 * 2 / 3, rel=1e-2)
+
+
+def test_one_dropped_point_is_named_with_both_frequencies(tmp_path):
+    path = tmp_path / "osc_cold.dat"
+    write_deck_run(path, stepped, lambda band, index: 2 if (band, index) == (3, 8) else 1)
+    bands, ring, _ = osc.read_deck_run(path, 1.8)
+    messages, _ = osc.ring_mismatches("cold", bands, ring)
+    assert len(messages) == 1
+    assert messages[0].startswith("cold, band 3, Vd +0.500 V: phase outputs 34")
+    assert "ring 680." in messages[0] or "ring 679." in messages[0]
+
+
+def test_ring_mismatch_fails_either_way_and_takes_the_worst():
+    ring = np.full((osc.BANDS, len(osc.VD_POINTS)), 500.0)
+    close = ring * 1.005
+    assert osc.ring_mismatches("corner", close, ring)[0] == []
+    assert osc.ring_mismatches("corner", ring / 1.005, ring)[0] == []
+    above, below = ring.copy(), ring.copy()
+    above[1, 2] = 510.0
+    below[2, 6] = 490.0
+    both = above.copy()
+    both[2, 6] = 485.0
+    for bands in (above, below):
+        messages, worst = osc.ring_mismatches("corner", bands, ring)
+        assert len(messages) == 1 and worst == pytest.approx(2.0)
+    assert osc.ring_mismatches("hot", both, ring)[1] == pytest.approx(3.0)
+    swapped = both.copy()
+    swapped[1, 2], swapped[2, 6] = 485.0, 510.0
+    assert osc.ring_mismatches("hot", swapped, ring)[1] == pytest.approx(3.0)
+
+
+def test_ring_mismatch_names_a_buffer_with_no_whole_period():
+    ring = np.full((osc.BANDS, len(osc.VD_POINTS)), 1061.6)
+    bands = ring.copy()
+    bands[3, 4] = np.nan
+    messages, worst = osc.ring_mismatches("corner", bands, ring)
+    assert messages == ["corner, band 3, Vd +0.000 V: phase outputs no whole period, "
+                        "ring 1061.6 MHz"]
+    assert worst == np.inf
+
+
+def test_ring_mismatch_refuses_garbled_rings():
+    ring = np.full((osc.BANDS, len(osc.VD_POINTS)), 500.0)
+    with pytest.raises(ValueError):
+        osc.ring_mismatches("corner", ring, ring[:3])
+    broken = ring.copy()
+    broken[0, 0] = np.nan
+    with pytest.raises(ValueError):
+        osc.ring_mismatches("corner", ring, broken)
+    broken[0, 0] = 0.0
+    with pytest.raises(ValueError):
+        osc.ring_mismatches("corner", ring, broken)
+
+
+def test_deck_run_refuses_a_stopped_ring(tmp_path):
+    path = tmp_path / "osc_corner.dat"
+    write_deck_run(path, stepped, ring_swing=1e-4)
+    with pytest.raises(measure.MeasureError):
+        osc.read_deck_run(path, 1.8)
 
 
 def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
@@ -461,6 +548,41 @@ def test_deck_run_refuses_a_short_or_missing_file(tmp_path):
         osc.read_deck_run(path, 1.8)
     with pytest.raises(SimulationError):
         osc.read_deck_run(tmp_path / "osc_cold.dat", 1.8)
+
+
+def test_deck_run_refuses_a_file_without_the_ring(tmp_path):
+    path = tmp_path / "osc_corner.dat"
+    write_deck_run(path, lambda band, index: 400e6)
+    table = np.loadtxt(path, skiprows=1)
+    kept = [0, 1, 2, 3, 4, 9, 10, 11]
+    header = " ".join(("time",) + osc.DECK_PHASES + ("i(vring)", "i(vbias)", "i(vbuf)"))
+    np.savetxt(path, table[:, kept], header=header, comments="", fmt="%.12e")
+    with pytest.raises(SimulationError):
+        osc.read_deck_run(path, 1.8)
+
+
+def test_post_script_fails_on_a_buffer_that_drops_edges(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_deck_run(tmp_path / "osc_corner.dat", stepped,
+                   lambda band, index: 3 if band == 3 and index >= 7 else 1)
+    with pytest.raises(SimulationError) as failure:
+        osc.main(["--detection", "off"])
+    text = str(failure.value)
+    assert "at 2 points" in text and "corner, band 3, Vd +0.375 V" in text
+    assert "corner, band 3, Vd +0.500 V" in text
+    assert capsys.readouterr().out == ""
+
+
+def test_post_script_prints_the_ring_beside_the_figures(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    write_deck_run(tmp_path / "osc_corner.dat", stepped)
+    osc.main(["--detection", "off"])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["fmax_mhz"]) == pytest.approx(680.0, rel=5e-3)
+    assert float(printed["ring_fmax_mhz"]) == pytest.approx(680.0, rel=5e-3)
+    assert float(printed["ring_gap_pct"]) < 0.5
 
 
 SCHEDULE_SOURCES = ("Vcode0", "Vcode1", "Vhalf")
