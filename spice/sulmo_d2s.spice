@@ -13,8 +13,12 @@ XPE     ENB    EN     VDD    VDD sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29 a
 * AC-coupled self-biased inverters
 * ------------------------------------------------------------------------------
 * Each input inverter is biased by a feedback resistor, so the duty does not
-* depend on the ring common mode or the corner. The ring is designed against
-* this input load, so these devices stay as they are.
+* depend on the ring common mode or the corner. The ring's capacitors are
+* trimmed against this input load.
+* BP and BN carry no cross-coupled pair. Its hysteresis let the ring outrun
+* the buffer at fs, where 94 mV on each ring node was followed only up to
+* 704 MHz with the ring at 1.21 GHz. Without it the buffer follows that
+* swing up to 2.77 GHz.
 XCP     INP    AP     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XCN     INN    AN     sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 XNAP    BP     AP     FP     VSS sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -42,23 +46,6 @@ XHN     HN     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=64 l=0.15 ad=18.5
 * added 5.6 ps to the delay, against 1.3 ps on AP.
 XZP     AP     ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XZN     AN     ENB    VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* Cross-coupled pair, keeps BP and BN complementary
-* ------------------------------------------------------------------------------
-* The ring's capacitors are trimmed against the input inverters with this pair
-* on their outputs, and without it band 0 runs 6 % slower. Under mismatch it
-* doubles the buffers' share of the phase spacing spread.
-XNXP    BN     BP     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPXP    BN     BP     XP     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XNXN    BP     BN     VSS    VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPXN    BP     BN     XN     VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* The headers cut the pair's pfets, which would hold one side high against
-* the clamps with EN low. Narrower headers weaken the pair, which shortens the
-* delay but departs from the pair the ring was trimmed with, so they are ten
-* times the pfet.
-XHXP    XP     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XHXN    XN     ENB    VDD    VDD sky130_fd_pr__pfet_01v8_hvt w=8  l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Output chains, three inverters from BP to OUT and from BN to OUTB
@@ -93,8 +80,6 @@ CwBP    BP     VSS    1f
 CwBN    BN     VSS    1f
 CwCP    CP     VSS    1f
 CwCN    CN     VSS    1f
-CwXP    XP     VSS    1f
-CwXN    XN     VSS    1f
 * 10 um, along the rail switches
 CwFP    FP     VSS    2f
 CwFN    FN     VSS    2f

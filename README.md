@@ -205,7 +205,8 @@ Other targets are given in the following table.
 |---|---|
 | `make osc`, `make divider` | one bench at tt |
 | `make lint`, `make synth`, `make reset-test` | Verilator lint, Yosys synthesis to sky130_fd_sc_hd with no latch, Icarus reset test |
-| `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, outside CI |
+| `make crossings` | the block benches rdd, pump, phases and divider, and the oscillator with detection off, once at the four crossings of the ranges, and the oscillator and buffer reach at the kit's skewed processes (fs and sf at 27 C and 1.8 V), outside CI |
+| `make reach` | band 3's fastest ring point and the highest frequency one phase buffer follows at the ring's swing, at tt, ss and ff, outside CI |
 | `make loop-whole` | the whole transistor loop at tt for 3 us from the loop bench's start, with the edge model from the same start, and its plot doc/plots/lock_whole.png, outside CI (18 CPU minutes) |
 | `make startup-ramp` | the start-up on a 1 us supply ramp with EN high, at tt, ss and ff, outside CI |
 | `make plots`, `make results` | datasheet plots and results tables from the last whole sign-off run |
