@@ -332,9 +332,11 @@ is the lower of the two.
      - not run
      - not run
 
-Before the static path has started, the phase buffers can oscillate on their
-own (near 199 MHz at ss cold), so PH0 toggles for up to about 1.6 us after EN
-rises before it carries the ring's phase.
+The phase buffers no longer oscillate on their own while the ring is stopped.
+With the former cross-coupled pair they did (near 199 MHz at ss cold), and PH0
+toggled for up to about 1.6 us after EN rose before it carried the ring's
+phase. A buffer with its inputs held still at ss cold now gives one edge at
+power-up and none in the next 300 ns (scratch deck of the buffer alone).
 
 4. Blocks
 ---------
@@ -395,16 +397,17 @@ closed-loop run.
        fed forward from two stages back on one symmetric load. Two binary MIM
        capacitors on every output, and a third switched in band 0 alone, set
        the band. The fixed MIM on each node is the trim for layout
-       capacitance.
+       capacitance, and all MIMs are trimmed against the buffers' input.
      - 72
      - 40
    * - sulmo_d2s
-     - AC-coupled self-biased inverters with a cross-coupled pair, then a chain
-       of three inverters to each of OUT and OUTB (42 um output pfet, so one
-       rated load moves its edge by about 0.9 degrees). EN switches both
-       rails of the input stage and of the pair, and clamps the inverter
-       inputs, with nothing added on the ring nodes.
-     - 30
+     - AC-coupled self-biased inverters, then a chain of three inverters to
+       each of OUT and OUTB (42 um output pfet, so one rated load moves its
+       edge by about 0.9 degrees). No cross-coupled pair sits on the
+       inverter outputs, since its hysteresis let the ring outrun the buffer
+       at a small swing. EN switches both rails of the input stage and
+       clamps the inverter inputs, with nothing added on the ring nodes.
+     - 24
      - 4
    * - sulmo_div23
      - Modular 2/3 cell of two static flip-flops, every state returns to the
@@ -566,6 +569,73 @@ ring reached 516 and 514 MHz there. Its runs now hold them down to 450 MHz,
 and the same runs give no count error at either cold crossing (`signoff sim`
 of the divider bench on signoff/crossings/blocks.toml). The oscillator's
 own rows at the crossings are judged in signoff/sulmo_crossings.toml.
+
+The oscillator and the buffer reach also ran once at the kit's skewed
+processes, fs and sf at 27 C and 1.8 V (`make crossings`, with the corners in
+signoff/crossings/skewed.toml). The detection holds only nfets, so a process
+whose pfets are skewed against its nfets moves the ring with no correction.
+The reach is the highest frequency at which one buffer with PH0's load
+follows a sine of the ring's own swing and common mode at band 3's fastest
+point. The results of e736874 (schematic) are given in the following table,
+with the four corners' reach for comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - fs
+     - sf
+     - fs before
+   * - Band 3 ring, Vd = +0.5 V (MHz)
+     - 673.3
+     - 679.2
+     - 676.7
+     - 1258
+     - 363.5
+     - 1199
+   * - Band 3 ring, Vd = +0.55 V (MHz)
+     - 680.9
+     - 688.4
+     - 684.2
+     - 1271
+     - 366.3
+     - 1211
+   * - Ring node swing there (mV)
+     - 199
+     - 134
+     - 232
+     - 85
+     - 344
+     - 94
+   * - Buffer reach at that swing (MHz)
+     - 3518
+     - 2505
+     - 5182
+     - 2772
+     - 3086
+     - 704
+   * - osc bench, ring against phase outputs
+     - pass
+     - pass
+     - pass
+     - 1 point
+     - no figure
+     - 27 points
+
+The last column is the buffer with its former cross-coupled pair (400abd4),
+which toggled at a third of the ring in band 3. At fs the osc bench's runs at
+27 C and -40 C pass the ring check at every point. Its run at 125 C fails at
+its first point, where the ring is still slowing from its start through the
+window (543.9 MHz on the phase outputs, 533.0 MHz on the ring, each edge
+followed about 0.3 ns later). At sf the ring runs at 176 to 206 MHz in band 0,
+below what the bench's windows hold, so the bench gives no figure. Neither
+process reaches 320 to 600 MHz in its bands (fs: 585.1 to 1252.2 MHz, sf:
+band 3 at 363.4 MHz at Vd = +0.5 V), since the ring's reference follows the
+pfet threshold.
 
 7. Verification status
 ----------------------

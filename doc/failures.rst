@@ -299,6 +299,81 @@ block, in the order they were met.
 - The four phase buffers draw about 1.3 mA with EN low, through their
   self-biased input inverters (same sweep with the buffers removed: 4 nA).
   Fix: rail switches in each buffer (section 7), 0.9 nA a buffer at tt.
+- The osc bench read the ring's frequency on the phase outputs alone. At fs,
+  27 C and 1.8 V (db4fd94, schematic) band 3 read 882.6 to 979.3 MHz and
+  then 764.7, 373.3, 385.3 and 396.2 MHz as Vd rose, which is the fold that
+  the design review of the architecture found at skewed processes (review of
+  the oscillator rework). The buffers toggled at a third of the ring. Fix:
+  the deck writes the four ring differentials beside the phase outputs, and
+  the post script reads both over the same windows and fails every point
+  where they differ by more than 1 %. On the same circuits (400abd4) the
+  ring differentials at fs rose steadily from 882.7 to 1188.5 MHz in band 3.
+  At tt the two readings agree within 0.27 %, and the bench's CPU time is
+  unchanged (104 s).
+- The reach bench drives one sulmo_d2s, with PH0's load, from a sine of the
+  ring's own swing and common mode at band 3's fastest point, and raises the
+  frequency until OUT or OUTB misses a cycle. On the circuits of db4fd94
+  (400abd4) the buffer followed up to 1492, 910 and 2505 MHz at tt, ss and
+  ff, against a fastest ring point (Vd = +0.55 V) of 674.8, 653.6 and
+  697.5 MHz. At fs the ring ran at 1210.7 MHz with 94 mV on each node, and
+  the buffer followed that swing only up to 704 MHz. The cross-coupled pair
+  on the inverter outputs holds its state against an input this small, so
+  the buffer slipped cycles like an injection-locked oscillator. Narrowing
+  the fast side of the detection could not help, since at fs band 3 ran at
+  882.7 MHz already at Vd = -0.5 V. Three changes of the buffer were
+  simulated, given in the following table (schematic, reach and osc
+  benches).
+
+  .. list-table::
+     :header-rows: 1
+     :widths: 22 50 28
+
+     * - Change
+       - Result
+       - Kept
+     * - Input inverters 2/4 um, rail switches doubled
+       - fs: ring 1288.9 MHz, reach 1827 MHz (+41.8 %). tt: band 0 centre
+         6.8 % and band 3 centre 1.8 % lower, temperature_hold 0.5025 V
+         against 0.4776 V. fs at 125 C: band 0 flat at 543 to 558 MHz over
+         the sweep, three points fail the ring check.
+       - no, temperature hold at tt lost
+     * - Cross-coupled pair and its headers removed
+       - fs: ring 1254.4 MHz, reach 2772 MHz (+121 %). tt: band 0 centre
+         6.3 % and band 3 centre 1.8 % lower, temperature_hold 0.523 V.
+       - carried into the next
+     * - As above, with the ring's MIMs trimmed: fixed 11.27 um, bit 0
+         5.46 um, bit 1 halves 6.00 um, band 0 4.40 um
+       - Trims of 0.5, 0.7, 0.85, 1.0 and 1.3 times a first estimate gave
+         temperature_hold at tt of 0.448, 0.467, 0.491, 0.513 and 0.524 V.
+         At ff
+         0.5 gave 0.652 V and 12.6 % overlap, and 0.7 gave 0.613 V and
+         14.7 %, so 0.7 is kept. Figures in the next entry.
+       - yes
+
+- With the third change (e736874, schematic) the buffer follows the ring's
+  own swing up to 3518 MHz at tt and 2772 MHz at fs, against a fastest ring
+  point of 680.9 and 1271 MHz. The osc bench at tt gives fmin 292.1 MHz,
+  fmax 670.1 MHz, overlap 35.52 %, midpoint reach 0.3505 V and
+  temperature_hold 0.4672 V (291.0, 665.1, 32.9, 0.3593 and 0.4776 on
+  db4fd94), at ss 283.3, 675.9, 52.93, 0.2542 and 3.717 (285.5, 644.7,
+  49.92, 0.2623 and 5.271 in the CI run of a66d9aa) and at ff 312.5, 674.4,
+  14.71, 0.4514 and 0.6133 (301.5, 688.6, 12.13, 0.4525 and 0.6062). The phase spacing at tt is
+  0.93 deg (0.95), and the start-up, divider, rdd and standby benches at tt
+  are within 0.5 % of their former figures. Without the pair the buffer no
+  longer oscillates on its own with the ring stopped (scratch deck of the
+  buffer alone at ss, -40 C and 1.71 V: one edge at power-up in 300 ns,
+  against about 180 MHz with the pair).
+- At fs the corner's own run and the -40 C run pass the ring check at every
+  point, but the 125 C run fails at its first point (band 0, Vd = -0.5 V):
+  the phase outputs read 543.9 MHz and the ring 533.0 MHz. The ring starts
+  near 660 MHz there and is still slowing through the first window, from
+  1.52 to 2.04 ns a period, and the phase outputs follow it edge for edge
+  about 0.3 ns later, so the same window holds different periods. The
+  detection cannot correct a skewed process (design review of the
+  architecture, review of the oscillator rework), and at fs band 0
+  starts at 585.0 MHz, so 320 to 600 MHz is not covered there. Both wait for
+  a static path whose reference follows neither the pfet threshold nor the
+  sheet resistance.
 
 3. Bias, detector, pump and filter
 ----------------------------------

@@ -329,7 +329,14 @@ def read_deck_run(path, vdd):
                for band in range(BANDS)]
     bands = np.array([[phase_frequency(t, phases, vdd / 2, *window) for window in row]
                       for row in windows])
-    ring = np.array([[ring_frequency(t, rings, *window) for window in row] for row in windows])
+    ring = np.empty((BANDS, len(VD_POINTS)))
+    for band, row in enumerate(windows):
+        for index, window in enumerate(row):
+            try:
+                ring[band, index] = ring_frequency(t, rings, *window)
+            except measure.MeasureError as exc:
+                raise measure.MeasureError(f"{Path(path).name}, band {band}, "
+                                           f"Vd {VD_POINTS[index]:+.3f} V, ring: {exc}") from None
     start, stop = deck_window(BANDS - 1, len(VD_POINTS) // 2)
     power = {key: measure.average_power(t, data[f"i({key})"], vdd, start, stop) * 1e3
              for key in ("vring", "vbias", "vbuf")}
@@ -512,9 +519,9 @@ def main(argv=None):
         if name == "corner":
             corner_power = power
     if failures:
+        points = f"{len(failures)} point" + ("s" if len(failures) > 1 else "")
         raise SimulationError(f"the phase outputs differ from the ring by more than "
-                              f"{RING_MATCH_PCT:g} % at {len(failures)} points, so a buffer "
-                              "drops edges: " + "; ".join(failures))
+                              f"{RING_MATCH_PCT:g} % at {points}: " + "; ".join(failures))
 
     result = figures(curves["corner"])
     result["ring_power_mw"] = corner_power["vring"]
