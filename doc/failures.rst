@@ -357,12 +357,24 @@ block, in the order they were met.
   temperature_hold 0.4672 V (291.0, 665.1, 32.9, 0.3593 and 0.4776 on
   db4fd94), at ss 283.3, 675.9, 52.93, 0.2542 and 3.717 (285.5, 644.7,
   49.92, 0.2623 and 5.271 in the CI run of a66d9aa) and at ff 312.5, 674.4,
-  14.71, 0.4514 and 0.6133 (301.5, 688.6, 12.13, 0.4525 and 0.6062). The phase spacing at tt is
-  0.93 deg (0.95), and the start-up, divider, rdd and standby benches at tt
+  14.71, 0.4514 and 0.6133 (301.5, 688.6, 12.13, 0.4525 and 0.6062). The
+  phase spacing at tt is 0.93 deg (0.95), and over the ten mismatch samples
+  10.88 deg at three sigma (19.97), since the pair doubled the buffers'
+  share of the spread. The start-up, divider, rdd and standby benches at tt
   are within 0.5 % of their former figures. Without the pair the buffer no
   longer oscillates on its own with the ring stopped (scratch deck of the
   buffer alone at ss, -40 C and 1.71 V: one edge at power-up in 300 ns,
   against about 180 MHz with the pair).
+- At the four crossings (signoff/sulmo_crossings.toml, e736874) the ring
+  check passes at every point, with at most 0.33 % between the ring and
+  the phase outputs. Against the CI run of a66d9aa, fmin moves from 216.6,
+  296.0, 407.0 and 201.5 MHz to 218.7, 305.0, 406.6 and 208.3 MHz (ss cold,
+  ff hot, ss rc low, ff rc high), fmax from 509.3, 676.3, 868.3 and
+  489.4 MHz to 517.2, 660.2, 897.0 and 478.4 MHz, overlap from 37.38, 31.5,
+  49.97 and 10.36 % to 41.28, 31.75, 53.57 and 11.85 %, and the temperature
+  hold from 5.271, 0.6012, 5.09 and 1.49 V to 3.717, 0.6088, 5.323 and
+  1.563 V. The rows missed there stay missed, and band 3 at ff rc high
+  ends 11 MHz lower.
 - At fs the corner's own run and the -40 C run pass the ring check at every
   point, but the 125 C run fails at its first point (band 0, Vd = -0.5 V):
   the phase outputs read 543.9 MHz and the ring 533.0 MHz. The ring starts
