@@ -374,7 +374,9 @@ block, in the order they were met.
   49.97 and 10.36 % to 41.28, 31.75, 53.57 and 11.85 %, and the temperature
   hold from 5.271, 0.6012, 5.09 and 1.49 V to 3.717, 0.6088, 5.323 and
   1.563 V. The rows missed there stay missed, and band 3 at ff rc high
-  ends 11 MHz lower.
+  ends 11 MHz lower. The start-up bench's final frequency at the crossings
+  moves from 482.8, 603.7, 783.4 and 441.1 MHz to 486.9, 588.4, 795.8 and
+  430.3 MHz, each still above its 400 MHz limit.
 - At fs the corner's own run and the -40 C run pass the ring check at every
   point, but the 125 C run fails at its first point (band 0, Vd = -0.5 V):
   the phase outputs read 543.9 MHz and the ring 533.0 MHz. The ring starts
