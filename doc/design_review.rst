@@ -612,3 +612,68 @@ its cover.
      - the run of d5e1f2e in the datasheet and README: lock_cycles 95,
        phase_error_ps 30.76, step_error_pct 4.13, 18.0 CPU minutes; rerun
        with the drawn core
+
+10. Findings on the whole transistor loop and the ring's reach
+--------------------------------------------------------------
+
+The landing that put the whole transistor loop on record at tt was read
+against the specification's rule for the two-run form, the whole loop's
+offset from the settling run was traced with probes in the same deck, and the
+start-up and osc benches were run at the kit's skewed processes. The table
+keeps each finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G14
+     - high
+     - The lock rows came from the two-run form, which the specification
+       allows only where the whole transistor loop takes over 30 minutes a
+       corner; the whole deck took 16.1 CPU minutes at tt, 18.4 at ss and
+       28.6 at ff, so the closed loop of transistors was signed off at no
+       corner.
+     - The loop bench runs the whole transistor deck at tt, ss and ff, and
+       lock_cycles, phase_error_ps, step_error_pct and power_mw come from
+       that run. It ends once its record shows 45 cycles within 90 ps and
+       a step settled to 2 % (the last two 20-cycle means within 20 ps), at
+       most 3 us after the step. The two-run form, the loop_whole bench and
+       `make loop-whole` are gone.
+     - lock_typical, lock_corners, lock_phase_error, model_agreement and
+       power in the CI run named in doc/results.rst
+   * - G15
+     - medium
+     - The whole deck settled 30 ps late between the pins REF and FB, where
+       the settling run settled at 7 ps and the pump bench at 0.94 ps, and
+       the error crept from about 20 to 40 ps between 1.5 and 3 us.
+     - Probes in the same deck at tt (3 and 6 us): REF reaches its input
+       buffer with 401 ps edges and FB with 134 ps edges, so RCK follows
+       REF by 124 ps and FCK follows FB by 90 ps, and the loop aligns the
+       gates at 2.7 ps. The pump's UP and DN charge differ by 0.012 fC a
+       cycle, and the filter, common mode, detection bias and free-running
+       frequency do not move. The creep is the loop's own settling tail
+       (0.48 us), which the edge model shows too. The bench judges the
+       phase error at the detector's gates and prints the pins' figure and
+       the skew beside it; the datasheet gives both.
+     - loop bench's phase_error_ps, pin_phase_error_ps and input_skew_ps at
+       every corner; the failure log's entries
+   * - G16
+     - high
+     - At fs, 27 C and 1.8 V the ring ran at 1.06 to 1.37 GHz in band 3
+       while PH0 toggled at a third of it, which the benches read as the
+       ring's frequency.
+     - The osc and start-up benches read a ring node and PH0 in the same
+       run and fail where they differ by more than 1 %. The phase buffer
+       loses its cross-coupled pair, which lifts its reach from 704 to
+       2772 MHz at fs against a ring top of 1271 MHz (910 to 2505 MHz at
+       ss), and the ring's MIMs are trimmed for the lighter input. fs and
+       sf at 27 C and 1.8 V are corners of `make crossings` for the osc and
+       reach benches.
+     - osc and startup at every corner and crossing; the reach bench at
+       tt, ss, ff, fs and sf (failure log); the pending entry
+       skewed_processes for what fails at fs and sf

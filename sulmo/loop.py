@@ -79,17 +79,19 @@ PARENTS = ["spice/top/sulmo_div.spice", "spice/top/sulmo_dcc.spice", "spice/top/
 # End of the run
 # ------------------------------------------------------------------------------
 # The run ends once its record shows the lock: the last HELD_CYCLES + GUARD_CYCLES
-# errors within STOP_WINDOW, and the step response settled, the mean error of
-# the last SETTLE_CYCLES against that of the SETTLE_CYCLES before within
-# SETTLE_TOLERANCE, a hundredth of the step. The deck checks that every
-# CHECK_CYCLES reference cycles, and RUN_TIME from the step bounds the run.
+# errors within STOP_WINDOW, and the step response settled to 2 % of the step,
+# the mean error of the last SETTLE_CYCLES against that of the SETTLE_CYCLES
+# before within SETTLE_TOLERANCE. The loop's settling tail has a time constant
+# of about 0.48 us at tt, about 19 cycles, so two 20-cycle means 20 ps apart
+# leave about 30 ps to settle. The deck checks that every CHECK_CYCLES
+# reference cycles, and RUN_TIME from the step bounds the run.
 # STOP_WINDOW lies inside LOCK_WINDOW, so the judged count reaches HELD_CYCLES
 # even where the record's own interpolation differs from the deck's by a
 # few ps.
 GUARD_CYCLES     = 5
 STOP_WINDOW      = 90e-12
 SETTLE_CYCLES    = 20
-SETTLE_TOLERANCE = 0.01 * STEP
+SETTLE_TOLERANCE = 0.02 * STEP
 CHECK_CYCLES     = 5
 
 # The phase error is judged where the detector decides, on the outputs of its

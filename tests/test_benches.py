@@ -212,13 +212,13 @@ def test_lock_shown_needs_the_window_and_a_settled_step():
     late[-30] = 95e-12
     assert loop.lock_shown(late)[0] is False
     assert loop.lock_shown(late, window=100e-12)[0] is True
-    # a creep of 0.6 ps a cycle moves the 20-cycle mean by 12 ps, over 1 % of the step
-    creep = 30e-12 + 0.6e-12 * np.arange(60)
+    # a creep of 1.2 ps a cycle moves the 20-cycle mean by 24 ps, over 2 % of the step
+    creep = 10e-12 + 1.2e-12 * np.arange(60)
     shown, change = loop.lock_shown(creep)
-    assert shown is False and change == pytest.approx(12e-12)
+    assert shown is False and change == pytest.approx(24e-12)
     shown, change = loop.lock_shown(-creep[::-1])
-    assert shown is False and change == pytest.approx(12e-12)
-    assert loop.lock_shown(creep * 0.5) == (True, pytest.approx(6e-12))
+    assert shown is False and change == pytest.approx(24e-12)
+    assert loop.lock_shown(creep * 0.5) == (True, pytest.approx(12e-12))
 
 
 def test_lock_shown_waits_for_a_long_enough_record_and_refuses_garbled_ones():
