@@ -778,7 +778,9 @@ block, in the order they were met.
   bench drives both inputs through the same RC, so it hid the skew: with FB
   at 134 ps edges the same sweep places zero charge at 33.2 ps between the
   pins and 1.9 ps between the gates. Not fixed. The skew follows the REF edge
-  time, which the board sets.
+  time, which the board sets. The loop bench now judges the phase error on
+  RCK and FCK, where the pump bench and the edge model also describe it, and
+  prints the pins' figure and the skew beside it.
 - The same run's error rose from about 20 to 40 ps between 1.5 and 3 us. It
   is the tail of the loop's own settling from the 1 ns step (time constant
   0.48 us at the gates, which the edge model shows too), and FB's buffer

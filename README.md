@@ -20,9 +20,14 @@ kit devices in `spice/`.
 ```
 
 The analog top is `spice/top/sulmo_pll.spice` and the control logic is
-`rtl/sulmo_ctrl.sv`. The logic acts around the fitted loop model in its cocotb
-testbench and in the model's cold start. The transistor loop bench still drives
-the controls as static levels.
+`rtl/sulmo_ctrl.sv`. sulmo_ctrl is not in the transistor loop. The loop bench
+starts in RUN from a preset band, pump code and filter voltage, and in RUN
+the logic's outputs are the static register codes, which the deck sets as
+levels. Its only action on the analog blocks during a run is the DCC's
+calibration, and its lock detector needs two 64-cycle count windows (3.2 us),
+longer than the run. Its sequence, band search and lock decision are verified
+around the fitted edge model: by the cocotb logic bench and by the model
+bench's cold start from reset at every N, which gives lock_time.
 
 ## 2. Results
 
