@@ -193,6 +193,8 @@ def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None,
     A sequence of bands runs in one transient and gives one row of frequencies
     and one set of powers a band, so the start is paid once. The time step is
     50 steps a cycle at top_hz, and a frequency above top_hz fails the run.
+    Each window is read on both edges of PH0, since a 12 ns window of band 0
+    near 300 MHz can hold only three rising edges.
     """
     codes = band_codes(band)
     name = name or f"osc_band{codes[0]}" + ("" if detection else "_off")
@@ -209,7 +211,7 @@ def simulate(corner, band, detection, with_filter, points=VD_POINTS, name=None,
         for index in range(offset, offset + len(points)):
             start, stop = schedule.window(index)
             inside = (t >= start) & (t <= stop)
-            row.append(measure.frequency(t[inside], out[inside], level, skip=1) / 1e6)
+            row.append(window_frequency(t, out, level, start, stop))
         if max(row) > top_hz / 1e6:
             raise SimulationError(f"{name}: {max(row):.1f} MHz is above the {top_hz / 1e6:.0f} MHz "
                                   "the time step was set for")
