@@ -93,67 +93,110 @@ The tt corner is 1.8 V and 27 C, ss 1.71 V and 125 C with resistors and
 capacitors high, ff 1.89 V and -40 C with both low. The results of every row
 at every corner, with the run that made them and whether each came from the
 schematic or the model, are in doc/results.rst (generated from the sign-off run
-by `make results`). The loop rows come from the two-run form at N = 15 at
-every corner: a settling run after a 1 ns phase step with the oscillator and
-divider as behavioural models fitted at the corner and the bias, detector,
-pump and filter on transistors, and ten reference cycles of the whole
-transistor deck started in lock, which give the count, the sign of the
-correction and the power. The bandwidth, phase margin and lock time come from
-the loop model fitted to the block benches of the same corner. The jitter is
-an estimate from .noise and the impulse sensitivity function, closed through
-the fitted loop. The tuning curves, the lock transient at tt (settling run
-against the edge model) and the phase noise by source at tt are drawn from
-the same CI run in doc/plots.
+by `make results`). The loop rows come from the whole transistor loop at
+N = 15 at every corner (loop bench). Every block is on transistors, and the
+run starts from a preset band, pump code 15 and filter voltage, runs in for
+two reference cycles and then takes a 1 ns phase step. The edge model starts
+from the same state. sulmo_ctrl is not in this run (section 5). The run ends
+once its record shows 45 cycles within 90 ps and the step settled to 2 %
+(the mean error of the last 20 cycles within 20 ps of the 20 before), or
+3 us after the step. The phase error is judged on the outputs of the
+detector's REF and FB input buffers, where the detector decides. The
+bandwidth, phase margin and lock time come from the loop model fitted to the
+block benches of the same corner. The jitter is an estimate from .noise and
+the impulse sensitivity function, closed through the fitted loop. The tuning
+curves, the lock transient at the three corners (transistors against the
+edge model) and the phase noise by source at tt are drawn from the same CI
+run in doc/plots.
 
-The whole transistor loop, every block on transistors from the loop bench's
-preset start and 1 ns phase step for 3 us, runs outside CI (`make loop-whole`,
-the loop_whole bench) with the edge model from the same start. Its figures at
-tt are given in the following table, from the run of d5e1f2e here on
-2026-12-24 (schematic, circuits as in the CI run named in doc/results.rst),
-beside the two-run figures of that CI run at tt. doc/plots/lock_whole.png
-draws its lock against the edge model.
+The loop figures are given in the following table, from the CI run named in
+doc/results.rst (schematic). Power is a row at tt alone. The CPU times are
+those of one core of that run, on a machine running the other benches beside
+it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 46 18 18 18
+   :widths: 46 14 14 14 12
 
-   * - Figure at tt
-     - Whole transistor loop
-     - Two-run form (CI)
+   * - Figure
+     - tt
+     - ss
+     - ff
      - Limit
    * - Cycles held within 100 ps at the end (lock_cycles)
-     - 95
-     - 91
+     - 56
+     - 62
+     - 50
      - at least 40
-   * - Mean phase error, last 40 cycles (ps)
-     - 30.76
-     - 6.81
+   * - Mean phase error at the detector, last 40 cycles (ps)
+     - -14.93
+     - -31.91
+     - -12.76
      - -100 to 100
+   * - The same between the pins REF and FB (ps)
+     - 18.11
+     - 11.89
+     - 7.10
+     - none
+   * - Input buffer skew, pins less detector (ps)
+     - 33.04
+     - 43.80
+     - 19.87
+     - none
    * - Edge model against the transistor record, step_error_pct (%)
-     - 4.13
-     - 1.94
+     - 2.17
+     - 8.59
+     - 2.54
      - at most 20
    * - Supply power in lock at 600 MHz (mW)
-     - 10.380
-     - 10.383
-     - at most 14
-   * - CPU time on one core (min)
-     - 18.03
-     - 4.58
+     - 10.154
+     - 8.628
+     - 11.463
+     - at most 14, tt
+   * - Run after the step (us)
+     - 2.11
+     - 2.19
+     - 1.99
+     - at most 3
+   * - Transistor run CPU time (min)
+     - 13.30
+     - 12.74
+     - 17.96
+     - none
+   * - Whole bench CPU time, with block fits and run-in (min)
+     - 14.99
+     - 14.28
+     - 20.62
      - none
 
-The whole loop settles to a mean phase error of 30.76 ps, where the settling
-run, whose oscillator and divider are behavioural, settles to 6.81 ps and the
-pump bench gives a static phase of 0.94 ps; the run does not show where the
-difference arises. The edge model, which settles to zero, follows the whole
-loop within 4.13 %.
+The two phase errors differ by the skew of the detector's input buffers. The
+two buffers are equal, but REF reaches its buffer through 50 Ohm and 0.5 pF
+with 401 ps edges (10 to 90 %) and FB comes from the divider with 134 ps
+edges, and the first inverter is slower on the slower edge. At tt RCK follows
+REF by 124 ps and FCK follows FB by 90 ps, so the loop, which aligns RCK and
+FCK, leaves REF at the pin 34 ps ahead of FB. The skew follows the edge time
+of REF on the board. It was found with probes in a copy of the loop deck at
+tt on the circuits of db4fd94, run for 3 and 6 us: from 3 to 6 us the error
+held at 2.7 ps at the gates and 36.7 ps at the pins, UP and DN differed by
+0.012 fC a cycle (0.26 ps), and the filter, the pump's common mode, the
+detection bias and the free-running frequency did not move. The rise of the
+error between 1.5 and 3 us in those runs is the loop's settling tail, with a
+time constant of 0.48 us, which the edge model shows too. The runs of the
+table end before that tail has died out, so their means lie 15 to 35 ps
+below the settled figure at the gates.
+
+The pump bench drives REF and FB through the same source impedance, so its
+static phase under mismatch (-38.5 to 41.5 ps at three sigma of ten samples
+at tt) is the detector's own. With a 0.4 ns REF edge the input skew of 33 ps
+at tt moves it to -5.5 to 74.5 ps between the pins, within the 100 ps limit.
+The mismatch samples run at tt alone, and the skew is 44 ps at ss.
 
 The random jitter from 10 kHz to 20 MHz, the worst of N = 8 and 15, is given
 with the jitter-power figure of merit 10 log((rj / 1 s)^2 (P / 1 mW)) in the
 following table. Both are estimates from .noise and the impulse sensitivity
-function of the schematic (jitter bench), with the power of the short
-transistor run at 600 MHz of the same corner (loop bench), from the CI run
-named in doc/results.rst. About 98 % of it is flicker noise of the detection
+function of the schematic (jitter bench), with the power of the whole
+transistor loop at 600 MHz of the same corner (loop bench), from the CI run
+named in doc/results.rst. About 99 % of it is flicker noise of the detection
 bias reaching the ring, so the row stays pending.
 
 .. list-table::
@@ -167,33 +210,32 @@ bias reaching the ring, so the row stays pending.
      - Power (mW)
      - Figure of merit (dB)
    * - tt
-     - 332.4
-     - 208.7
-     - -90.2 / -86.0
-     - 10.37
-     - -179.4
+     - 349.9
+     - 219.0
+     - -90.6 / -85.5
+     - 10.15
+     - -179.1
    * - ss
-     - 327.9
-     - 184.9
-     - -89.1 / -84.9
-     - 8.83
-     - -180.2
+     - 368.4
+     - 214.8
+     - -88.9 / -84.4
+     - 8.63
+     - -179.3
    * - ff
-     - 271.4
-     - 152.1
-     - -92.7 / -88.6
-     - 11.67
-     - -180.7
+     - 265.2
+     - 160.6
+     - -94.2 / -87.9
+     - 11.46
+     - -180.9
 
 The oscillator's spread with detection on and off is given in the following
-table, from the osc bench (detection on) and the osc_off bench (RDDEN low). The
-detection-on figures at the sign-off corners and the range at the crossings
-come from the CI run of e41a681, the band centres at the crossings from the
-same run's logs. The CI run named in doc/results.rst, on the same cells, moved
-none of them by more than 0.2 %. The detection-off figures at the
-crossings come from `signoff sim` runs of osc_off on the same cells, and those
-at tt, ss and ff from earlier runs of osc_off, on the cells before the
-detection core became eight units. The crossings are named as in section 6. All are schematic.
+table, from the osc bench (detection on) and the osc_off bench (RDDEN low),
+all schematic on the cells of 906d64e. The detection-on figures come from the
+CI run named in doc/results.rst (both configurations), the detection-off
+figures from `signoff sim` runs of osc_off at tt, ss and ff and at the
+crossings. At ss the detection-off ring runs below about 250 MHz in band 2
+at Vd = -0.5 V, under what a 4 ns window of that deck holds, so the bench
+gives no figure there. The crossings are named as in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -205,40 +247,40 @@ detection core became eight units. The crossings are named as in section 6. All 
      - Range, off (MHz)
      - Centres at Vd = 0, off (MHz)
    * - tt
-     - 293.0 to 667.6
-     - 344 / 419 / 508 / 591
-     - 230.4 to 541.8
-     - 269 / 333 / 410 / 480
+     - 292.1 to 670.1
+     - 342 / 415 / 504 / 587
+     - 236.1 to 541.6
+     - 273 / 332 / 407 / 477
    * - ss
-     - 288.5 to 647.3
-     - 352 / 420 / 498 / 569
-     - 170.9 to 414.1
-     - 198 / 247 / 306 / 360
+     - 283.3 to 675.9
+     - 347 / 420 / 502 / 578
+     - no figure
+     - no figure
    * - ff
-     - 303.2 to 689.9
-     - 344 / 426 / 528 / 617
-     - 371.7 to 819.4
-     - 423 / 518 / 631 / 735
+     - 312.5 to 674.4
+     - 351 / 423 / 515 / 602
+     - 374.5 to 801.8
+     - 422 / 508 / 617 / 716
    * - ss cold
-     - 217.2 to 510.9
-     - 278 / 336 / 409 / 478
-     - 208.5 to 496.1
-     - 268 / 325 / 396 / 464
+     - 218.7 to 517.2
+     - 281 / 340 / 412 / 481
+     - 210.0 to 501.4
+     - 271 / 328 / 399 / 466
    * - ff hot
-     - 302.2 to 680.4
-     - 347 / 424 / 517 / 597
-     - 324.8 to 737.0
-     - 379 / 461 / 557 / 642
+     - 305.0 to 660.2
+     - 349 / 416 / 501 / 578
+     - 325.1 to 719.1
+     - 376 / 450 / 540 / 622
    * - ss rc low
-     - 410.4 to 872.6
-     - 496 / 585 / 686 / 773
-     - 291.1 to 637.5
-     - 336 / 407 / 491 / 566
+     - 406.6 to 897.0
+     - 493 / 586 / 690 / 781
+     - 291.1 to 633.7
+     - 343 / 405 / 487 / 560
    * - ff rc high
-     - 203.2 to 490.9
-     - 232 / 293 / 367 / 437
-     - 251.9 to 587.5
-     - 288 / 358 / 443 / 523
+     - 208.3 to 478.4
+     - 235 / 288 / 357 / 424
+     - 253.7 to 578.0
+     - 287 / 352 / 433 / 513
 
 With EN low every analog block draws leakage only. The bias cell lifts IRDD to
 VDD, which stops the detection bias and the ring, the detection bias clamps
@@ -552,11 +594,21 @@ with SWAP high. A restart after a loss of lock passes through BIAS, so that
 PRE returns Vd to zero before the band is counted again. A watchdog clocked
 by FB clears LOCK and sets lost on the 11th FB edge after the last REF edge.
 
+sulmo_ctrl is not placed in the transistor loop. The loop bench starts in RUN
+from a preset band, pump code and filter voltage, and in RUN the logic's
+outputs are the static register codes, which the deck applies as levels. Its
+lock detector needs two 64-cycle count windows, 3.2 us, which is longer than
+the whole transistor run. The logic acts on an analog block during a run only
+through the DCC's calibration. Its sequence, band search and lock decision
+are verified around the fitted edge model, by the cocotb logic bench and by
+the model bench's cold start from reset at every N, which gives lock_time.
+
 6. Crossings of the ranges
 --------------------------
 
 The block benches ran once at the four crossings of the specification's ranges
-(`make crossings`, outside CI), on the cells of this release. The crossings are
+(the benches of `make crossings`, outside CI, run by `signoff sim` on
+signoff/crossings/blocks.toml on the cells of 906d64e). The crossings are
 ss at -40 C and 1.71 V with resistors and capacitors high (ss cold), ff at
 125 C and 1.71 V with both low (ff hot), ss at 125 C and 1.71 V with both low
 (ss rc low), and ff at -40 C and 1.89 V with both high (ff rc high). The
@@ -588,15 +640,15 @@ crossings is in section 3 and in the crossing configuration.
      - 0
      - 0
    * - Reference spur (dBc)
-     - -102.6
-     - -101.2
-     - -96.0
-     - -107.4
+     - -101.9
+     - -101.4
+     - -94.9
+     - -107.5
    * - Phase spacing error (deg)
-     - 0.95
-     - 1.04
-     - 1.49
-     - 0.59
+     - 0.84
+     - 1.02
+     - 1.55
+     - 0.55
    * - Divider count errors, band 3 fully steered
      - 0
      - 0
@@ -693,11 +745,13 @@ pfet threshold.
 ----------------------
 
 The configuration signoff/sulmo.toml of kind models includes the locked limits
-and runs its benches at tt, ss and ff: osc and osc_off (tuning curves with
-detection on and off), rdd (regulation loop margin), phases, divider, pump,
-startup (start, power-down and re-enable), standby, loop, jitter and model,
-with ten seeded mismatch samples at tt for the phase spacing and the static
-phase error. The logic bench runs once, since no corner bears on it.
+and runs its benches at tt, ss and ff: osc (tuning curves, with the ring
+node read beside PH0), rdd (regulation loop margin), phases, divider, pump,
+startup (start, power-down and re-enable), standby, loop (the whole
+transistor loop), jitter and model, with ten seeded mismatch samples at tt
+for the phase spacing and the static phase error. osc_off (detection off)
+and reach (the phase buffer's reach) hold no row and run by `signoff sim` and
+`make crossings`. The logic bench runs once, since no corner bears on it.
 signoff/sulmo_crossings.toml holds the oscillator's range, overlap and
 temperature-hold rows and the start-up bench's final frequency at the four
 crossings of the specification's ranges. Three planted faults (a count window on the rising REF edge, a pump

@@ -159,6 +159,17 @@ block, in the order they were met.
   behavioural oscillator and divider. `make loop-whole` runs it at tt; at
   d5e1f2e it locked with a mean error of 30.76 ps against 6.81 ps in the
   settling run, a difference that the settling run cannot show.
+- The first clean-clone run with the phase buffer without its cross-coupled
+  pair failed in the model bench at tt: the band fit reads each 12 ns window
+  on PH0's rising edges with the first one skipped, and band 0 at
+  Vd = -0.25 V, now at 318 MHz, left three rising edges in its window. The
+  fits now read every rising and falling edge of PH0 in the window, as the
+  oscillator bench does.
+- The loop bench's first end test took the step as settled once two
+  consecutive 20-cycle means lay within 1 % of the step. The loop's settling
+  tail (0.48 us) then held the runs to 2.4 us at tt and 2.9 us at ss, little
+  short of the 3 us limit. The test now takes 2 % of the step, and the runs
+  end 2.0 to 2.2 us after it.
 
 2. Ring, detection bias and buffer
 ----------------------------------

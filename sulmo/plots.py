@@ -66,8 +66,8 @@ def lock(run, out):
         axis.axhspan(-100, 100, color="0.9", zorder=0)
         axis.set_ylabel(f"FB - REF, {corner} (ps)", fontsize=8)
         axis.grid(alpha=0.3)
-    axes[0, 0].set_title("Lock from a 1 ns step, N = 15, whole transistor loop (schematic) "
-                         "and fitted edge model, loop bench", fontsize=8)
+    axes[0, 0].set_title("Lock from a 1 ns step at N = 15, loop bench: whole transistor loop "
+                         "(schematic) and edge model", fontsize=7)
     axes[0, 0].legend(fontsize=7)
     axes[-1, 0].set_xlabel("time from the step (us)")
     figure.tight_layout()
