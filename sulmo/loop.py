@@ -358,6 +358,18 @@ end
 """
 
 
+def run_end(stop, step):
+    """Control lines that end a paused run at its stop time or where it no longer advances."""
+    return f"""  if reached > {stop - step:.6e}
+    let done = 1
+  end
+  if reached <= previous
+    let done = 1
+  end
+  let previous = reached
+"""
+
+
 def start_control(stop, step=TIME_STEP, pause=START_PAUSE, period=T_REF):
     """Lines after the detector check that end the run once two FB edges lie a period apart.
 
@@ -382,14 +394,7 @@ while done < 0.5
   if vecmax(pair) > 0
     let done = 1
   end
-  if reached > {stop - step:.6e}
-    let done = 1
-  end
-  if reached <= previous
-    let done = 1
-  end
-  let previous = reached
-  let check = reached + {pause:.6e}
+{run_end(stop, step)}  let check = reached + {pause:.6e}
 end
 """
 
@@ -704,14 +709,7 @@ while done < 0.5
       end
     end
   end
-  if reached > {stop - step:.6e}
-    let done = 1
-  end
-  if reached <= previous
-    let done = 1
-  end
-  let previous = reached
-  if done < 0.5
+{run_end(stop, step)}  if done < 0.5
     let check = first + (measured + {every - 0.5}) * period
     delete all
     stop when time > $&check
