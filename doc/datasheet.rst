@@ -134,14 +134,14 @@ it.
      - -12.76
      - -100 to 100
    * - The same between the pins REF and FB (ps)
-     - 18.11
+     - 18.10
      - 11.89
      - 7.10
      - none
    * - Input buffer skew, pins less detector (ps)
      - 33.04
      - 43.80
-     - 19.87
+     - 19.86
      - none
    * - Edge model against the transistor record, step_error_pct (%)
      - 2.17
@@ -159,14 +159,14 @@ it.
      - 1.99
      - at most 3
    * - Transistor run CPU time (min)
-     - 13.30
-     - 12.74
-     - 17.96
+     - 12.61
+     - 10.82
+     - 15.94
      - none
    * - Whole bench CPU time, with block fits and run-in (min)
-     - 14.99
-     - 14.28
-     - 20.62
+     - 14.73
+     - 12.79
+     - 18.54
      - none
 
 The two phase errors differ by the skew of the detector's input buffers. The
