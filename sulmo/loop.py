@@ -785,7 +785,7 @@ def main():
 
     # whole transistor loop
     before = cpu_seconds()
-    data, step_edge, (shown, checked, change, reached) = whole_run(corner, band, vd_preset, start)
+    data, step_edge, (shown, checked, _, _) = whole_run(corner, band, vd_preset, start)
     transistor_cpu = cpu_seconds() - before
     t = data["time"]
     level = corner.vdd / 2

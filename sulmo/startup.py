@@ -119,17 +119,6 @@ def split_starts(t, enable, level):
     return t < falls[0], t >= falls[0]
 
 
-def restart(t, clock, enable, level, clock_level=RING_LEVEL):
-    """(settle, final) of the start before EN's fall and of the start after it.
-
-    The first start ends where EN falls, so its final frequency is that of the
-    ring just before the power-down.
-    """
-    first, second = split_starts(t, enable, level)
-    return (settle_time(t[first], clock[first], enable[first], level, clock_level),
-            settle_time(t[second], clock[second], enable[second], level, clock_level))
-
-
 def restart_with_ph0(t, ring, ph0, enable, level):
     """ring_and_ph0 of the first start and of the re-enable; every start that fails is named."""
     first, second = split_starts(t, enable, level)

@@ -31,6 +31,11 @@ def ring_edges(enable, first_mhz, final_mhz, switch, stop):
     return np.array(edges)
 
 
+def ring_wave(v):
+    """Differential ring from a sampled clock, swinging -0.9 to 0.9 V about zero."""
+    return v - VDD / 2
+
+
 def enable_wave(t, at):
     return np.where(t >= at, VDD, 0.0)
 
@@ -77,8 +82,8 @@ def test_restart_gives_each_start_its_own_settle_and_final(first_mhz, again_mhz)
     first = ring_edges(100e-9, 450.0, first_mhz, 300e-9, 1.0e-6)
     again = ring_edges(1.3e-6, 700.0, again_mhz, 1.7e-6, 2.4e-6)
     t, v = clock(np.concatenate([first, again]), 2.4e-6)
-    (settle_first, final_first), (settle_again, final_again) = startup.restart(
-        t, v, restart_wave(t, 100e-9, 1.0e-6, 1.3e-6), LEVEL)
+    (settle_first, final_first, _), (settle_again, final_again, _) = startup.restart_with_ph0(
+        t, ring_wave(v), v, restart_wave(t, 100e-9, 1.0e-6, 1.3e-6), LEVEL)
     assert final_first == pytest.approx(first_mhz * 1e6, rel=1e-3)
     assert final_again == pytest.approx(again_mhz * 1e6, rel=1e-3)
     assert settle_first == pytest.approx(201e-9 + (startup.AVERAGE - 1) / (first_mhz * 1e6), abs=0.2e-9)
@@ -88,19 +93,14 @@ def test_restart_gives_each_start_its_own_settle_and_final(first_mhz, again_mhz)
 def test_restart_fails_without_a_second_start():
     t, v = clock(ring_edges(100e-9, 450.0, 600.0, 400e-9, 1.2e-6), 1.2e-6)
     with pytest.raises(MeasureError, match="EN rises 1 and falls 0 times"):
-        startup.restart(t, v, enable_wave(t, 100e-9), LEVEL)
+        startup.restart_with_ph0(t, ring_wave(v), v, enable_wave(t, 100e-9), LEVEL)
     with pytest.raises(MeasureError, match="EN rises 1 and falls 1 times"):
-        startup.restart(t, v, restart_wave(t, 100e-9, 1.0e-6, 5e-6), LEVEL)
+        startup.restart_with_ph0(t, ring_wave(v), v, restart_wave(t, 100e-9, 1.0e-6, 5e-6), LEVEL)
 
 
 # ------------------------------------------------------------------------------
 # Ring against PH0
 # ------------------------------------------------------------------------------
-def ring_wave(v):
-    """Differential ring from a sampled clock, swinging -0.9 to 0.9 V about zero."""
-    return v - VDD / 2
-
-
 def buffered(edges, stop, divide=1):
     """PH0 that toggles on every `divide`-th ring edge, as a buffer that drops edges."""
     return clock(edges[::divide], stop)[1]
