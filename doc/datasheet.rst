@@ -159,14 +159,14 @@ it.
      - 1.99
      - at most 3
    * - Transistor run CPU time (min)
-     - 12.61
-     - 10.82
-     - 15.94
+     - 12.08
+     - 11.16
+     - 15.23
      - none
    * - Whole bench CPU time, with block fits and run-in (min)
-     - 14.73
-     - 12.79
-     - 18.54
+     - 14.09
+     - 13.14
+     - 18.31
      - none
 
 The two phase errors differ by the skew of the detector's input buffers. The
