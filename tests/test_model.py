@@ -471,27 +471,92 @@ def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
 # ------------------------------------------------------------------------------
 # Band fit schedule
 # ------------------------------------------------------------------------------
-def test_fit_schedule_holds_band_and_vd_over_each_window():
+@pytest.mark.parametrize("names, least_window", [
+    (("CURVE_POINTS", "FIT_SCHEDULE"), 11.9e-9),
+    # a little over one period of the slowest band at the crossings, about 209 MHz
+    (("GAIN_POINTS", "GAIN_SCHEDULE"), 6.4e-9)])
+def test_fit_schedule_holds_band_and_vd_over_each_window(names, least_window):
     from sulmo import osc
-    from sulmo.model.fit import CURVE_POINTS, FIT_SCHEDULE
+    from sulmo.model import fit
 
     class Supply:
         vdd = 1.8
 
-    schedule = FIT_SCHEDULE
-    circuit = osc.circuit(Supply, [0, 1, 2, 3], True, True, CURVE_POINTS, schedule)
-    slots = 4 * len(CURVE_POINTS)
-    assert schedule.stop_ns(np.tile(CURVE_POINTS, 4)) == pytest.approx(
+    points, schedule = (getattr(fit, name) for name in names)
+    circuit = osc.circuit(Supply, [0, 1, 2, 3], True, True, points, schedule)
+    slots = 4 * len(points)
+    assert schedule.stop_ns(np.tile(points, 4)) == pytest.approx(
         schedule.start_ns + (slots - 1) * schedule.step_ns)
     for slot in range(slots):
-        band, index = divmod(slot, len(CURVE_POINTS))
+        band, index = divmod(slot, len(points))
         start, stop = schedule.window(slot)
-        assert stop - start > 11.9e-9
+        assert stop - start > least_window
         for time in (start, stop):
             assert pwl_level(circuit, "Vb0", time) == pytest.approx(1.8 * (band & 1))
             assert pwl_level(circuit, "Vb1", time) == pytest.approx(1.8 * (band >> 1))
             assert pwl_level(circuit, "Vctp", time) - pwl_level(circuit, "Vctn", time) \
-                == pytest.approx(CURVE_POINTS[index])
+                == pytest.approx(points[index])
 
     # the oscillator bench keeps its own schedule
     assert osc.window(1) == osc.SCHEDULE.window(1) == pytest.approx((87e-9, 103.5e-9))
+
+
+# ------------------------------------------------------------------------------
+# Loop gain over the lock points
+# ------------------------------------------------------------------------------
+def slowed(factor):
+    """Nominal loop whose bands all run `factor` times as fast, Kv scaled alike."""
+    p = LoopParameters.nominal()
+    p.bands = [Band(band.vd, factor * band.freq) for band in p.bands]
+    return p
+
+
+def test_loop_points_take_the_kept_band_and_pump_code_n():
+    from sulmo.model.__main__ import loop_points
+
+    p = LoopParameters.nominal()
+    points, missing = loop_points(p)
+    assert missing == []
+    assert [(n, band, code) for n, band, code, _, _ in points] == \
+        [(8, 0, 8), (9, 0, 9), (10, 1, 10), (11, 1, 11), (12, 2, 12), (13, 2, 13),
+         (14, 3, 14), (15, 3, 15)]
+    for n, band, _, vd, kv in points:
+        assert p.bands[band].frequency(vd) == pytest.approx(n * 40e6)
+        assert kv == pytest.approx(125e6)
+
+
+def test_loop_points_name_the_lock_points_beyond_every_band():
+    from sulmo.model.__main__ import loop_points
+
+    # band 3 then spans 414 to 514 MHz, short of N = 13 to 15
+    points, missing = loop_points(slowed(0.8))
+    assert missing == [(13, 3), (14, 3), (15, 3)]
+    assert [n for n, *_ in points] == list(range(8, 13))
+    assert all(kv == pytest.approx(100e6) for *_, kv in points)
+
+
+def test_loop_figures_are_the_extremes_over_the_lock_points(capsys):
+    from sulmo.model.__main__ import loop_points, print_loop_figures
+
+    p = slowed(0.8)
+    points, missing = loop_points(p)
+    print_loop_figures(p, points, missing)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    widths = [linear.bandwidth(p, kv, n, code) for n, _, code, _, kv in points]
+    margins = [linear.phase_margin(p, kv, n, code) for n, _, code, _, kv in points]
+    assert float(printed["bw_min_mhz"]) == pytest.approx(min(widths) / 1e6, abs=1e-4)
+    assert float(printed["bw_max_mhz"]) == pytest.approx(max(widths) / 1e6, abs=1e-4)
+    assert float(printed["pm_min_deg"]) == pytest.approx(min(margins), abs=0.01)
+    assert printed["lock_points_missing"] == "3"
+    assert float(printed["kv_min_mhz_per_v"]) == pytest.approx(100.0)
+
+
+def test_loop_figures_fail_where_no_band_reaches_a_lock_point():
+    from sulmo.model.__main__ import loop_points, print_loop_figures
+    from sulmo.ngspice import SimulationError
+
+    p = slowed(0.4)
+    points, missing = loop_points(p)
+    assert points == [] and len(missing) == 8
+    with pytest.raises(SimulationError, match="no band reaches any lock point"):
+        print_loop_figures(p, points, missing)

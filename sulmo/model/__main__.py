@@ -1,6 +1,7 @@
 # ==============================================================================
 # __main__.py                  Model bench: fit, loop gain and cold start
 # ==============================================================================
+import argparse
 import json
 import subprocess
 import sys
@@ -80,26 +81,47 @@ def cold_starts(corner, parameters_path):
     return runs
 
 
-def main():
-    corner = Corner.from_env()
-    started = cpu_seconds()
-    try:
-        p = fit(corner)
-    except ModelError as exc:
-        raise SimulationError(f"fit: {exc}") from None
-    parameters_path = corner.workdir / "loop_parameters.json"
-    p.save(parameters_path)
-    log(f"fit took {cpu_seconds() - started:.0f} s of CPU")
-
-    runs = cold_starts(corner, parameters_path)
-    choices = {n: (r["band"], r["pump"]) for n, r in runs.items() if "band" in r}
-    points, missing = loop_points(p, choices)
+def print_loop_figures(p, points, missing):
+    """Bandwidth, margin and gain over the lock points that the bands reach."""
     for divide, band in missing:
         log(f"N {divide}: band {band} does not reach {divide * p.f_ref / 1e6:.0f} MHz "
             f"within {p.bands[band].vd[0]:+.2f} to {p.bands[band].vd[-1]:+.2f} V")
     if not points:
         raise SimulationError("no band reaches any lock point")
     rows = loop_figures(p, points)
+    print(f"bw_min_mhz = {min(bw for bw, _ in rows) / 1e6:.4f}")
+    print(f"bw_max_mhz = {max(bw for bw, _ in rows) / 1e6:.4f}")
+    print(f"pm_min_deg = {min(pm for _, pm in rows):.2f}")
+    print(f"lock_points_missing = {len(missing)}")
+    print(f"kv_min_mhz_per_v = {min(point[4] for point in points) / 1e6:.2f}")
+    print(f"kv_max_mhz_per_v = {max(point[4] for point in points) / 1e6:.2f}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model bench: fit, loop gain and cold start")
+    parser.add_argument("--loop-gain", action="store_true",
+                        help="the linear loop alone, at the band the search keeps, "
+                             "with no cold start")
+    args = parser.parse_args(argv)
+
+    corner = Corner.from_env()
+    started = cpu_seconds()
+    try:
+        p = fit(corner, loop_gain_only=args.loop_gain)
+    except ModelError as exc:
+        raise SimulationError(f"fit: {exc}") from None
+    parameters_path = corner.workdir / "loop_parameters.json"
+    p.save(parameters_path)
+    log(f"fit took {cpu_seconds() - started:.0f} s of CPU")
+
+    if args.loop_gain:
+        print_loop_figures(p, *loop_points(p))
+        print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
+        return
+
+    runs = cold_starts(corner, parameters_path)
+    choices = {n: (r["band"], r["pump"]) for n, r in runs.items() if "band" in r}
+    print_loop_figures(p, *loop_points(p, choices))
 
     failed = []
     for divide in DIVIDES:
@@ -112,12 +134,6 @@ def main():
                 f"{run['flag_time'] * 1e6:.2f} us), band {run['band']}, pump {run['pump']}, "
                 f"final error {run['final_error'] * 1e12:+.1f} ps")
 
-    print(f"bw_min_mhz = {min(bw for bw, _ in rows) / 1e6:.4f}")
-    print(f"bw_max_mhz = {max(bw for bw, _ in rows) / 1e6:.4f}")
-    print(f"pm_min_deg = {min(pm for _, pm in rows):.2f}")
-    print(f"lock_points_missing = {len(missing)}")
-    print(f"kv_min_mhz_per_v = {min(point[4] for point in points) / 1e6:.2f}")
-    print(f"kv_max_mhz_per_v = {max(point[4] for point in points) / 1e6:.2f}")
     print(f"cpu_minutes = {(cpu_seconds() - started) / 60:.2f}")
     if failed:
         raise SimulationError(f"no lock from reset at N = {', '.join(map(str, failed))}")

@@ -34,6 +34,13 @@ DIVIDER_STEP     = 50e-12
 # move Kv by under 0.5 % at tt and ss and by up to 1.6 % at ff.
 FIT_SCHEDULE     = osc.Schedule(start_ns=50.0, step_ns=19.5, settle_ns=7.0, first_ns=25.0)
 FIT_TOP_HZ       = 750e6
+
+# The loop gain at the crossings reads curves that bend hard at one end, so it
+# takes the oscillator bench's nine points, each in a shorter slot, and band 3
+# reaches about 900 MHz at ss, 125 C with res and cap low.
+GAIN_POINTS      = osc.VD_POINTS
+GAIN_SCHEDULE    = osc.Schedule(start_ns=50.0, step_ns=12.0, settle_ns=5.0, first_ns=25.0)
+GAIN_TOP_HZ      = 950e6
 SETTLE_TOP_HZ    = 700e6
 # The settle run's maximum step: 40 steps a cycle of SETTLE_TOP_HZ (36 ps). At
 # ff and -40 C that step costs more Newton iterations than a shorter one, as in
@@ -70,14 +77,14 @@ def standard_cells():
 # ------------------------------------------------------------------------------
 # Oscillator
 # ------------------------------------------------------------------------------
-def band_curves(corner, points=CURVE_POINTS):
+def band_curves(corner, points=CURVE_POINTS, schedule=FIT_SCHEDULE, top_hz=FIT_TOP_HZ):
     """Tuning curves of every band on the oscillator bench's circuit, detection on.
 
     The bands follow one another in one run, so the start is paid once.
     """
     bands = []
     curves, _ = osc.simulate(corner, range(BANDS), True, True, points, name="fit_bands",
-                             schedule=FIT_SCHEDULE, top_hz=FIT_TOP_HZ, options=FIT_OPTIONS)
+                             schedule=schedule, top_hz=top_hz, options=FIT_OPTIONS)
     for band, freqs in enumerate(curves):
         log(f"band {band}: " + ", ".join(f"{v:+.2f} V {f:.1f} MHz" for v, f in zip(points, freqs)))
         try:
@@ -361,33 +368,41 @@ def pump_values(corner):
     return float(np.mean(units)), float(offset)
 
 
-def detector_and_filter(corner):
-    characterise_pump = pump_bench()
-
-    pulse = characterise_pump.reset_pulse(corner)
-    values = characterise_pump.filter_values(corner)
+def filter_components(corner):
+    """Series resistance per side, floating and shunt capacitance of the filter."""
+    values = pump_bench().filter_values(corner)
     try:
         r, cs, cp = (float(values[key]) for key in ("r_ohm", "c_series_f", "c_shunt_f"))
     except (KeyError, TypeError, ValueError) as exc:
         raise SimulationError(f"filter values are garbled: {values!r} ({exc!r})") from None
-    log(f"reset pulse {pulse * 1e12:.0f} ps; filter R {r / 1e3:.2f} kOhm, "
-        f"C series {cs * 1e12:.2f} pF, C shunt {cp * 1e12:.3f} pF")
-    return float(pulse), r, cs, cp
+    log(f"filter R {r / 1e3:.2f} kOhm, C series {cs * 1e12:.2f} pF, C shunt {cp * 1e12:.3f} pF")
+    return r, cs, cp
 
 
 # ------------------------------------------------------------------------------
 # Fit
 # ------------------------------------------------------------------------------
-def fit(corner):
-    """LoopParameters from this corner's block benches."""
-    bands = band_curves(corner)
+def fit(corner, loop_gain_only=False):
+    """LoopParameters from this corner's block benches.
+
+    With loop_gain_only the curves take nine points, and the detector's reset
+    pulse, the divider's delay and the start-up time keep their nominal values,
+    since only the edge model reads them.
+    """
+    if loop_gain_only:
+        bands = band_curves(corner, GAIN_POINTS, GAIN_SCHEDULE, GAIN_TOP_HZ)
+    else:
+        bands = band_curves(corner)
     unit, offset = pump_values(corner)
-    pulse, r, cs, cp = detector_and_filter(corner)
-    delay = divider_delay(corner)
-    settle = settle_time(corner)
+    r, cs, cp = filter_components(corner)
+    values = dict(bands=bands, icp_unit=unit, icp_offset=offset,
+                  r_filter=r, c_series=cs, c_shunt=cp)
+    if not loop_gain_only:
+        values["reset_pulse"] = pump_bench().reset_pulse(corner)
+        log(f"reset pulse {values['reset_pulse'] * 1e12:.0f} ps")
+        values["divider_delay"] = divider_delay(corner)
+        values["settle_time"] = settle_time(corner)
     try:
-        return LoopParameters(bands=bands, icp_unit=unit, icp_offset=offset,
-                              r_filter=r, c_series=cs, c_shunt=cp, reset_pulse=pulse,
-                              divider_delay=delay, settle_time=settle)
+        return LoopParameters(**values)
     except ModelError as exc:
         raise SimulationError(f"fitted loop parameters are out of range: {exc}") from None
