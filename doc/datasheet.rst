@@ -11,7 +11,9 @@ Sulmo-Clock datasheet
 Sulmo-Clock is an integer-N charge-pump PLL for SKY130 at 1.8 V +/- 5 %, -40 to
 125 C. It multiplies a 40 MHz reference by N = 8 to 15 and gives 320 to 600 MHz
 as eight ring phases and one single-ended clock, CLKOUT, corrected towards 50 %
-duty cycle. The loop is type II, third order, with a fully differential pump
+duty cycle. The range is covered at tt, ss and ff. At the crossings of the
+ranges it is not: band 3 stays below 600 MHz at -40 C and 1.71 V at ss and tt,
+and band 0 stays above 320 MHz at ff, 125 C and 1.89 V. The loop is type II, third order, with a fully differential pump
 and filter. The oscillator is a four-stage differential ring whose fast and
 slow paths are interpolated. Four bands of switched ring capacitance cover the
 range without lowering the ring current.
@@ -103,7 +105,9 @@ once its record shows 45 cycles within 90 ps and the step settled to 2 %
 3 us after the step. The phase error is judged on the outputs of the
 detector's REF and FB input buffers, where the detector decides. The
 bandwidth, phase margin and lock time come from the loop model fitted to the
-block benches of the same corner. The jitter is an estimate from .noise and
+block benches of the same corner. The bandwidth is the closed-loop -3 dB
+frequency of output phase over reference phase, not the open-loop unity-gain
+frequency, which is lower. The jitter is an estimate from .noise and
 the impulse sensitivity function, closed through the fitted loop. The tuning
 curves, the lock transient at the three corners (transistors against the
 edge model) and the phase noise by source at tt are drawn from the same CI
@@ -574,6 +578,10 @@ given in the following table.
      - COUNT
      - 7:0 last frequency count, saturating at 255
      - 0
+
+The registers leave reset on the second rising REF edge after rst_n rises,
+and a write on or before that edge is ignored, so the first write taken is the
+one on the third edge.
 
 The sequencer steps through IDLE, BIAS, SEARCH, ACQUIRE, CAL and RUN. IDLE
 holds EN low for at least OFF_CYCLES (16 REF cycles, 400 ns) from its entry

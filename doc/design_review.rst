@@ -677,3 +677,27 @@ keeps each finding with its cover.
      - osc and startup at every corner and crossing; the reach bench at
        tt, ss, ff, fs and sf (failure log); the pending entry
        skewed_processes for what fails at fs and sf
+
+11. Findings on the crossings of the ranges
+-------------------------------------------
+
+The datasheet and the loop's gain were read again against the crossings of
+the specification's supply and temperature ranges. The table keeps each
+finding with its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 37 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G17
+     - low
+     - The datasheet claimed the range over every supply and temperature,
+       left the bandwidth undefined and omitted when writes are first taken
+       after reset.
+     - Sections 1, 3 and 5 state each.
+     - datasheet

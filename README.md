@@ -93,7 +93,8 @@ Every row that is not met stands in `signoff/pending` with its reason and best
 figure, so the run ends in SIGNOFF OPEN. The rows missed are the random jitter
 (flicker noise of the detection bias reaching the ring), the temperature hold
 at ss and ff, the phase spacing under mismatch (the buffers' single-ended
-inputs, then the ring's pfet loads), and the oscillator at the crossings of
+inputs, then the ring's pfet loads), and the oscillator's range at the cold,
+low-supply crossings (ss and tt), at ff hot at 1.89 V, and at the crossings of
 resistor and capacitor corners. Each has three recorded attempts in
 doc/failures.rst. With EN low every analog block draws leakage only, and the
 detection bias starts from zero into its one intended state at every rise of
