@@ -473,8 +473,8 @@ def test_steady_run_fails_on_a_clock_that_keeps_moving(signoff_env):
 # ------------------------------------------------------------------------------
 @pytest.mark.parametrize("names, least_window", [
     (("CURVE_POINTS", "FIT_SCHEDULE"), 11.9e-9),
-    # a little over one period of the slowest band at the crossings, about 209 MHz
-    (("GAIN_POINTS", "GAIN_SCHEDULE"), 6.4e-9)])
+    # one and a half periods of the slowest band at the crossings, about 209 MHz
+    (("GAIN_POINTS", "GAIN_SCHEDULE"), 1.5 / 209e6)])
 def test_fit_schedule_holds_band_and_vd_over_each_window(names, least_window):
     from sulmo import osc
     from sulmo.model import fit
@@ -499,6 +499,17 @@ def test_fit_schedule_holds_band_and_vd_over_each_window(names, least_window):
 
     # the oscillator bench keeps its own schedule
     assert osc.window(1) == osc.SCHEDULE.window(1) == pytest.approx((87e-9, 103.5e-9))
+
+
+@pytest.mark.parametrize("phase", np.linspace(0.0, 1.0, 12, endpoint=False))
+def test_gain_window_reads_the_slowest_band_at_any_phase(phase):
+    from sulmo import osc
+    from sulmo.model.fit import GAIN_SCHEDULE
+
+    start, stop = GAIN_SCHEDULE.window(1)
+    t = np.arange(start, stop, 1e-12)
+    wave = 0.9 + 0.9 * np.sin(2 * np.pi * (209e6 * (t - start) + phase))
+    assert osc.window_frequency(t, wave, 0.9, start, stop) == pytest.approx(209.0, rel=1e-3)
 
 
 # ------------------------------------------------------------------------------

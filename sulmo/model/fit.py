@@ -36,10 +36,12 @@ FIT_SCHEDULE     = osc.Schedule(start_ns=50.0, step_ns=19.5, settle_ns=7.0, firs
 FIT_TOP_HZ       = 750e6
 
 # The loop gain at the crossings reads curves that bend hard at one end, so it
-# takes the oscillator bench's nine points, each in a shorter slot, and band 3
-# reaches about 900 MHz at ss, 125 C with res and cap low.
+# takes the oscillator bench's nine points, each in a shorter slot. A window
+# holds one and a half periods of band 0 at its slowest crossing (209 MHz), so
+# PH0 always shows a whole period on one of its edges. Band 3 reaches about
+# 900 MHz at ss, 125 C with res and cap low.
 GAIN_POINTS      = osc.VD_POINTS
-GAIN_SCHEDULE    = osc.Schedule(start_ns=50.0, step_ns=12.0, settle_ns=5.0, first_ns=25.0)
+GAIN_SCHEDULE    = osc.Schedule(start_ns=50.0, step_ns=14.0, settle_ns=5.0, first_ns=25.0)
 GAIN_TOP_HZ      = 950e6
 SETTLE_TOP_HZ    = 700e6
 # The settle run's maximum step: 40 steps a cycle of SETTLE_TOP_HZ (36 ps). At
