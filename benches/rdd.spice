@@ -17,12 +17,18 @@ Ectp   vctp   cm     vdh  0  0.5
 Ectn   vctn   cm     vdh  0  -0.5
 
 * ------------------------------------------------------------------------------
-* Two identical detection biases
+* Three identical detection biases
 * ------------------------------------------------------------------------------
 * The loop gain T is read at the short device's gate (G2) from Blackman's
 * relation, Zclosed = Zdead / (1 + T). Zclosed is the impedance at G2 of the
 * working copy. The dead copy has its short device's drain (DS) held at AC
 * ground by 1 uF, which opens the loop without moving the operating point.
+*
+* The 1 uF goes to a copy of the reference copy's DS, which is not excited,
+* so it carries no charge while the operating point is found. Where gmin and
+* source stepping fail (ss, -40 C, 1.71 V), ngspice finds it by a transient,
+* and a 1 uF to ground then left the dead DS at 1.51 V with its currents out
+* of balance, which read as a crossover of 106 MHz.
 Xbias  vdd 0 en irdd icp                                   sulmo_bias
 XPicp  icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrdd   vdd 0 en irdd vctp vctn rdden vbf vbs vbp              sulmo_rdd
@@ -32,9 +38,15 @@ Xbiasd vdd 0 en irddd icpd                                 sulmo_bias
 XPicpd icpd icpd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrddd  vdd 0 en irddd vctp vctn rdden vbfd vbsd vbpd          sulmo_rdd
 Xringd vdd 0 vbfd vbsd vbpd b0 b1 d0p d0n d1p d1n d2p d2n d3p d3n sulmo_ring
-Cdead  xrddd.ds 0 1u
+Cdead  xrddd.ds dsref 1u
 
-* unit AC current into each G2
+Xbiasr vdd 0 en irddr icpr                                 sulmo_bias
+XPicpr icpr icpr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrddr  vdd 0 en irddr vctp vctn rdden vbfr vbsr vbpr          sulmo_rdd
+Xringr vdd 0 vbfr vbsr vbpr b0 b1 r0p r0n r1p r1n r2p r2n r3p r3n sulmo_ring
+Eref   dsref  0      xrddr.ds 0  1
+
+* unit AC current into the working and the dead G2
 Iinj   0 xrdd.g2  dc 0 ac 1
 Iinjd  0 xrddd.g2 dc 0 ac 1
 
@@ -55,6 +67,11 @@ Cw_icpd  icpd  0  10f
 Cw_vbfd  vbfd  0  10f
 Cw_vbsd  vbsd  0  10f
 Cw_vbpd  vbpd  0  10f
+Cw_irddr irddr 0  10f
+Cw_icpr  icpr  0  10f
+Cw_vbfr  vbfr  0  10f
+Cw_vbsr  vbsr  0  10f
+Cw_vbpr  vbpr  0  10f
 
 * ------------------------------------------------------------------------------
 * Runs

@@ -480,7 +480,9 @@ closed-loop run.
        eight separate units against mismatch, two-stage Miller opamp
        compensated with the short devices' own stage in the loop, detection
        and degenerated control pairs of low-threshold devices in the V-I
-       converter, load replica for VBP. Three quarters of the ring's
+       converter, load replica for VBP. The control pair's degeneration is
+       n+ diffusion, whose temperature coefficient raises the control gain
+       cold, where the ring's wider swing lowers its gain. Three quarters of the ring's
        reference current is (VDD - VBP) over 63 kOhm, so it follows the
        replica's swing. The amplifier on GN adds a low-threshold pfet
        pair, which still works with its inputs near ground, to an nfet
@@ -489,7 +491,7 @@ closed-loop run.
        at the operating point charge GN and the Miller capacitor, and EN
        low clamps every storage node to its off state within 200 ns.
      - 90
-     - 7
+     - 8
    * - sulmo_ring
      - Four stages, each a slow pair from the previous stage and a fast pair
        fed forward from two stages back on one symmetric load. Two binary MIM
@@ -761,8 +763,10 @@ for the phase spacing and the static phase error. osc_off (detection off)
 and reach (the phase buffer's reach) hold no row and run by `signoff sim` and
 `make crossings`. The logic bench runs once, since no corner bears on it.
 signoff/sulmo_crossings.toml holds the oscillator's range, overlap and
-temperature-hold rows and the start-up bench's final frequency at the four
-crossings of the specification's ranges. Three planted faults (a count window on the rising REF edge, a pump
+temperature-hold rows, the start-up bench's final frequency, and the loop's
+bandwidth and phase margin (loop_gain, the linear loop fitted to that
+crossing's own oscillator, pump and filter runs) at the four crossings of the
+specification's ranges. Three planted faults (a count window on the rising REF edge, a pump
 unit of half its current, and a phase buffer's complement output left at its
 former width) must each turn a passing row red.
 

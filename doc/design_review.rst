@@ -701,3 +701,9 @@ finding with its cover.
        after reset.
      - Sections 1, 3 and 5 state each.
      - datasheet
+   * - G18
+     - high
+     - At ss, -40 C and 1.71 V the odd ratios locked where Kv fell to 59 to
+       66 MHz/V, so the bandwidth was 0.61 MHz.
+     - n+ diffusion degeneration raises the control gain cold.
+     - crossing_bandwidth_low, crossing_phase_margin

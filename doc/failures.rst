@@ -170,6 +170,11 @@ block, in the order they were met.
   tail (0.48 us) then held the runs to 2.4 us at tt and 2.9 us at ss, little
   short of the 3 us limit. The test now takes 2 % of the step, and the runs
   end 2.0 to 2.2 us after it.
+- The loop-gain fit first read each point in a 6.5 ns window. At ff, -40 C,
+  1.89 V with res and cap high band 0 runs at 209 MHz, so such a window holds
+  1.36 periods and PH0 showed no whole period on either edge for one phase of
+  the ring. The windows now hold one and a half periods at 209 MHz (8.5 ns),
+  which always gives one whole period on a rising or a falling edge.
 
 2. Ring, detection bias and buffer
 ----------------------------------
@@ -604,10 +609,53 @@ block, in the order they were met.
   reference at transistor level settled in 1.3 us and raised band 3 at ff,
   -40 C with both high only from 431 to 459 MHz, and its settling would have
   lengthened every bench built on the oscillator. Not adopted.
+- The loop's bandwidth at ss, -40 C and 1.71 V with res and cap high was
+  0.608 MHz at N = 11 and 0.664 MHz at N = 9 against 0.8 MHz (loop_gain
+  bench, signoff sim on the cells of c0eda05). The bands sit 17 to 19 % low
+  there, so the odd ratios lock at Vd = +0.28 to +0.34 V, where Kv had fallen
+  to 58.6 and 65.5 MHz/V: the control sink on the low input leaves
+  saturation above +0.3 V, and in the middle of the range the cold ring
+  moves less per unit of control current, since its swing is wider and its
+  static currents are a third larger. The pump also gave 7.8 % less than
+  code x unit at code 8 and 12.5 % less at code 15 there. Three mends were
+  simulated (signoff sim of loop_gain, osc, rdd and startup on the cells of
+  0f853d5 with each applied):
+
+  - The pump's references drain-regulated by two small amplifiers, so the
+    bias sink and the p-side copy work at their references' drain voltage,
+    and low-threshold code switches: every code from 1 to 31 within 1.8 %
+    of the target at ss, -40 C, bandwidth 0.658 to 1.159 MHz there. Not
+    enough alone, and with the kept V-I change below it lifted bandwidth_high
+    at ss from 2.39 to 2.47 MHz against 2.5. Not kept.
+  - The slow half of the V-I control pair as two 40/0.5 um devices, about
+    70 mV less Vgs, so that its sink stays saturated to Vd = +0.5 V while
+    the fast half keeps the steep band bottoms that give the cold overlap,
+    with a third of the degeneration as n+ diffusion: 0.7915 MHz at N = 9,
+    ff_hot_low_supply down to 0.846 MHz, and temperature_hold at tt
+    0.4688 V. Not kept.
+  - The degeneration as two 0.5/178 um n+ diffusion resistors, 83 kOhm at tt
+    against 92.5 kOhm of res_high_po, whose larger temperature coefficient
+    raises the control increment by 24 % at ss, -40 C and lowers it by 6 % at
+    ff, 125 C, 1.71 V: 0.873 to 1.197 MHz at ss, -40 C, bandwidth_high at
+    ss 2.391 MHz, 0.854 MHz at ff_hot_low_supply, temperature_hold at tt
+    0.4337 V. Kept. A single 1 um device put 0.46 pF on each source of the
+    pair, which then lagged the benches' Vd steps, and band 1 at ss read
+    335, 234 and 353 MHz on three points.
+
+  The pump's shortfall at ss, -40 C stays, and is listed in signoff/pending.
 - The first rdd bench printed a phase margin of 456 degrees: the phase was
   unwrapped through the region below a few kHz where the 1 uF that holds the
   short device's drain at AC ground no longer holds it. The sweep now starts
   at 10 kHz and the crossover phase is wrapped.
+- With the n+ diffusion degeneration the rdd bench read a crossover of
+  106 MHz at ss, -40 C and 1.71 V. Gmin and source stepping fail there, so
+  ngspice finds the operating point by a transient, and the 1 uF that held
+  the dead copy's DS at AC ground to VSS left that copy at DS = 1.51 V with
+  its currents out of balance. The 1 uF now goes to a copy of a third,
+  unexcited detection bias's DS, so it carries no charge while the
+  operating point is found: 101.21 degrees at that crossing (101.23 on the
+  former degeneration), and unchanged figures at tt, ss, ff and the other
+  crossings.
 
 7. Phase buffers
 ----------------

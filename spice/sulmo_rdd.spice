@@ -85,7 +85,13 @@ XNDETT  DT     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.
 * input still leaves saturation beyond Vd = +/-0.3 V (its input is then 0.6 V).
 XNCTF   PF     VCTP   S1     VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XNCTS   PS     VCTN   S2     VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XRDEG   S1     S2     VSS    sky130_fd_pr__res_high_po w=0.35 l=92
+* The degeneration is n+ diffusion, 83 kOhm at tt. Its TC1 of 1.4e-3/K, against
+* 0.5e-3/K for res_high_po, raises the control gain cold, where the ring's wider
+* swing and larger static currents lower Kv, and lowers it hot. Two 0.5 um
+* segments keep the junction capacitance on S1 and S2 near 0.06 pF. One 1 um
+* device put 0.46 pF on each, and the sources then lagged a Vd step.
+XRDEG1  S1     SM     VSS    sky130_fd_pr__res_generic_nd w=0.5 l=178
+XRDEG2  SM     S2     VSS    sky130_fd_pr__res_generic_nd w=0.5 l=178
 XNCT1   S1     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XNCT2   S2     NREF   VSS    VSS sky130_fd_pr__nfet_01v8 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * fast and slow branches; PF loses a fixed 8 uA to the slow side
@@ -222,6 +228,7 @@ CwNREF NREF VSS 4f $ 20 um
 CwDT   DT   VSS 1f $ 5 um
 CwS1   S1   VSS 1f $ 5 um
 CwS2   S2   VSS 1f $ 5 um
+CwSM   SM   VSS 1f $ 5 um
 CwPF   PF   VSS 2f $ 10 um
 CwPS   PS   VSS 2f $ 10 um
 .ends sulmo_rdd
