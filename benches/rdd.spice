@@ -24,11 +24,11 @@ Ectn   vctn   cm     vdh  0  -0.5
 * working copy. The dead copy has its short device's drain (DS) held at AC
 * ground by 1 uF, which opens the loop without moving the operating point.
 *
-* The 1 uF goes to a copy of the reference copy's DS, which is not excited,
-* so it carries no charge while the operating point is found. Where gmin and
-* source stepping fail (ss, -40 C, 1.71 V), ngspice finds it by a transient,
-* and a 1 uF to ground then left the dead DS at 1.51 V with its currents out
-* of balance, which read as a crossover of 106 MHz.
+* The 1 uF returns to Eref, which follows the DS of a third copy that is not
+* excited, so it carries no charge while the operating point is found. Where
+* gmin and source stepping fail (ss, -40 C, 1.71 V), ngspice finds that point
+* by a transient, and a 1 uF to ground then left the dead DS at 1.51 V with
+* its currents out of balance, which read as a crossover of 106 MHz.
 Xbias  vdd 0 en irdd icp                                   sulmo_bias
 XPicp  icp icp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xrdd   vdd 0 en irdd vctp vctn rdden vbf vbs vbp              sulmo_rdd

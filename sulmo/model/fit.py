@@ -43,6 +43,7 @@ FIT_TOP_HZ       = 750e6
 GAIN_POINTS      = osc.VD_POINTS
 GAIN_SCHEDULE    = osc.Schedule(start_ns=50.0, step_ns=14.0, settle_ns=5.0, first_ns=25.0)
 GAIN_TOP_HZ      = 950e6
+
 SETTLE_TOP_HZ    = 700e6
 # The settle run's maximum step: 40 steps a cycle of SETTLE_TOP_HZ (36 ps). At
 # ff and -40 C that step costs more Newton iterations than a shorter one, as in
