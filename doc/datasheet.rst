@@ -107,8 +107,14 @@ detector's REF and FB input buffers, where the detector decides. The
 bandwidth, phase margin and lock time come from the loop model fitted to the
 block benches of the same corner. The bandwidth is the closed-loop -3 dB
 frequency of output phase over reference phase, not the open-loop unity-gain
-frequency, which is lower. The jitter is an estimate from .noise and
-the impulse sensitivity function, closed through the fitted loop. The tuning
+frequency, which is lower. At the four crossings of the supply, temperature
+and passive ranges the same linear loop, fitted to each crossing's own
+oscillator, pump and filter runs (loop_gain bench), gives 0.85 to 2.25 MHz
+with at least 55.3 degrees over the lock points that the bands reach. The
+control pair's n+ diffusion degeneration raises the oscillator's gain when
+cold, which holds the slow, cold, low-supply crossing at 0.88 MHz and above.
+The jitter is an estimate from .noise and the impulse sensitivity function,
+closed through the fitted loop. The tuning
 curves, the lock transient at the three corners (transistors against the
 edge model) and the phase noise by source at tt are drawn from the same CI
 run in doc/plots.
@@ -128,49 +134,49 @@ it.
      - ff
      - Limit
    * - Cycles held within 100 ps at the end (lock_cycles)
-     - 56
-     - 62
-     - 50
+     - 59
+     - 69
+     - 47
      - at least 40
    * - Mean phase error at the detector, last 40 cycles (ps)
-     - -14.93
-     - -31.91
-     - -12.76
+     - -15.99
+     - -30.02
+     - -12.70
      - -100 to 100
    * - The same between the pins REF and FB (ps)
-     - 18.10
-     - 11.89
-     - 7.10
+     - 17.13
+     - 13.79
+     - 7.20
      - none
    * - Input buffer skew, pins less detector (ps)
-     - 33.04
-     - 43.80
-     - 19.86
+     - 33.12
+     - 43.81
+     - 19.90
      - none
    * - Edge model against the transistor record, step_error_pct (%)
-     - 2.17
-     - 8.59
-     - 2.54
+     - 7.37
+     - 7.62
+     - 4.57
      - at most 20
    * - Supply power in lock at 600 MHz (mW)
      - 10.154
-     - 8.628
+     - 8.629
      - 11.463
      - at most 14, tt
    * - Run after the step (us)
-     - 2.11
-     - 2.19
+     - 1.99
+     - 1.89
      - 1.99
      - at most 3
    * - Transistor run CPU time (min)
-     - 12.08
-     - 11.16
-     - 15.23
+     - 21.62
+     - 17.58
+     - 31.33
      - none
    * - Whole bench CPU time, with block fits and run-in (min)
-     - 14.09
-     - 13.14
-     - 18.31
+     - 25.08
+     - 19.50
+     - 36.71
      - none
 
 The two phase errors differ by the skew of the detector's input buffers. The
@@ -190,9 +196,9 @@ table end before that tail has died out, so their means lie 15 to 35 ps
 below the settled figure at the gates.
 
 The pump bench drives REF and FB through the same source impedance, so its
-static phase under mismatch (-38.5 to 41.5 ps at three sigma of ten samples
+static phase under mismatch (-23.9 to 29.6 ps at three sigma of ten samples
 at tt) is the detector's own. With a 0.4 ns REF edge the input skew of 33 ps
-at tt moves it to -5.5 to 74.5 ps between the pins, within the 100 ps limit.
+at tt moves it to 9.2 to 62.7 ps between the pins, within the 100 ps limit.
 The mismatch samples run at tt alone, and the skew is 44 ps at ss.
 
 The random jitter from 10 kHz to 20 MHz, the worst of N = 8 and 15, is given
@@ -214,27 +220,27 @@ bias reaching the ring, so the row stays pending.
      - Power (mW)
      - Figure of merit (dB)
    * - tt
-     - 349.9
-     - 219.0
-     - -90.6 / -85.5
+     - 328.8
+     - 204.0
+     - -90.5 / -85.4
      - 10.15
-     - -179.1
+     - -179.6
    * - ss
-     - 368.4
-     - 214.8
-     - -88.9 / -84.4
+     - 345.5
+     - 199.2
+     - -89.1 / -84.6
      - 8.63
-     - -179.3
+     - -179.9
    * - ff
-     - 265.2
-     - 160.6
-     - -94.2 / -87.9
+     - 256.6
+     - 153.7
+     - -93.9 / -87.9
      - 11.46
-     - -180.9
+     - -181.2
 
 The oscillator's spread with detection on and off is given in the following
 table, from the osc bench (detection on) and the osc_off bench (RDDEN low),
-all schematic on the cells of 906d64e. The detection-on figures come from the
+all schematic on the cells of 4654f4a. The detection-on figures come from the
 CI run named in doc/results.rst (both configurations), the detection-off
 figures from `signoff sim` runs of osc_off at tt, ss and ff and at the
 crossings. At ss the detection-off ring runs below about 250 MHz in band 2
@@ -251,40 +257,40 @@ gives no figure there. The crossings are named as in section 6.
      - Range, off (MHz)
      - Centres at Vd = 0, off (MHz)
    * - tt
-     - 292.1 to 670.1
-     - 342 / 415 / 504 / 587
-     - 236.1 to 541.6
-     - 273 / 332 / 407 / 477
+     - 288.1 to 681.0
+     - 342 / 416 / 506 / 589
+     - 233.2 to 550.1
+     - 274 / 333 / 408 / 479
    * - ss
-     - 283.3 to 675.9
-     - 347 / 420 / 502 / 578
+     - 277.8 to 691.7
+     - 349 / 423 / 507 / 583
      - no figure
      - no figure
    * - ff
-     - 312.5 to 674.4
-     - 351 / 423 / 515 / 602
-     - 374.5 to 801.8
-     - 422 / 508 / 617 / 716
+     - 310.5 to 680.5
+     - 351 / 423 / 516 / 603
+     - 372.0 to 808.6
+     - 422 / 508 / 617 / 717
    * - ss cold
-     - 218.7 to 517.2
-     - 281 / 340 / 412 / 481
-     - 210.0 to 501.4
-     - 271 / 328 / 399 / 466
+     - 217.2 to 531.9
+     - 281 / 340 / 413 / 481
+     - 208.6 to 516.4
+     - 272 / 329 / 399 / 467
    * - ff hot
-     - 305.0 to 660.2
-     - 349 / 416 / 501 / 578
-     - 325.1 to 719.1
-     - 376 / 450 / 540 / 622
+     - 307.1 to 656.0
+     - 350 / 417 / 502 / 580
+     - 327.6 to 713.8
+     - 377 / 451 / 542 / 624
    * - ss rc low
-     - 406.6 to 897.0
-     - 493 / 586 / 690 / 781
-     - 291.1 to 633.7
-     - 343 / 405 / 487 / 560
+     - 404.8 to 902.7
+     - 495 / 588 / 693 / 784
+     - 290.2 to 638.0
+     - 345 / 406 / 488 / 562
    * - ff rc high
-     - 208.3 to 478.4
-     - 235 / 288 / 357 / 424
-     - 253.7 to 578.0
-     - 287 / 352 / 433 / 513
+     - 205.0 to 488.2
+     - 235 / 289 / 357 / 425
+     - 249.4 to 589.5
+     - 288 / 352 / 434 / 514
 
 With EN low every analog block draws leakage only. The bias cell lifts IRDD to
 VDD, which stops the detection bias and the ring, the detection bias clamps
@@ -296,8 +302,8 @@ falls (worst of the three corners and the four crossings). sulmo_ctrl keeps
 EN low for 16 REF cycles (400 ns) after every fall and after reset, however
 short the pll_en write or the reset pulse. The standby current of the
 analog top with every control at its IDLE value and REF running (standby
-bench, schematic) is given in the following table, from the `signoff sim`
-runs of the standby bench at each corner on the cells of this release. It
+bench, schematic) is given in the following table, from the CI run named in
+doc/results.rst. It
 averages the supply current from 25 to 100 ns, after the comparator's latch
 has left the metastable point where the DC solution leaves it.
 
@@ -311,7 +317,7 @@ has left the metastable point where the DC solution leaves it.
      - ff
    * - Standby current of sulmo_pll (uA)
      - 2.65
-     - 3.23
+     - 3.25
      - 2.75
 
 sulmo_ctrl's own clocked current on a running REF is not in that figure. It
@@ -327,8 +333,9 @@ lowers EN for 400 ns once the ring is steady and raises it again. The start
 on a 1 us supply ramp with EN already high comes from `make startup-ramp`,
 outside CI, and its settling time is counted from EN's crossing of VDD/2,
 half way up the ramp. The figures are given in the following table, from the
-clean-clone CI run of b449f23 (start-up bench) and from `signoff sim` runs of
-the fast-ramp bench, on the cells of this release (schematic). The settling
+CI run named in doc/results.rst (start-up bench, both configurations) and
+from `signoff sim` runs of the fast-ramp bench on the same cells (schematic).
+The settling
 time is the later of the two starts, from EN to the ring frequency within 1 %
 of its final value, read across the ring's outputs, and the final frequency
 is the lower of the two.
@@ -343,38 +350,38 @@ is the lower of the two.
      - 1 us ramp, settle (us)
      - 1 us ramp, final (MHz)
    * - tt
-     - 1.251 / 597.3
-     - 0.0002
-     - 1.467
-     - 597.3
+     - 1.254 / 596.8
+     - -0.0001
+     - 1.471
+     - 596.8
    * - ss
-     - 1.364 / 575.8
-     - -0.003
-     - 1.501
-     - 575.9
+     - 1.369 / 589.4
+     - -0.004
+     - 1.507
+     - 589.5
    * - ff
-     - 1.038 / 624.2
-     - -0.001
-     - 1.279
-     - 624.2
+     - 1.038 / 611.5
+     - 0.0001
+     - 1.282
+     - 611.5
    * - ss cold
-     - 1.597 / 482.8
-     - 0.0000
+     - 1.602 / 486.9
+     - -0.0006
      - not run
      - not run
    * - ff hot
-     - 0.958 / 603.7
+     - 0.958 / 588.5
      - -0.005
      - not run
      - not run
    * - ss rc low
-     - 0.957 / 783.4
-     - -0.006
+     - 0.960 / 796.1
+     - -0.003
      - not run
      - not run
    * - ff rc high
-     - 1.562 / 441.1
-     - -0.0003
+     - 1.565 / 430.3
+     - -0.0001
      - not run
      - not run
 
@@ -536,7 +543,7 @@ closed-loop run.
 ----------------
 
 sulmo_ctrl runs on REF. Its frequency counter runs on FB and hands each count to
-the REF domain by a toggle handshake. Yosys maps it to 856 sky130_fd_sc_hd cells
+the REF domain by a toggle handshake. Yosys maps it to 858 sky130_fd_sc_hd cells
 with no latch, and Verilator's lint with -Wall is clean. Its registers are
 given in the following table.
 
@@ -618,7 +625,7 @@ the model bench's cold start from reset at every N, which gives lock_time.
 
 The block benches ran once at the four crossings of the specification's ranges
 (the benches of `make crossings`, outside CI, run by `signoff sim` on
-signoff/crossings/blocks.toml on the cells of 906d64e). The crossings are
+signoff/crossings/blocks.toml on the cells of 4654f4a). The crossings are
 ss at -40 C and 1.71 V with resistors and capacitors high (ss cold), ff at
 125 C and 1.71 V with both low (ff hot), ss at 125 C and 1.71 V with both low
 (ss rc low), and ff at -40 C and 1.89 V with both high (ff rc high). The
@@ -650,14 +657,14 @@ crossings is in section 3 and in the crossing configuration.
      - 0
      - 0
    * - Reference spur (dBc)
+     - -100.0
      - -101.9
-     - -101.4
-     - -94.9
-     - -107.5
+     - -94.7
+     - -106.2
    * - Phase spacing error (deg)
      - 0.84
-     - 1.02
-     - 1.55
+     - 1.03
+     - 1.51
      - 0.55
    * - Divider count errors, band 3 fully steered
      - 0
@@ -690,8 +697,9 @@ signoff/crossings/skewed.toml). The detection holds only nfets, so a process
 whose pfets are skewed against its nfets moves the ring with no correction.
 The reach is the highest frequency at which one buffer with PH0's load
 follows a sine of the ring's own swing and common mode at band 3's fastest
-point. The results of e736874 (schematic) are given in the following table,
-with the four corners' reach for comparison.
+point. The results of 4654f4a (schematic, `signoff sim` of the osc and reach
+benches) are given in the following table, with the three corners' reach for
+comparison.
 
 .. list-table::
    :header-rows: 1
@@ -705,31 +713,31 @@ with the four corners' reach for comparison.
      - sf
      - fs before
    * - Band 3 ring, Vd = +0.5 V (MHz)
-     - 673.3
-     - 679.2
-     - 676.7
-     - 1258
-     - 363.5
+     - 683.0
+     - 690.8
+     - 681.9
+     - 1276
+     - 367.2
      - 1199
    * - Band 3 ring, Vd = +0.55 V (MHz)
-     - 680.9
-     - 688.4
-     - 684.2
-     - 1271
-     - 366.3
+     - 691.8
+     - 701.1
+     - 690.0
+     - 1291
+     - 370.4
      - 1211
    * - Ring node swing there (mV)
-     - 199
-     - 134
-     - 232
-     - 85
-     - 344
+     - 196
+     - 131
+     - 230
+     - 82
+     - 341
      - 94
    * - Buffer reach at that swing (MHz)
      - 3518
-     - 2505
+     - 2476
      - 5182
-     - 2772
+     - 2707
      - 3086
      - 704
    * - osc bench, ring against phase outputs
@@ -744,12 +752,11 @@ The last column is the buffer with its former cross-coupled pair (400abd4),
 which toggled at a third of the ring in band 3. At fs the osc bench's runs at
 27 C and -40 C pass the ring check at every point. Its run at 125 C fails at
 its first point, where the ring is still slowing from its start through the
-window (543.9 MHz on the phase outputs, 533.0 MHz on the ring, each edge
-followed about 0.3 ns later). At sf the ring runs at 176 to 206 MHz in band 0,
-below what the bench's windows hold, so the bench gives no figure. Neither
-process reaches 320 to 600 MHz in its bands (fs: 585.1 to 1252.2 MHz, sf:
-band 3 at 363.4 MHz at Vd = +0.5 V), since the ring's reference follows the
-pfet threshold.
+window (536.8 MHz on the phase outputs, 522.2 MHz on the ring). At sf band 0
+runs below the 167 MHz that the bench's windows hold, so the bench gives no
+figure. Neither process reaches 320 to 600 MHz in its bands (fs: 574.8 to
+1272.2 MHz, sf: band 3 at 367.2 MHz at Vd = +0.5 V), since the ring's
+reference follows the pfet threshold.
 
 7. Verification status
 ----------------------

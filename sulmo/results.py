@@ -141,7 +141,7 @@ def main(argv=None):
 
     limits = read_limits([root / "signoff" / "sulmo.limits.toml", root / "signoff" / "sulmo.toml",
                           root / "signoff" / "sulmo_crossings.toml"])
-    titles = {"sulmo": "Sign-off corners", "sulmo_crossings": "Oscillator at the crossings"}
+    titles = {"sulmo": "Sign-off corners", "sulmo_crossings": "Crossings of the ranges"}
     sections = []
     for config in CONFIGS:
         values = read_values(Path(args.build) / config / "spec" / "values.csv")
